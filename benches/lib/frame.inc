@@ -1,0 +1,31 @@
+* bench frame: supplies, reference, control pins, 100 ohm source network and stub load
+.include spice/core.sp
+.include spice/sakvel.sp
+.include benches/mixer_stub.sp
+.include benches/lib/codes.inc
+
+* supplies, the reference and the stub on their own sources so power figures can leave them out
+vsupply vdd 0 {vdd}
+vrefsupply vref 0 {vdd}
+vstubsupply vstub 0 {vdd}
+iref vref iref 50u
+
+* tuning pin through 1 kohm of source resistance
+vtune_set vtune_src 0 {vtune0}
+rtune vtune_src vtune 1k
+
+* static control pins
+vband band 0 {vdd*bandpin}
+vq0 q0 0 {vdd*(floor(qcode/1)-2*floor(qcode/2))}
+vq1 q1 0 {vdd*(floor(qcode/2)-2*floor(qcode/4))}
+vq2 q2 0 {vdd*(floor(qcode/4)-2*floor(qcode/8))}
+vq3 q3 0 {vdd*(floor(qcode/8)-2*floor(qcode/16))}
+vq4 q4 0 {vdd*(floor(qcode/16)-2*floor(qcode/32))}
+
+* 100 ohm differential source; the deck drives vin between sp and sn
+rsp sp inp 50
+rsn sn inn 50
+rdc sn 0 1meg
+
+xdut vdd 0 inp inn outp outn vtune iref en band q0 q1 q2 q3 q4 sakvel
+xstub vstub 0 outp outn mixstub

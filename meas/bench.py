@@ -1,0 +1,117 @@
+"""Figures of the Sakvel benches from the data their decks leave in SIGNOFF_DIR."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import demod, noise, tank, tones, tuning
+from .data import MeasureError, print_figure, read_columns, read_complex
+
+SOURCE_OHM = 100.0
+WAKE_EDGE_S = 5.025e-9
+OFF_TIMES_NS = (10, 50)
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def corner_temp():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    return float(value)
+
+
+def center_of(path):
+    freq, gain = read_complex(path)
+    return tank.analyse(freq, gain)
+
+
+def post_tuning(folder):
+    bands = []
+    for band in (0, 1):
+        centers = []
+        for index in range(13):
+            centers.append(center_of(folder / f"tuning_band{band}_{index}.dat")["f0"])
+        print(f"band {band} centers GHz: " + " ".join(f"{f / 1e9:.3f}" for f in centers))
+        bands.append(centers)
+    # band pin 0 switches the bank in, so it is the low band
+    for name, value in tuning.figures(bands[0], bands[1]).items():
+        print_figure(name, value)
+
+
+def post_noise(folder, temp):
+    freq, spectrum = read_columns(folder / "noise_input.dat", 2, min_rows=3)
+    density = spectrum[len(spectrum) // 2] ** 2
+    print(f"input noise at {freq[len(freq) // 2] / 1e9:.3f} GHz: {math.sqrt(density) * 1e9:.3f} nV/rtHz")
+    print_figure("nf_db", noise.noise_figure_db(density, SOURCE_OHM, temp))
+
+
+def demodulated(path):
+    time, voltage = read_columns(path, 2, min_rows=100)
+    return demod.sliding(time, voltage, 6e9)
+
+
+def post_wake(folder):
+    response = tank.analyse(*read_complex(folder / "wake_ac.dat"))
+    tolerance = demod.phase_tolerance(response["q"])
+    print(f"settled response: center {response['f0'] / 1e9:.4f} GHz, Q {response['q']:.2f}, "
+          f"phase tolerance {math.degrees(tolerance):.1f} deg")
+    _, final_amplitude, final_phase = demodulated(folder / "wake_settled.dat")
+    final = (final_amplitude[-1], final_phase[-1])
+    runs = [("from power-down", folder / "wake_off.dat", WAKE_EDGE_S)]
+    for off in OFF_TIMES_NS:
+        runs.append((f"after {off} ns off", folder / f"wake_off{off}.dat", WAKE_EDGE_S + 0.05e-9 + off * 1e-9))
+    worst = 0.0
+    for label, path, edge in runs:
+        ends, amplitude, phase = demodulated(path)
+        settle = demod.settle_time(ends, amplitude, phase, final[0], final[1], edge, 1.0, tolerance)
+        print(f"wake {label}: {settle * 1e9:.2f} ns")
+        worst = max(worst, settle)
+    print_figure("wake_ns", worst * 1e9)
+
+
+def post_function(folder):
+    time, output, time_again, source = read_columns(folder / "function.dat", 4, min_rows=100)
+    if time != time_again:
+        raise MeasureError("function.dat: the two vectors have different time scales")
+    start, stop = 50e-9, 80e-9
+    gains = {}
+    for label, frequency in (("f0/1.5", 4e9), ("f0", 6e9), ("1.5 f0", 9e9)):
+        out = tones.amplitude(time, output, frequency, start, stop)
+        pins = tones.amplitude(time, source, frequency, start, stop)
+        gains[label] = out / pins
+        print(f"tone {label}: {20 * math.log10(out / pins):.2f} dB")
+    print_figure("gain_db", 20 * math.log10(gains["f0"]))
+    rejected = max(gains["f0/1.5"], gains["1.5 f0"])
+    print_figure("selectivity_db", 20 * math.log10(gains["f0"] / rejected))
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise MeasureError("usage: python3 -m meas.bench tuning|noise|wake|function")
+    folder = run_dir()
+    name = argv[1]
+    if name == "tuning":
+        post_tuning(folder)
+    elif name == "noise":
+        post_noise(folder, corner_temp())
+    elif name == "wake":
+        post_wake(folder)
+    elif name == "function":
+        post_function(folder)
+    else:
+        raise MeasureError(f"unknown bench {name!r}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,14 @@
+* sakvel: preselector top level
+.subckt sakvel vdd vss inp inn outp outn vtune iref en band q0 q1 q2 q3 q4
+xdrive vdd vss en band q0 q1 q2 q3 q4 bandsel dq0 dq1 dq2 dq3 dq4 enb drive
+xbias vdd vss iref en nbias vbias dbias sbias fast bias
+xgm vdd vss inp inn tankp tankn nbias vbias fast gm
+xcore vdd vss tankp tankn vtune bandsel dq0 dq1 dq2 dq3 dq4 dbias core
+xfollower vdd vss tankp tankn outp outn sbias follower
+
+* tank inductor, off the core
+xind indp indn vdd tankind
+* wire-load estimate: rails, vias and finger wiring between the inductor ports and the core
+rwire_p indp tankp 0.75
+rwire_n indn tankn 0.75
+.ends sakvel
