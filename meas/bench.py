@@ -11,6 +11,8 @@ from .data import MeasureError, print_figure, read_columns, read_complex
 SOURCE_OHM = 100.0
 WAKE_EDGE_S = 5.025e-9
 OFF_TIMES_NS = (10, 50)
+# an unsettled run reports its own length after the edge as a lower bound, so it must be long
+MIN_WAKE_RUN_S = 80e-9
 
 
 def run_dir():
@@ -70,8 +72,13 @@ def post_wake(folder):
     worst = 0.0
     for label, path, edge in runs:
         ends, amplitude, phase = demodulated(path)
-        settle = demod.settle_time(ends, amplitude, phase, final[0], final[1], edge, 1.0, tolerance)
-        print(f"wake {label}: {settle * 1e9:.2f} ns")
+        if ends[-1] - edge < MIN_WAKE_RUN_S:
+            raise MeasureError(f"{path.name}: the run ends {(ends[-1] - edge) * 1e9:.1f} ns after the edge")
+        settle, settled = demod.settle_time(ends, amplitude, phase, final[0], final[1], edge, 1.0, tolerance)
+        if settled:
+            print(f"wake {label}: {settle * 1e9:.2f} ns")
+        else:
+            print(f"wake {label}: not settled by the end of the run, at least {settle * 1e9:.2f} ns")
         worst = max(worst, settle)
     print_figure("wake_ns", worst * 1e9)
 

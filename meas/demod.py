@@ -34,8 +34,9 @@ def settle_time(ends, amplitude, phase, final_amplitude, final_phase, edge,
                 db_tolerance, phase_tolerance):
     """Time from the edge until gain and phase stay within tolerance of their final values.
 
-    Each window is stamped with its end, so the result is never early. A response that
-    is still outside tolerance at the end of the run has not settled and fails.
+    Each window is stamped with its end, so the result is never early. Returns the time
+    and whether the response settled inside the run; if it did not, the time is the
+    length of the run after the edge, a lower bound.
     """
     if final_amplitude <= 0:
         raise MeasureError("final amplitude is not positive")
@@ -48,11 +49,11 @@ def settle_time(ends, amplitude, phase, final_amplitude, final_phase, edge,
     error_phase = numpy.angle(numpy.exp(1j * (phase[after] - final_phase)))
     bad = (numpy.abs(error_db) > db_tolerance) | (numpy.abs(error_phase) > phase_tolerance)
     if bad[-1]:
-        raise MeasureError("not settled at the end of the run")
+        return ends[-1] - edge, False
     if not numpy.any(bad):
-        return ends[0] - edge
+        return ends[0] - edge, True
     last_bad = numpy.nonzero(bad)[0][-1]
-    return ends[last_bad + 1] - edge
+    return ends[last_bad + 1] - edge, True
 
 
 def phase_tolerance(q_loaded, center_shift=0.01):

@@ -57,9 +57,12 @@ def code_lines(code):
     return [f"alter vq{bit} dc = {((code >> bit) & 1)} * $vmax" for bit in range(5)]
 
 
+def control_start():
+    return [".control", "set num_threads=1", "let top = @vsupply[dc]", 'set vmax = "$&top"']
+
+
 def scan_deck(header, netlist):
-    lines = circuit(header, netlist)
-    lines += [".control", "set num_threads=1", "let top = @vsupply[dc]", 'set vmax = "$&top"']
+    lines = circuit(header, netlist) + control_start()
     for code in CODES:
         lines += code_lines(code)
         lines += [
@@ -97,8 +100,7 @@ def kick_deck(header, netlist, runs):
     lines = circuit(header, netlist)
     # 70 uA for 100 ps puts 7 fC across the tank, about 10 mV differential
     lines.append("ikick xdut.tankp xdut.tankn pulse(0 70u 1n 10p 10p 90p 1)")
-    lines += [".control", "set num_threads=1", "let top = @vsupply[dc]", 'set vmax = "$&top"',
-              "option method=trap"]
+    lines += control_start() + ["option method=trap"]
     for code, vtune in runs:
         lines += code_lines(code)
         lines += [
@@ -112,19 +114,22 @@ def kick_deck(header, netlist, runs):
 
 
 def ngspice(deck_path, log_path):
-    with open(log_path, "w") as log:
+    # stderr goes to its own file because ngspice's notes there split the echo lines
+    error_path = log_path.with_suffix(".err")
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT, timeout=1500)
-    text = Path(log_path).read_text()
+                                stdout=log, stderr=errors, timeout=1500)
+    text = log_path.read_text()
+    both = text + error_path.read_text()
     if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|timestep too small",
-                                           text, re.MULTILINE | re.IGNORECASE):
-        raise MeasureError(f"ngspice failed, see {log_path}")
+                                           both, re.MULTILINE | re.IGNORECASE):
+        raise MeasureError(f"ngspice failed, see {log_path} and {error_path}")
     return text
 
 
 def vtunes(log_text):
     found = {int(code): float(value) for code, value in
-             re.findall(r"^vtune code (\d+): (\S+)", log_text, re.MULTILINE)}
+             re.findall(r"^vtune code (\d+): ([-+0-9.eE]+)$", log_text, re.MULTILINE)}
     if sorted(found) != list(CODES):
         raise MeasureError("the scan log lacks the vtune of some codes")
     return found

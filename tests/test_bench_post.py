@@ -48,3 +48,70 @@ def test_unknown_bench_and_missing_folder_fail(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
     with pytest.raises(MeasureError):
         bench.main(["bench", "nothing"])
+
+
+def write_tone(path, envelope, end, step=4e-12, phase=0.3):
+    import numpy
+    time = numpy.arange(0, end, step)
+    voltage = envelope(time) * numpy.cos(2 * math.pi * 6e9 * time + phase)
+    numpy.savetxt(path, numpy.column_stack([time, voltage]))
+
+
+def write_wake_case(folder, tail_tau, end_after_edge=85e-9):
+    import numpy
+    write_gain(folder / "wake_ac.dat", 6e9, q=10.0)
+    write_tone(folder / "wake_settled.dat", lambda t: 0.1 + 0 * t, 20e-9)
+
+    def rising(edge):
+        return lambda t: numpy.where(t < edge, 0.0, 0.1 * (1 - numpy.exp(-(t - edge) / tail_tau)))
+
+    write_tone(folder / "wake_off.dat", rising(bench.WAKE_EDGE_S), bench.WAKE_EDGE_S + end_after_edge)
+    for off in bench.OFF_TIMES_NS:
+        edge = bench.WAKE_EDGE_S + 0.05e-9 + off * 1e-9
+        write_tone(folder / f"wake_off{off}.dat", rising(edge), edge + end_after_edge)
+
+
+def test_wake_post_reads_a_known_exponential(tmp_path, capsys):
+    # amplitude within 1 dB once exp(-t/tau) < 0.109, that is after 2.22 tau
+    write_wake_case(tmp_path, 5e-9)
+    bench.post_wake(tmp_path)
+    out = capsys.readouterr().out
+    value = float(out.split("wake_ns = ")[1])
+    assert value == pytest.approx(2.216 * 5, abs=1.0)
+
+
+def test_wake_post_reports_an_unsettled_run_as_a_lower_bound(tmp_path, capsys):
+    write_wake_case(tmp_path, 100e-9)
+    bench.post_wake(tmp_path)
+    out = capsys.readouterr().out
+    assert "not settled" in out
+    assert float(out.split("wake_ns = ")[1]) > 80
+
+
+def test_wake_post_refuses_a_short_run(tmp_path):
+    write_wake_case(tmp_path, 5e-9, end_after_edge=40e-9)
+    with pytest.raises(MeasureError):
+        bench.post_wake(tmp_path)
+
+
+def write_function_case(path, gains):
+    import numpy
+    time = numpy.arange(0, 81e-9, 2e-12)
+    source = sum(0.005 * numpy.cos(2 * math.pi * f * time) for f in gains)
+    output = sum(0.005 * g * numpy.cos(2 * math.pi * f * time + 0.5) for f, g in gains.items())
+    numpy.savetxt(path, numpy.column_stack([time, output, time, source]))
+
+
+@pytest.mark.parametrize("low, high", [(0.1, 0.2), (0.2, 0.1)])
+def test_function_post_takes_the_worse_rejection(tmp_path, capsys, low, high):
+    write_function_case(tmp_path / "function.dat", {4e9: low, 6e9: 2.0, 9e9: high})
+    bench.post_function(tmp_path)
+    out = capsys.readouterr().out
+    assert float(out.split("gain_db = ")[1].split()[0]) == pytest.approx(6.02, abs=0.05)
+    assert float(out.split("selectivity_db = ")[1].split()[0]) == pytest.approx(20.0, abs=0.05)
+
+
+def test_function_post_refuses_a_garbled_file(tmp_path):
+    (tmp_path / "function.dat").write_text("0 1 0\n1 2 1\n")
+    with pytest.raises(MeasureError):
+        bench.post_function(tmp_path)

@@ -30,8 +30,9 @@ def test_slow_tail_is_caught_against_a_settled_final():
     # the final values come from a separate settled run through the same demodulator
     steady_time, steady = tone(lambda t: 1 + 0 * t, end=20e-9)
     _, final_amplitude, final_phase = demod.sliding(steady_time, steady, F)
-    settled = demod.settle_time(ends, amplitude, phase, final_amplitude[-1], final_phase[-1],
-                                edge, 1.0, math.radians(11))
+    settled, inside = demod.settle_time(ends, amplitude, phase, final_amplitude[-1], final_phase[-1],
+                                        edge, 1.0, math.radians(11))
+    assert inside
     expected = tau * math.log(k / (1 - 10 ** (-1 / 20)))
     assert settled == pytest.approx(expected, rel=0.02)
     assert settled > 60e-9
@@ -44,15 +45,23 @@ def test_phase_error_sets_the_time():
     voltage = numpy.cos(2 * math.pi * F * time + phase)
     ends, amplitude, measured = demod.sliding(time, voltage, F)
     tolerance = demod.phase_tolerance(10)
-    settled = demod.settle_time(ends, amplitude, measured, 1.0, 0.3, 0.0, 1.0, tolerance)
+    settled, _ = demod.settle_time(ends, amplitude, measured, 1.0, 0.3, 0.0, 1.0, tolerance)
     assert settled == pytest.approx(5e-9 * math.log(0.5 / tolerance), abs=1.5e-9)
 
 
-def test_unsettled_run_fails():
+def test_unsettled_run_gives_its_length_as_a_lower_bound():
     time, voltage = tone(lambda t: 0.5 + 0 * t)
     ends, amplitude, phase = demod.sliding(time, voltage, F)
+    settled, inside = demod.settle_time(ends, amplitude, phase, 1.0, 0.3, 0.0, 1.0, 0.2)
+    assert not inside
+    assert settled == pytest.approx(ends[-1])
+
+
+def test_no_window_after_the_edge_fails():
+    time, voltage = tone(lambda t: 1 + 0 * t, end=10e-9)
+    ends, amplitude, phase = demod.sliding(time, voltage, F)
     with pytest.raises(MeasureError):
-        demod.settle_time(ends, amplitude, phase, 1.0, 0.3, 0.0, 1.0, 0.2)
+        demod.settle_time(ends, amplitude, phase, 1.0, 0.3, 20e-9, 1.0, 0.2)
 
 
 def test_phase_tolerance_value():
