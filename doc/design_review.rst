@@ -56,8 +56,11 @@ the test or the run that covers it in this repository.
        ends, and the rest decays with the filter's hundreds of ns.
      - Every gate line and the input bias settle to 3 % within the shortest pulse
        (time constant of 3 ns or less on the fast path).
-     - ``wake`` prints ``pulse_ns`` beside ``wake_ns`` at every corner. The crossing run
-       and the planted one-shot fault are listed as open in ``signoff/pending``.
+     - ``wake`` prints ``pulse_ns`` beside ``wake_ns`` at every corner. The planted fault
+       ``tests/faults/short_oneshot.patch`` cuts the pulse to about 2 ns, and
+       ``wake_up`` then fails (at tt the response has not settled 85 ns after the edge).
+       The crossing run at the slow process with fast passives is listed as open in
+       ``signoff/pending``.
    * - R5
      - medium
      - A wake measurement that takes its final value from the end of its own run

@@ -23,7 +23,7 @@ xm_pv vdio pgate vdd vdd sg13_lv_pmos w=5u l=0.25u m=4        $ 50 uA for each p
 xm_rn ndio ndio vss vss sg13_lv_nmos w=2u l=0.25u m=3         $ three gm tail units, enough current to slew the line in the pulse
 xm_rs sdio sdio vss vss sg13_lv_nmos w=2u l=0.25u m=3         $ three follower sink units
 xm_rd ddio ddio vss vss sg13_lv_nmos w=4u l=0.5u m=3          $ three DAC units
-xm_rv vdio vdio vmid vss sg13_lv_nmos w=4u l=0.13u m=2        $ two gm pair fingers at 50 uA each
+xm_rv vdio vdio vmid vss sg13_lv_nmos w=4u l=0.13u m=2        $ two fingers at 50 uA each, l=0.13u gives 40 mV more than the pair's l=0.18u for tail headroom
 xm_rh vmid vdio vss vss sg13_lv_nmos w=1u l=0.8u m=2          $ triode, leaves 0.25 V of tail headroom at tt
 
 * line filters

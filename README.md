@@ -73,6 +73,24 @@ make test    # unit tests of the measurements, then signoff run on every configu
 | tankind | `spice/tankind.sp` | lumped 1 nH differential inductor, Q 10 at 6 GHz (the kit has no inductor model) |
 | sakvel | `spice/sakvel.sp` | top level with the wiring estimate between inductor and core |
 
+## Tank loss budget
+
+The loaded Q is set by how much of the tank's loss the cross-coupled pair cancels, so
+the loss per side at 6 GHz is budgeted as below. Q = 1 / (G x 2 pi f x 0.5 nH), so
+Q 10, 25 and 40 need a net conductance of 5.3, 2.1 and 1.3 mS per side.
+
+| Loss per side at 6 GHz | Budget |
+|---|---|
+| Inductor (Q 10) | 5.3 mS |
+| Rails, vias and finger wiring (0.75 ohm in series) | 2.1 mS |
+| Varactor | 0.9 mS or less |
+| Bank with its switch | 0.3 mS or less |
+| Pair, gm drains, followers | 0.5 mS or less |
+
+At code 0 (pair off) the `qtrim` scan at tt reads 7.8 mS per side for the whole tank.
+The bank alone is 0.36 mS at ss_hot in a block run, over its share, which the DAC's
+spare gm covers.
+
 ## Pins
 
 | Pin | Direction | Function |
