@@ -13,6 +13,17 @@ The test current source was connected from tankp to tankn, so it pulled current 
 of tankp and the measured voltage was -Z. The source now pushes current into tankp.
 The RLC case in ``tests/test_tank.py`` drives its node the same way.
 
+Trim scan log split by solver notes
+-----------------------------------
+
+The first whole sign-off run lost ``qtrim`` at ss_cold, ff_cold and one mismatch
+sample at tt: the line ``vtune code 27: 0.579`` came back as
+``vtune code 27: 0.579Note: Starting dynamic gmin stepping``, because ngspice writes its
+notes to stderr and both streams went to one file. ``meas/qtrim.py`` now keeps stderr in
+a file of its own (still searched for errors) and accepts only a plain number after the
+code, so a split line fails the run instead of being misread.
+``tests/test_qtrim.py`` holds that case.
+
 Gain-stage tail left saturation at the slow corners
 ---------------------------------------------------
 
