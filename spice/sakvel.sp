@@ -8,7 +8,6 @@ xfollower vdd vss tankp tankn outp outn sbias follower
 
 * tank inductor, off the core
 xind indp indn vdd tankind
-* wire-load estimate: rails, vias and finger wiring between the inductor ports and the core
-rwire_p indp tankp 0.75
-rwire_n indn tankn 0.75
+* tank rails between the inductor ports and the core
+xrails indp indn tankp tankn core_rails
 .ends sakvel
