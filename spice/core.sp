@@ -6,8 +6,4 @@ xtail tail vss vdd dbias dq0 dq1 dq2 dq3 dq4 dac
 xvar tankp tankn vtune vss varactor
 xband tankp tankn bandsel vdd vss bank
 
-* rail wire load estimate
-cwire_tankp tankp vss 10f  $ wire-load estimate, rail inside the core
-cwire_tankn tankn vss 10f  $ wire-load estimate, rail inside the core
-
 .ends core

@@ -1,6 +1,6 @@
-* core_rails: series resistance of the tank rails between the inductor ports and the core
-* wire-load estimate of rails, vias and finger wiring until the core is drawn
+* core_rails: written by layout/core.py from the drawn rails and vias
+* series resistance per side between the inductor port and the core's devices
 .subckt core_rails indp indn tankp tankn
-r_p indp tankp 0.75
-r_n indn tankn 0.75
+r_p indp tankp 0.2220  $ tankp rail, its vias and the straps to the devices
+r_n indn tankn 0.2235  $ tankn rail, its vias and the straps to the devices
 .ends core_rails
