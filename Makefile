@@ -4,10 +4,10 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: demo test unit signoff pending sim layout picture
+.PHONY: demo test unit signoff pending sim layout extract picture
 
 # whole circuit at the typical corner: enable edge, three tones, gain and selectivity
-demo:
+demo: extract
 	signoff sim signoff/sakvel.toml function --corner tt
 
 test: unit signoff
@@ -19,14 +19,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: pending layout
+signoff: pending extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 # one bench at one corner while designing: make sim BENCH=tuning CORNER=ss_hot
-sim:
+sim: extract
 	signoff sim signoff/sakvel.toml $(BENCH) --corner $(CORNER)
 
 # drawn core and its rails' series resistance, from layout/core.py
@@ -35,6 +35,12 @@ layout:
 	rm -f build/layout/core.gds build/layout/core_rails.sp
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/core.py
 	test -s build/layout/core.gds && test -s build/layout/core_rails.sp
+
+# Magic's netlist of the drawn core with its parallel fingers merged, for every simulation
+extract: layout
+	rm -f build/extracted/core.spice build/layout/core_extracted.spice
+	signoff extract layout/extract.toml core
+	$(PYTHON) layout/fingers.py build/extracted/core.spice build/layout/core_extracted.spice
 
 # picture of the drawn core for the documents
 picture: layout
