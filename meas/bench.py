@@ -5,12 +5,16 @@ import os
 import sys
 from pathlib import Path
 
+import numpy
+
 from . import demod, noise, tank, tones, tuning
 from .data import MeasureError, print_figure, read_columns, read_complex
 
 SOURCE_OHM = 100.0
 WAKE_EDGE_S = 5.025e-9
 OFF_TIMES_NS = (10, 50)
+POWERDOWN_STATES = [(band, code, tune) for band in (0, 1) for code in (0, 31) for tune in (0, 1)]
+POWERDOWN_WINDOW_S = (0.5e-6, 1e-6)
 # an unsettled run reports its own length after the edge as a lower bound, so it must be long
 MIN_WAKE_RUN_S = 80e-9
 
@@ -99,9 +103,43 @@ def post_function(folder):
     print_figure("selectivity_db", 20 * math.log10(gains["f0"] / rejected))
 
 
+def window_average(time, values, start, stop):
+    """Time average of a sampled waveform over [start, stop], by the trapezoid rule."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError("the window lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = numpy.concatenate(([start], time[inside], [stop]))
+    samples = numpy.interp(grid, time, values)
+    return float(numpy.sum((samples[1:] + samples[:-1]) * numpy.diff(grid)) / 2 / (stop - start))
+
+
+def worst_state(currents):
+    """The pin state with the highest current, from a mapping of state to current."""
+    if not currents:
+        raise MeasureError("no pin state was read")
+    return max(currents, key=lambda state: currents[state])
+
+
+def post_powerdown(folder):
+    currents = {}
+    for band, code, tune in POWERDOWN_STATES:
+        time, supply = read_columns(folder / f"powerdown_band{band}_code{code}_vtune{tune}.dat", 2, min_rows=100)
+        # the supply source reads negative while it delivers current
+        currents[(band, code, tune)] = -window_average(time, supply, *POWERDOWN_WINDOW_S) * 1e6
+    for (band, code, tune), current in currents.items():
+        print(f"band {band}, code {code}, vtune {'VDD' if tune else '0 V'}: {current:.4f} uA")
+    band, code, tune = worst_state(currents)
+    print(f"worst state: band {band}, code {code}, vtune {'VDD' if tune else '0 V'}")
+    print_figure("idd_ua", currents[(band, code, tune)])
+
+
 def main(argv):
     if len(argv) != 2:
-        raise MeasureError("usage: python3 -m meas.bench tuning|noise|wake|function")
+        raise MeasureError("usage: python3 -m meas.bench tuning|noise|wake|powerdown|function")
     folder = run_dir()
     name = argv[1]
     if name == "tuning":
@@ -110,6 +148,8 @@ def main(argv):
         post_noise(folder, corner_temp())
     elif name == "wake":
         post_wake(folder)
+    elif name == "powerdown":
+        post_powerdown(folder)
     elif name == "function":
         post_function(folder)
     else:
