@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test unit signoff pending sim
+.PHONY: demo test unit signoff pending sim crossings
 
 # whole circuit at the typical corner: enable edge, three tones, gain and selectivity
 demo:
@@ -26,3 +26,8 @@ signoff: pending
 # one bench at one corner while designing: make sim BENCH=tuning CORNER=ss_hot
 sim:
 	signoff sim signoff/sakvel.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the corner crossings, two at a time, outside CI;
+# the table is left in build/crossings/table.md
+crossings:
+	$(PYTHON) -m meas.crossings --jobs 2

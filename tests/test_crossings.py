@@ -1,0 +1,64 @@
+import pytest
+
+from meas import crossings
+from meas.data import MeasureError
+
+LIMITS = {
+    "spec": [
+        {"name": "noise_figure", "figure": "noise.nf_db", "max": 15},
+        {"name": "q_trimmed", "figure": "qtrim.q_loaded", "min": 25, "max": 40},
+        {"name": "q_trimmed_mismatch", "figure": "qtrim.q_loaded", "min": 25, "max": 40, "samples": 10},
+        {"name": "powerdown_current", "figure": "powerdown.idd_ua", "max": 5, "at": {"temp": 85}},
+        {"name": "power", "figure": "power.power_mw", "max": 12, "corners": ["tt"]},
+    ],
+    "corner": [{"name": "ss_hot", "process": "ss", "vdd": 1.08, "temp": 85, "res": "wcs"}],
+}
+
+
+def test_header_takes_process_and_passives_apart(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    lines = crossings.header(crossings.CROSSINGS["ss_bcs_cold"], -40)
+    text = "\n".join(lines)
+    assert "cornerMOSlv.lib mos_ss" in text
+    assert "cornerRES.lib res_bcs" in text and "cornerCAP.lib cap_bcs" in text
+    assert ".temp -40" in text and ".param vdd=1.08" in text
+    lines = crossings.header(crossings.CROSSINGS["ff_wcs_cold"], -40)
+    assert "mos_ff" in "\n".join(lines) and "res_wcs" in "\n".join(lines)
+
+
+def test_header_needs_the_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MeasureError):
+        crossings.header(crossings.CROSSINGS["ss_cold_1v32"], -40)
+
+
+def test_a_row_at_85_c_moves_only_its_bench():
+    point = crossings.CROSSINGS["ss_cold_1v32"]
+    assert crossings.bench_temp("powerdown", point, LIMITS) == 85
+    assert crossings.bench_temp("noise", point, LIMITS) == -40
+
+
+def test_sign_off_corners_can_be_run_beside_the_crossings():
+    found = crossings.points(LIMITS)
+    assert found["ss_hot"] == {"process": "ss", "vdd": 1.08, "temp": 85, "passives": "wcs"}
+    assert "ff_hot_1v08" in found
+
+
+def test_figures_read_only_whole_numbers():
+    text = "nf_db = 11.04\nq_loaded = 3x\nvtune for 6 GHz: 0.7 V\n  kick_ratio = 1.5e-4  \n"
+    assert crossings.figures(text) == {"nf_db": 11.04, "kick_ratio": 1.5e-4}
+
+
+@pytest.mark.parametrize("value, met", [(24.9, False), (25.1, True), (39.9, True), (40.2, False)])
+def test_judge_holds_both_bounds(value, met):
+    verdicts = crossings.judge("qtrim", {"q_loaded": value}, LIMITS)
+    assert verdicts == [("q_trimmed", value, "25 to 40", met)]
+
+
+def test_judge_fails_a_missing_figure():
+    assert crossings.judge("noise", {}, LIMITS) == [("noise_figure", None, "15", False)]
+
+
+def test_expand_fails_on_a_missing_include(tmp_path):
+    with pytest.raises(MeasureError):
+        crossings.expand(tmp_path / "nothing.sp")
