@@ -16,16 +16,20 @@ ac lin 401 5g 7g
 wrdata wake_ac.dat v(outp,outn)
 destroy all
 
-* settled reference: enabled from the operating point
+* Every transient uses the same maximum step, because the settled run is the reference
+* for the others and trapezoidal integration shifts the tank's center with the step.
+set step = 8p
 option method=trap
+
+* settled reference: enabled from the operating point
 alter @ven[pwl] = [ 0 $vmax 1 $vmax ]
-tran 4p 20n 0 4p
+tran $step 10n 0 $step
 wrdata wake_settled.dat v(outp,outn)
 destroy all
 
-* wake from a settled power-down
+* wake from a settled power-down, read to 70 ns after the edge
 alter @ven[pwl] = [ 0 0 5n 0 5.05n $vmax ]
-tran 4p 90n 0 4p
+tran $step 75.1n 0 $step
 meas tran fast_rise when v(xdut.fast)=$vmax/2 rise=1
 meas tran fast_fall when v(xdut.fast)=$vmax/2 fall=1
 let pulse = (fast_fall - fast_rise) * 1e9
@@ -40,9 +44,9 @@ foreach off 10 50
   set rising = "$&rising"
   set risen = "$&risen"
   alter @ven[pwl] = [ 0 $vmax 5n $vmax 5.05n 0 $rising 0 $risen $vmax ]
-  let stop = rising + 85n
+  let stop = rising + 70.1n
   set stop = "$&stop"
-  tran 4p $stop 0 4p
+  tran $step $stop 0 $step
   meas tran fast_rise when v(xdut.fast)=$vmax/2 rise=1
   meas tran fast_fall when v(xdut.fast)=$vmax/2 fall=1
   let pulse = (fast_fall - fast_rise) * 1e9

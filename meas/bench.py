@@ -15,8 +15,9 @@ WAKE_EDGE_S = 5.025e-9
 OFF_TIMES_NS = (10, 50)
 POWERDOWN_STATES = [(band, code, tune) for band in (0, 1) for code in (0, 31) for tune in (0, 1)]
 POWERDOWN_WINDOW_S = (0.5e-6, 1e-6)
-# an unsettled run reports its own length after the edge as a lower bound, so it must be long
-MIN_WAKE_RUN_S = 80e-9
+# an unsettled run reports its own length after the edge as a lower bound, so it must
+# reach past the specification's 60 ns
+MIN_WAKE_RUN_S = 65e-9
 
 
 def run_dir():

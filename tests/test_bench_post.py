@@ -57,23 +57,24 @@ def write_tone(path, envelope, end, step=4e-12, phase=0.3):
     numpy.savetxt(path, numpy.column_stack([time, voltage]))
 
 
-def write_wake_case(folder, tail_tau, end_after_edge=85e-9):
+def write_wake_case(folder, tail_tau, end_after_edge=70e-9, step=4e-12):
     import numpy
     write_gain(folder / "wake_ac.dat", 6e9, q=10.0)
-    write_tone(folder / "wake_settled.dat", lambda t: 0.1 + 0 * t, 20e-9)
+    write_tone(folder / "wake_settled.dat", lambda t: 0.1 + 0 * t, 10e-9, step)
 
     def rising(edge):
         return lambda t: numpy.where(t < edge, 0.0, 0.1 * (1 - numpy.exp(-(t - edge) / tail_tau)))
 
-    write_tone(folder / "wake_off.dat", rising(bench.WAKE_EDGE_S), bench.WAKE_EDGE_S + end_after_edge)
+    write_tone(folder / "wake_off.dat", rising(bench.WAKE_EDGE_S), bench.WAKE_EDGE_S + end_after_edge, step)
     for off in bench.OFF_TIMES_NS:
         edge = bench.WAKE_EDGE_S + 0.05e-9 + off * 1e-9
-        write_tone(folder / f"wake_off{off}.dat", rising(edge), edge + end_after_edge)
+        write_tone(folder / f"wake_off{off}.dat", rising(edge), edge + end_after_edge, step)
 
 
-def test_wake_post_reads_a_known_exponential(tmp_path, capsys):
+@pytest.mark.parametrize("step", [4e-12, 8e-12])
+def test_wake_post_reads_a_known_exponential(tmp_path, capsys, step):
     # amplitude within 1 dB once exp(-t/tau) < 0.109, that is after 2.22 tau
-    write_wake_case(tmp_path, 5e-9)
+    write_wake_case(tmp_path, 5e-9, step=step)
     bench.post_wake(tmp_path)
     out = capsys.readouterr().out
     value = float(out.split("wake_ns = ")[1])
@@ -85,11 +86,12 @@ def test_wake_post_reports_an_unsettled_run_as_a_lower_bound(tmp_path, capsys):
     bench.post_wake(tmp_path)
     out = capsys.readouterr().out
     assert "not settled" in out
-    assert float(out.split("wake_ns = ")[1]) > 80
+    assert float(out.split("wake_ns = ")[1]) > 60
 
 
-def test_wake_post_refuses_a_short_run(tmp_path):
-    write_wake_case(tmp_path, 5e-9, end_after_edge=40e-9)
+@pytest.mark.parametrize("end_after_edge", [40e-9, 60e-9])
+def test_wake_post_refuses_a_short_run(tmp_path, end_after_edge):
+    write_wake_case(tmp_path, 5e-9, end_after_edge=end_after_edge)
     with pytest.raises(MeasureError):
         bench.post_wake(tmp_path)
 
