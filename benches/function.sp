@@ -11,7 +11,7 @@ vhigh mid2 sn dc 0 sin(0 5m 9g)
 .control
 set num_threads=1
 option method=trap
-tran 2p 80n 0 2p
+tran 4p 80n 0 4p
 wrdata function.dat v(outp,outn) v(inp,inn)
 .endc
 .end
