@@ -228,14 +228,19 @@ def main(argv):
             print(f"{crossing} {name}: " + (entry["error"] or ", ".join(
                 f"{key} = {value:.6g}" for key, value in entry["figures"].items())), flush=True)
 
-    order = {key: index for index, key in enumerate(runs)}
-    results.sort(key=lambda entry: order[(entry["crossing"], entry["bench"])])
+    # a partial run replaces its own entries in the record and keeps the others
+    record = OUT / "results.json"
+    kept = json.loads(record.read_text()) if record.is_file() else []
+    kept = [entry for entry in kept if (entry["crossing"], entry["bench"]) not in runs]
+    order = {key: index for index, key in enumerate(list(CROSSINGS) + list(BENCHES))}
+    merged = sorted(kept + results, key=lambda entry: (order.get(entry["crossing"], len(order)), entry["crossing"],
+                                                       order.get(entry["bench"], len(order))))
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "results.json").write_text(json.dumps(results, indent=1) + "\n")
-    text = table(results)
+    record.write_text(json.dumps(merged, indent=1) + "\n")
+    text = table(merged)
     (OUT / "table.md").write_text(text)
     print(text)
-    bad = [entry for entry in results if entry["error"] or not all(verdict[3] for verdict in entry["verdicts"])]
+    bad = [entry for entry in merged if entry["error"] or not all(verdict[3] for verdict in entry["verdicts"])]
     return 1 if bad else 0
 
 
