@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: demo test unit signoff pending sim layout extract picture
+.PHONY: demo test unit signoff pending sim layout extract picture crossings
 
 # whole circuit at the typical corner: enable edge, three tones, gain and selectivity
 demo: extract
@@ -47,3 +47,8 @@ picture: layout
 	rm -f doc/core_layout.png
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
 	test -s doc/core_layout.png
+
+# each block's shortest bench at the corner crossings, two at a time, outside CI;
+# the table is left in build/crossings/table.md
+crossings: extract
+	$(PYTHON) -m meas.crossings --jobs 2
