@@ -16,8 +16,43 @@ from . import kick, tank, trim
 from .data import MeasureError, print_figure, read_columns, read_complex
 
 CODES = range(32)
+FULL_SCALE = CODES[-1]
 KICK_AT = 1e-9
 ROOT = Path(__file__).resolve().parent.parent
+
+# vtune search
+VTUNE_START = 0.73
+HALF_BRACKET = 4e-3
+WIDENINGS = 8
+RESOLUTION = 1.2e-3
+BISECTIONS = 12
+
+# the three points straddle 6 GHz by 1 MHz, so |Z| falling across them puts the peak below 6 GHz
+PROBE_SWEEP = "ac lin 3 5.999g 6.001g"
+WIDE_SWEEP = "ac lin 401 5g 7g"
+WIDE_CENTER_INDEX = 200
+
+VARACTOR_MODE = "SAKVEL_VARACTOR"
+
+
+class Bench:
+    """What differs between the trim benches: the title, the frame and the tank nodes."""
+
+    def __init__(self, title, frames, extra, tank_nodes, prefix):
+        self.title = title
+        self.frames = frames
+        self.extra = extra
+        self.tankp, self.tankn = tank_nodes
+        self.prefix = prefix
+
+
+QTRIM = Bench(
+    "Sakvel Q trim",
+    ["benches/lib/frame.inc", "benches/lib/enable_high.inc"],
+    ["vin sp sn dc 0 ac 0"],
+    ("xdut.tankp", "xdut.tankn"),
+    "qtrim",
+)
 
 
 def environment():
@@ -41,15 +76,86 @@ def expand(path):
     return lines
 
 
-def circuit(header, netlist):
-    lines = ["Sakvel Q trim", f".include {header}", f".include {netlist}"]
-    lines += expand("benches/lib/frame.inc")
-    lines += expand("benches/lib/enable_high.inc")
-    lines += [
-        "vin sp sn dc 0 ac 0",
-        # current into tankp and out of tankn, so v(tankp, tankn) is +Z
-        "itest xdut.tankn xdut.tankp dc 0 ac 1",
-    ]
+# RF-mode varactor
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def rf_varactor(text):
+    """The netlist with each varactor device drawn finger by finger in the kit's RF mode.
+
+    A device `w=W ng=N m=M` becomes `w=W/N ng=1 m=N*M rfmode=1`, the form in which the
+    kit's RF model shares the gate resistance correctly among the fingers.
+    """
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(r"\s*\.subckt\s+varactor\s", line, re.IGNORECASE)), None)
+    if start is None:
+        raise MeasureError("the netlist has no varactor subcircuit")
+    rewritten = 0
+    for index in range(start + 1, len(lines)):
+        line = lines[index]
+        if re.match(r"\s*\.ends", line, re.IGNORECASE):
+            break
+        if line.lstrip().startswith("+"):
+            raise MeasureError("continued line in the varactor subcircuit")
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or "sg13_lv_nmos" not in [f.lower() for f in fields]:
+            continue
+        params = {}
+        for field in fields:
+            if "=" in field:
+                key, value = field.split("=", 1)
+                params[key.lower()] = value
+        if "rfmode" in params:
+            raise MeasureError(f"varactor device already sets rfmode: {line.strip()}")
+        if "w" not in params:
+            raise MeasureError(f"varactor device has no width: {line.strip()}")
+        fingers = round(spice_number(params.get("ng", "1")))
+        copies = round(spice_number(params.get("m", "1")))
+        width = spice_number(params["w"]) / fingers
+        kept = [field for field in fields if "=" not in field or
+                field.split("=", 1)[0].lower() not in ("w", "ng", "m")]
+        lines[index] = " ".join(kept + [f"w={width * 1e6:.6g}u", "ng=1", f"m={fingers * copies}",
+                                        "rfmode=1"])
+        rewritten += 1
+    else:
+        raise MeasureError("the varactor subcircuit has no .ends")
+    if rewritten == 0:
+        raise MeasureError("the varactor subcircuit holds no MOS device")
+    return "\n".join(lines) + "\n"
+
+
+def varactor_netlist(netlist, folder):
+    """The netlist to simulate: the sign-off's own, or a copy with the RF-mode varactor."""
+    mode = os.environ.get(VARACTOR_MODE, "")
+    if mode == "":
+        print("varactor: quasi-static model")
+        return netlist
+    if mode != "rf":
+        raise MeasureError(f"{VARACTOR_MODE}={mode!r}: only 'rf' is known")
+    copy = folder / "cells_rf_varactor.spice"
+    copy.write_text(rf_varactor(netlist.read_text()))
+    print("varactor: RF mode finger by finger")
+    return copy
+
+
+# decks
+
+def circuit(bench, header, netlist):
+    lines = [bench.title, f".include {header}", f".include {netlist}"]
+    for frame in bench.frames:
+        lines += expand(frame)
+    lines += bench.extra
+    # current into tankp and out of tankn, so v(tankp, tankn) is +Z
+    lines.append(f"itest {bench.tankn} {bench.tankp} dc 0 ac 1")
     return lines
 
 
@@ -61,52 +167,137 @@ def control_start():
     return [".control", "set num_threads=1", "let top = @vsupply[dc]", 'set vmax = "$&top"']
 
 
-def scan_deck(header, netlist):
-    lines = circuit(header, netlist) + control_start()
+def probe(bench, at):
+    """Set vtune to the vector `at`; leaves $below at 1 when the tank peaks below 6 GHz."""
+    return [
+        f'set at = "$&{at}"',
+        "alter vtune_set dc = $at",
+        PROBE_SWEEP,
+        f"let zmag = mag(v({bench.tankp}) - v({bench.tankn}))",
+        "let below = zmag[0] gt zmag[2]",
+        'set below = "$&below"',
+        "destroy all",
+    ]
+
+
+def search_lines(bench, code):
+    """vtune for a 6 GHz center, from a narrow bracket around the previous code's vtune.
+
+    The bracket is widened toward the side that misses 6 GHz, doubling each time, at most
+    WIDENINGS times, and then bisected to RESOLUTION. A code with no bracket echoes a
+    failure and sets `failed`, which stops the scan.
+    """
+    lines = [
+        f"let half = {HALF_BRACKET}",
+        "let lo = $start - half",
+        "if lo < 0",
+        "  let lo = 0",
+        "end",
+        "let hi = $start + half",
+        "if hi > top",
+        "  let hi = top",
+        "end",
+    ]
+    lines += probe(bench, "lo") + ["let lowok = $below"]
+    lines += probe(bench, "hi") + ["let highok = 1 - $below"]
+
+    # widening
+    lines += [
+        "let widen = 0",
+        f"while widen < {WIDENINGS} & (lowok = 0 | highok = 0)",
+        "  let half = half * 2",
+        "  if lowok = 0",
+        "    let hi = lo",
+        "    let highok = 1",
+        "    let lo = lo - half",
+        "    if lo < 0",
+        "      let lo = 0",
+        "    end",
+    ]
+    lines += ["    " + line for line in probe(bench, "lo")]
+    lines += [
+        "    let lowok = $below",
+        "  else",
+        "    let lo = hi",
+        "    let lowok = 1",
+        "    let hi = hi + half",
+        "    if hi > top",
+        "      let hi = top",
+        "    end",
+    ]
+    lines += ["    " + line for line in probe(bench, "hi")]
+    lines += [
+        "    let highok = 1 - $below",
+        "  end",
+        "  let widen = widen + 1",
+        "end",
+    ]
+
+    # bisection
+    lines += [
+        "if lowok = 1 & highok = 1",
+        "  let count = 0",
+        f"  while hi - lo > {RESOLUTION} & count < {BISECTIONS}",
+        "    let mid = (lo + hi) / 2",
+    ]
+    lines += ["    " + line for line in probe(bench, "mid")]
+    lines += [
+        "    if $below = 1",
+        "      let lo = mid",
+        "    else",
+        "      let hi = mid",
+        "    end",
+        "    let count = count + 1",
+        "  end",
+        "  let final = (lo + hi) / 2",
+        '  set start = "$&final"',
+        "  alter vtune_set dc = $start",
+        f'  echo "vtune code {code}: $start"',
+        f"  {WIDE_SWEEP}",
+        f"  wrdata z_code{code}.dat v({bench.tankp},{bench.tankn})",
+        f"  let zreal = real(v({bench.tankp}) - v({bench.tankn}))",
+        f"  let negative = zreal[{WIDE_CENTER_INDEX}] lt 0",
+        '  set negative = "$&negative"',
+        "  destroy all",
+        "  if $negative = 1",
+        "    let unstable = 1",
+        "  end",
+        "else",
+        f'  echo "no bracket for code {code}"',
+        "  let failed = 1",
+        "end",
+    ]
+    return lines
+
+
+def scan_deck(bench, header, netlist):
+    """Codes upward to the first with a negative real part at 6 GHz, then full scale.
+
+    Full scale is scanned even past oscillation because its small-signal conductance
+    gives the spare gm.
+    """
+    lines = circuit(bench, header, netlist) + control_start()
+    lines += [f"set start = {VTUNE_START}", "let failed = 0", "let unstable = 0"]
     for code in CODES:
-        lines += code_lines(code)
-        lines += [
-            "set lo = 0",
-            "set hi = $vmax",
-            "let step = 0",
-            "while step < 9",
-            "  let mid = ($lo + $hi) / 2",
-            '  set mid = "$&mid"',
-            "  alter vtune_set dc = $mid",
-            "  ac lin 101 5.5g 6.5g",
-            "  let z = mag(v(xdut.tankp) - v(xdut.tankn))",
-            "  meas ac fpeak max_at z",
-            "  if fpeak < 6e9",
-            "    set lo = $mid",
-            "  else",
-            "    set hi = $mid",
-            "  end",
-            "  destroy all",
-            "  let step = step + 1",
-            "end",
-            "let final = ($lo + $hi) / 2",
-            'set final = "$&final"',
-            "alter vtune_set dc = $final",
-            f'echo "vtune code {code}: $final"',
-            "ac lin 401 5g 7g",
-            f"wrdata z_code{code}.dat v(xdut.tankp,xdut.tankn)",
-            "destroy all",
-        ]
+        condition = "failed = 0" if code == FULL_SCALE else "failed = 0 & unstable = 0"
+        lines += [f"* code {code}", f"if {condition}"]
+        lines += ["  " + line for line in code_lines(code) + search_lines(bench, code)]
+        lines.append("end")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def kick_deck(header, netlist, runs):
-    lines = circuit(header, netlist)
+def kick_deck(bench, header, netlist, runs):
+    lines = circuit(bench, header, netlist)
     # 70 uA for 100 ps puts 7 fC across the tank, about 10 mV differential
-    lines.append("ikick xdut.tankp xdut.tankn pulse(0 70u 1n 10p 10p 90p 1)")
+    lines.append(f"ikick {bench.tankp} {bench.tankn} pulse(0 70u 1n 10p 10p 90p 1)")
     lines += control_start() + ["option method=trap"]
     for code, vtune in runs:
         lines += code_lines(code)
         lines += [
             f"alter vtune_set dc = {vtune}",
             "tran 2p 27n 0 2p",
-            f"wrdata kick_code{code}.dat v(xdut.tankp,xdut.tankn)",
+            f"wrdata kick_code{code}.dat v({bench.tankp},{bench.tankn})",
             "destroy all",
         ]
     lines += [".endc", ".end"]
@@ -128,40 +319,89 @@ def ngspice(deck_path, log_path):
 
 
 def vtunes(log_text):
-    found = {int(code): float(value) for code, value in
-             re.findall(r"^vtune code (\d+): ([-+0-9.eE]+)$", log_text, re.MULTILINE)}
-    if sorted(found) != list(CODES):
-        raise MeasureError("the scan log lacks the vtune of some codes")
+    """vtune of each scanned code. Code 0 and an unbroken run of codes upward are required."""
+    failed = re.search(r"^no bracket for code (\d+)$", log_text, re.MULTILINE)
+    if failed:
+        raise MeasureError(f"no vtune brackets 6 GHz at code {failed.group(1)}")
+    found = {}
+    for line in log_text.splitlines():
+        if not line.startswith("vtune code"):
+            continue
+        match = re.fullmatch(r"vtune code (\d+): ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", line)
+        if not match:
+            raise MeasureError(f"unreadable scan log line: {line!r}")
+        code = int(match.group(1))
+        if code in found:
+            raise MeasureError(f"code {code} appears twice in the scan log")
+        found[code] = float(match.group(2))
+    codes = sorted(found)
+    upward = [code for code in codes if code != FULL_SCALE]
+    if 0 not in found or upward != list(range(len(upward))):
+        raise MeasureError(f"the scan log holds codes {codes}, not a run upward from code 0")
+    if codes[-1] > FULL_SCALE:
+        raise MeasureError(f"the scan log holds code {codes[-1]}, outside the DAC")
     return found
 
 
-def main():
-    header, netlist, folder = environment()
-    deck = folder / "qtrim_scan.sp"
-    deck.write_text(scan_deck(header, netlist))
-    log = ngspice(deck, folder / "qtrim_scan.log")
-    settings = vtunes(log)
-
+def analyse_codes(folder, settings):
+    """Tank results upward from code 0 to the first unstable code, and at full scale."""
     scan = []
     for code in CODES:
-        result = tank.analyse(*read_complex(folder / f"z_code{code}.dat"))
-        entry = {"code": code, "q": result["q"], "re_z": result["re_z"], "f0": result["f0"]}
+        if code not in settings:
+            raise MeasureError(f"code {code} was not scanned, and no code below it oscillates")
+        entry = analyse_code(folder, code, settings[code])
         scan.append(entry)
-        verdict = "stable" if result["stable"] else "oscillates"
-        print(f"code {code}: vtune {settings[code]:.3f} V, center {result['f0'] / 1e9:.4f} GHz, "
-              f"Q {result['q']:.2f}, Re(Z) {result['re_z']:.1f} ohm, "
-              f"G {trim.net_conductance_ms(result['re_z']):.3f} mS, {verdict}")
-        if not result["stable"]:
+        if entry["re_z"] <= 0:
             break
+    full = scan[-1] if scan[-1]["code"] == FULL_SCALE else None
+    if full is None and FULL_SCALE in settings:
+        full = analyse_code(folder, FULL_SCALE, settings[FULL_SCALE], "full scale")
+    return scan, full
+
+
+def analyse_code(folder, code, vtune, label=None):
+    result = tank.analyse(*read_complex(folder / f"z_code{code}.dat"))
+    verdict = "stable" if result["stable"] else "oscillates"
+    print(f"{label or 'code'} {code}: vtune {vtune:.4f} V, center {result['f0'] / 1e9:.4f} GHz, "
+          f"Q {result['q']:.2f}, Re(Z) {result['re_z']:.1f} ohm, "
+          f"G {trim.net_conductance_ms(result['re_z']):.3f} mS, {verdict}")
+    return {"code": code, "q": result["q"], "re_z": result["re_z"], "f0": result["f0"]}
+
+
+def report_margin(scan, choice, full):
+    window = [entry["code"] for entry in scan if entry["re_z"] > 0
+              and trim.Q_WINDOW[0] <= entry["q"] <= trim.Q_WINDOW[1]]
+    first = choice["first_unstable"]
+    words = [f"codes in window {','.join(map(str, window)) or 'none'}",
+             "Q " + ",".join(f"{entry['q']:.1f}" for entry in scan if entry["code"] in window),
+             f"first oscillating code {first if first is not None else 'none'}"]
+    if full is None:
+        raise MeasureError("full scale was not scanned")
+    spare = trim.spare_gm(scan, full)
+    words.append(f"gm at full scale {spare['gm_full_ms']:.2f} mS, {spare['gm_needed_ms']:.2f} mS "
+                 f"needed for Q {trim.Q_WINDOW[1]:.0f}, spare {spare['spare_ms']:.2f} mS "
+                 f"({spare['ratio']:.2f} times)")
+    print("margin: " + "; ".join(words))
+
+
+def run(bench):
+    header, netlist, folder = environment()
+    netlist = varactor_netlist(netlist, folder)
+    deck = folder / f"{bench.prefix}_scan.sp"
+    deck.write_text(scan_deck(bench, header, netlist))
+    settings = vtunes(ngspice(deck, folder / f"{bench.prefix}_scan.log"))
+
+    scan, full = analyse_codes(folder, settings)
     choice = trim.choose(scan)
+    report_margin(scan, choice, full)
     if choice["step_ms"] is None:
         raise MeasureError("no code above the chosen one was scanned")
     code = choice["code"]
     kicked = [code, code + 1]
 
-    deck = folder / "qtrim_kick.sp"
-    deck.write_text(kick_deck(header, netlist, [(c, settings[c]) for c in kicked]))
-    ngspice(deck, folder / "qtrim_kick.log")
+    deck = folder / f"{bench.prefix}_kick.sp"
+    deck.write_text(kick_deck(bench, header, netlist, [(c, settings[c]) for c in kicked]))
+    ngspice(deck, folder / f"{bench.prefix}_kick.log")
     ratios = []
     for kicked_code in kicked:
         time, voltage = read_columns(folder / f"kick_code{kicked_code}.dat", 2, min_rows=100)
@@ -177,9 +417,13 @@ def main():
     print_figure("codes_in_window", choice["codes_in_window"])
 
 
-if __name__ == "__main__":
+def main(bench=QTRIM):
     try:
-        main()
+        run(bench)
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

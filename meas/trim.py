@@ -49,3 +49,26 @@ def choose(scan, target=Q_TARGET, window=Q_WINDOW):
         "codes_in_window": in_window,
         "step_ms": step,
     }
+
+
+def spare_gm(scan, full, q_limit=Q_WINDOW[1]):
+    """gm of the pair at full scale against the gm needed for Q `q_limit`.
+
+    gm is the code-0 conductance less the code's net conductance. The net conductance for
+    Q `q_limit` comes from the stable code whose Q is nearest it, with Q times G held
+    constant, since the tank's capacitance barely moves between neighbouring codes.
+    """
+    if not scan or scan[0]["code"] != 0:
+        raise MeasureError("the scan does not start at code 0")
+    stable = [entry for entry in scan if entry["re_z"] > 0]
+    if not stable or stable[0]["code"] != 0:
+        raise MeasureError("code 0 is not stable")
+    near = min(stable, key=lambda entry: abs(entry["q"] - q_limit))
+    g_zero = net_conductance_ms(scan[0]["re_z"])
+    g_needed = net_conductance_ms(near["re_z"]) * near["q"] / q_limit
+    gm_full = g_zero - net_conductance_ms(full["re_z"])
+    gm_needed = g_zero - g_needed
+    if gm_needed <= 0:
+        raise MeasureError(f"code 0 already reaches Q {q_limit:.0f}")
+    return {"gm_full_ms": gm_full, "gm_needed_ms": gm_needed,
+            "spare_ms": gm_full - gm_needed, "ratio": gm_full / gm_needed}

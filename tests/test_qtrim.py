@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -22,13 +23,37 @@ def test_vtunes_refuse_a_line_split_by_a_note():
         qtrim.vtunes(text)
 
 
+def test_vtunes_accept_a_scan_cut_short_with_full_scale():
+    values = {code: 0.7 for code in range(25)}
+    values[31] = 0.71
+    assert qtrim.vtunes(scan_log(values)) == pytest.approx(values)
+
+
+@pytest.mark.parametrize("codes", [[0, 1, 3], [1, 2, 3], [31], [0, 1, 32]])
+def test_vtunes_refuse_a_gap(codes):
+    with pytest.raises(MeasureError):
+        qtrim.vtunes(scan_log({code: 0.7 for code in codes}))
+
+
+def test_vtunes_refuse_a_missing_bracket():
+    text = scan_log({0: 0.7, 1: 0.7}) + "no bracket for code 2\n"
+    with pytest.raises(MeasureError, match="code 2"):
+        qtrim.vtunes(text)
+
+
+def test_vtunes_refuse_a_repeated_code():
+    text = scan_log({0: 0.7, 1: 0.7}) + "vtune code 1: 0.8\n"
+    with pytest.raises(MeasureError):
+        qtrim.vtunes(text)
+
+
 def test_code_lines_set_each_bit():
     lines = qtrim.code_lines(0b10110)
     assert lines == [f"alter vq{bit} dc = {value} * $vmax" for bit, value in enumerate([0, 1, 1, 0, 1])]
 
 
 def test_scan_deck_has_every_code_and_no_nested_include():
-    deck = qtrim.scan_deck(Path("/h.spice"), Path("/n.spice"))
+    deck = qtrim.scan_deck(qtrim.QTRIM, Path("/h.spice"), Path("/n.spice"))
     assert all(f"wrdata z_code{code}.dat" in deck for code in qtrim.CODES)
     includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
     assert includes == [".include /h.spice", ".include /n.spice"]
@@ -40,3 +65,103 @@ def test_environment_must_be_set(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasureError):
         qtrim.environment()
+
+
+# vtune search on a junction-tuned tank
+
+def junction(cjo, volts):
+    return cjo / math.sqrt(1 + volts / 0.7)
+
+
+def vtune_for_6ghz(c_fixed, cjo, bit4):
+    """vtune that puts the tank of tests/cases/tuned_tank.inc at 6 GHz, by bisection."""
+    needed = 1 / ((2 * math.pi * 6e9) ** 2 * 1e-9)
+    low, high = 0.0, 1.2
+    for _ in range(60):
+        middle = (low + high) / 2
+        total = c_fixed + junction(cjo, middle) + junction(0.1e-12, 1.2 * bit4)
+        low, high = (middle, high) if total > needed else (low, middle)
+    return (low + high) / 2
+
+
+def search(tmp_path, c_fixed, cjo):
+    frame = tmp_path / "tuned_tank.inc"
+    text = (Path(__file__).parent / "cases" / "tuned_tank.inc").read_text()
+    frame.write_text(text.replace("C_FIXED", str(c_fixed)).replace("CJO_TUNE", str(cjo)))
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* no models\n")
+    netlist.write_text("* no cells\n")
+    bench = qtrim.Bench("tuned tank", [str(frame)], [], ("a", "b"), "tank")
+    deck = tmp_path / "scan.sp"
+    deck.write_text(qtrim.scan_deck(bench, header, netlist))
+    return qtrim.vtunes(qtrim.ngspice(deck, tmp_path / "scan.log"))
+
+
+def test_search_follows_the_tank_across_codes(tmp_path):
+    found = search(tmp_path, 0.25e-12, 0.5e-12)
+    assert sorted(found) == list(qtrim.CODES)
+    # code 16 moves the answer by about 0.27 V, far outside the first bracket
+    for code in (0, 15, 16, 31):
+        expected = vtune_for_6ghz(0.25e-12, 0.5e-12, code >> 4)
+        assert found[code] == pytest.approx(expected, abs=qtrim.RESOLUTION)
+    assert found[15] - found[16] > 0.2
+
+
+def test_search_fails_when_6ghz_is_out_of_reach(tmp_path):
+    with pytest.raises(MeasureError, match="code 0"):
+        search(tmp_path, 0.6e-12, 0.5e-12)
+
+
+# RF-mode varactor
+
+VARACTOR = """* varactor
+.subckt varactor tankp tankn vtune vss
+xm_varp vtune tankp vtune vss sg13_lv_nmos w=256u l=0.25u ng=128
+xm_varn vtune tankn vtune vss sg13_lv_nmos w=96u l=0.18u ng=32 m=2
+.ends varactor
+.subckt bank tankp tankn bandsel vdd vss
+xm_bank swp bandsel swn vss sg13_lv_nmos w=480u l=0.13u ng=120
+.ends bank
+"""
+
+
+def test_rf_varactor_goes_finger_by_finger():
+    lines = qtrim.rf_varactor(VARACTOR).splitlines()
+    assert lines[2] == "xm_varp vtune tankp vtune vss sg13_lv_nmos l=0.25u w=2u ng=1 m=128 rfmode=1"
+    assert lines[3] == "xm_varn vtune tankn vtune vss sg13_lv_nmos l=0.18u w=3u ng=1 m=64 rfmode=1"
+    # devices outside the varactor stay as they were
+    assert lines[6] == "xm_bank swp bandsel swn vss sg13_lv_nmos w=480u l=0.13u ng=120"
+
+
+@pytest.mark.parametrize("text", [
+    VARACTOR.replace(".subckt varactor", ".subckt tuner"),
+    VARACTOR.replace("ng=128", "ng=128 rfmode=1"),
+    ".subckt varactor tankp tankn vtune vss\nc1 tankp vss 1p\n.ends varactor\n",
+    ".subckt varactor tankp tankn vtune vss\nxm_varp vtune tankp vtune vss sg13_lv_nmos w=256u l=0.25u ng=128\n",
+])
+def test_rf_varactor_refuses_what_it_cannot_rewrite(text):
+    with pytest.raises(MeasureError):
+        qtrim.rf_varactor(text)
+
+
+def test_varactor_mode_must_be_known(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(VARACTOR)
+    monkeypatch.setenv(qtrim.VARACTOR_MODE, "RF")
+    with pytest.raises(MeasureError):
+        qtrim.varactor_netlist(netlist, tmp_path)
+    monkeypatch.setenv(qtrim.VARACTOR_MODE, "rf")
+    assert "rfmode=1" in qtrim.varactor_netlist(netlist, tmp_path).read_text()
+    monkeypatch.delenv(qtrim.VARACTOR_MODE)
+    assert qtrim.varactor_netlist(netlist, tmp_path) == netlist
+
+
+@pytest.mark.parametrize("text, value", [("256u", 256e-6), ("0.25u", 0.25e-6), ("128", 128.0),
+                                         ("1.5meg", 1.5e6), ("2e-6", 2e-6)])
+def test_spice_number(text, value):
+    assert qtrim.spice_number(text) == pytest.approx(value)
+
+
+def test_spice_number_refuses_garbage():
+    with pytest.raises(MeasureError):
+        qtrim.spice_number("u2")
