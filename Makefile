@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test unit signoff pending sim
+.PHONY: demo test unit signoff pending sim margin
 
 # whole circuit at the typical corner: enable edge, three tones, gain and selectivity
 demo:
@@ -26,3 +26,11 @@ signoff: pending
 # one bench at one corner while designing: make sim BENCH=tuning CORNER=ss_hot
 sim:
 	signoff sim signoff/sakvel.toml $(BENCH) --corner $(CORNER)
+
+# trim scan with the varactor in the kit's RF mode, finger by finger, where the trim margin is thinnest
+margin:
+	SAKVEL_VARACTOR=rf signoff sim signoff/sakvel.toml qtrim --corner ss_hot,ff_cold --schematic --samples 0 -j 2 --out build/margin
+	@for corner in ss_hot ff_cold; do \
+		line=$$(grep -h '^margin: ' build/margin/spec/qtrim/$$corner/command.log) || exit 1; \
+		echo "$$corner: $${line#margin: }"; \
+	done

@@ -14,6 +14,6 @@ xm_upp swp bandsel vdd vdd sg13_lv_pmos w=0.5u l=1u    $ weak, only holds DC
 xm_upn swn bandsel vdd vdd sg13_lv_pmos w=0.5u l=1u    $ weak, only holds DC
 
 * fixed capacitance
-xc_fixed tankp tankn cap_cmim w=10.75u l=10.75u  $ 0.35 pF per side, sets the top of the high band
+xc_fixed tankp tankn cap_cmim w=7.2u l=7.2u  $ 0.16 pF per side, sets the top of the high band with 40 fF per side of drawn rails to come
 
 .ends bank
