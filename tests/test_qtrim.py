@@ -165,3 +165,15 @@ def test_spice_number(text, value):
 def test_spice_number_refuses_garbage():
     with pytest.raises(MeasureError):
         qtrim.spice_number("u2")
+
+
+def test_core_deck_probes_the_core_rails_and_brings_no_cell_of_its_own():
+    from meas import coretrim
+
+    deck = qtrim.scan_deck(coretrim.CORETRIM, Path("/h.spice"), Path("/n.spice"))
+    assert "itest tankn tankp dc 0 ac 1" in deck
+    assert "wrdata z_code0.dat v(tankp,tankn)" in deck
+    assert "xdut." not in deck
+    assert not [line for line in deck.splitlines() if line.lower().startswith(".include spice")]
+    for pin in ["vtune_set", "vsupply", "idbias"] + [f"vq{bit}" for bit in range(5)]:
+        assert any(line.startswith(pin + " ") for line in deck.splitlines())
