@@ -5,8 +5,9 @@ vsupply vdd 0 {vdd}
 vtune_set vtune_src 0 0.73
 rtune vtune_src vtune 1k
 
-* bank off, so the high band, which holds 6 GHz at every corner
-vbandsel bandsel_src 0 0
+* bank on, so the low band. The gain stage and followers are not here to load the tank,
+* and without their capacitance the high band no longer reaches down to 6 GHz at ss_hot.
+vbandsel bandsel_src 0 {vdd}
 rbandsel bandsel_src bandsel 1k
 
 * code pins through 1 kohm, set by the scan
