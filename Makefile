@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: demo test unit signoff pending sim layout extract picture crossings
+.PHONY: demo test unit signoff pending sim layout extract picture crossings margin
 
 # whole circuit at the typical corner: enable edge, three tones, gain and selectivity
 demo: extract
@@ -52,3 +52,11 @@ picture: layout
 # the table is left in build/crossings/table.md
 crossings: extract
 	$(PYTHON) -m meas.crossings --jobs 2
+
+# trim scan with the varactor in the kit's RF mode, finger by finger, where the trim margin is thinnest
+margin: extract
+	SAKVEL_VARACTOR=rf signoff sim signoff/sakvel.toml qtrim --corner ss_hot,ff_cold --schematic --samples 0 -j 2 --out build/margin
+	@for corner in ss_hot ff_cold; do \
+		line=$$(grep -h '^margin: ' build/margin/spec/qtrim/$$corner/command.log) || exit 1; \
+		echo "$$corner: $${line#margin: }"; \
+	done
