@@ -31,7 +31,6 @@ VARACTOR_ROW_FINGERS = 32
 
 # band bank (spice/bank.sp)
 BANK_CAP_SIDE = 17.5
-FIXED_CAP_SIDE = 7.2
 BANK_SWITCH_FINGERS = 120
 BANK_SWITCH_FINGER_W = 4.0
 BANK_SWITCH_L = 0.13
@@ -687,29 +686,7 @@ for side in ("p", "n"):
     taps[side].append(((plate[1] + plate[3]) / 2, [name]))
 cap_top = y_cap + BANK_CAP_SIDE + 0.6
 
-# fixed capacitor across the rails: top plate on tankp through a tab off the left rail,
-# bottom plate out to the right under the tankn rail
-y_fixed = cap_top + 0.9
-fixed = pcell("cmim", w=um(FIXED_CAP_SIDE), l=um(FIXED_CAP_SIDE))
-xf = -FIXED_CAP_SIDE / 2
-place(fixed, xf, y_fixed)
-inner = plate_of(fixed)
-plate = (xf + inner[0], y_fixed + inner[1], xf + inner[2], y_fixed + inner[3])
-tab = (rail_x["p"][1], plate[1] - 0.5, rail_x["n"][0] - 2.0, plate[3] + 0.5)
-rect("TopMetal2", *tab)
-cuts_p = {"TopVia2": via_fill("TopVia2", plate[0], plate[1], tab[2], plate[3])}
-pad_x = (plate[2] + 1.8, plate[2] + 5.8)
-rect("Metal5", -xf, y_fixed, pad_x[1] + 0.4, y_fixed + FIXED_CAP_SIDE)
-rect("TopMetal1", pad_x[0], y_fixed, pad_x[1], y_fixed + FIXED_CAP_SIDE)
-cuts_n = {"TopVia1": via_fill("TopVia1", pad_x[0], y_fixed, pad_x[1], y_fixed + FIXED_CAP_SIDE),
-          "TopVia2": via_fill("TopVia2", pad_x[0], y_fixed, pad_x[1], y_fixed + FIXED_CAP_SIDE)}
-for side, cuts in (("p", cuts_p), ("n", cuts_n)):
-    name = f"fixed_{side}"
-    # across the rails, so each side sees twice the capacitance to the virtual ground
-    ledgers[side].load(name, 2 * MIM_DENSITY * (FIXED_CAP_SIDE * 1e-6) ** 2)
-    ledgers[side].cuts(cuts, [name], VIA_OHMS)
-    taps[side].append((y_fixed + FIXED_CAP_SIDE / 2, [name]))
-core_top = y_fixed + FIXED_CAP_SIDE + 1.5
+core_top = cap_top + 1.5
 
 # rails from the top edge, where the inductor's ports land, down past the pair's straps
 rail_bottom = strap_n[0]

@@ -1,4 +1,4 @@
-* bank: switched MIM band bank and fixed differential MIM
+* bank: switched MIM band bank
 .subckt bank tankp tankn bandsel vdd vss
 
 * switched capacitors
@@ -12,8 +12,5 @@ xm_downp swp bandsel vss vss sg13_lv_nmos w=0.5u l=1u  $ weak, only holds DC
 xm_downn swn bandsel vss vss sg13_lv_nmos w=0.5u l=1u  $ weak, only holds DC
 xm_upp swp bandsel vdd vdd sg13_lv_pmos w=0.5u l=1u    $ weak, only holds DC
 xm_upn swn bandsel vdd vdd sg13_lv_pmos w=0.5u l=1u    $ weak, only holds DC
-
-* fixed capacitance
-xc_fixed tankp tankn cap_cmim w=7.2u l=7.2u  $ 0.16 pF per side, sets the top of the high band with 40 fF per side of drawn rails to come
 
 .ends bank
