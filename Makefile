@@ -53,9 +53,9 @@ picture: layout
 crossings: extract
 	$(PYTHON) -m meas.crossings --jobs 2
 
-# trim scan with the varactor in the kit's RF mode, finger by finger, where the trim margin is thinnest
+# trim scan on the extracted core with the varactor in the kit's RF mode, finger by finger, at the corners where the trim margin is thinnest
 margin: extract
-	SAKVEL_VARACTOR=rf signoff sim signoff/sakvel.toml qtrim --corner ss_hot,ff_cold --schematic --samples 0 -j 2 --out build/margin
+	SAKVEL_VARACTOR=rf signoff sim signoff/sakvel.toml qtrim --corner ss_hot,ff_cold --samples 0 -j 2 --out build/margin
 	@for corner in ss_hot ff_cold; do \
 		line=$$(grep -h '^margin: ' build/margin/spec/qtrim/$$corner/command.log) || exit 1; \
 		echo "$$corner: $${line#margin: }"; \

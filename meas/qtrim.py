@@ -89,48 +89,66 @@ def spice_number(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def rf_varactor(text):
-    """The netlist with each varactor device drawn finger by finger in the kit's RF mode.
+def rf_device(line):
+    """One MOS line as `w=W/N ng=1 m=N*M rfmode=1`, the form in which the kit's RF model
+    shares the gate resistance correctly among the fingers."""
+    fields = line.split()
+    params = {}
+    for field in fields:
+        if "=" in field:
+            key, value = field.split("=", 1)
+            params[key.lower()] = value
+    if "rfmode" in params:
+        raise MeasureError(f"varactor device already sets rfmode: {line.strip()}")
+    if "w" not in params:
+        raise MeasureError(f"varactor device has no width: {line.strip()}")
+    fingers = round(spice_number(params.get("ng", "1")))
+    copies = round(spice_number(params.get("m", "1")))
+    width = spice_number(params["w"]) / fingers
+    kept = [field for field in fields if "=" not in field or
+            field.split("=", 1)[0].lower() not in ("w", "ng", "m")]
+    return " ".join(kept + [f"w={width * 1e6:.6g}u", "ng=1", f"m={fingers * copies}", "rfmode=1"])
 
-    A device `w=W ng=N m=M` becomes `w=W/N ng=1 m=N*M rfmode=1`, the form in which the
-    kit's RF model shares the gate resistance correctly among the fingers.
+
+def subcircuit(lines, name):
+    """Index range of the body of subcircuit `name`."""
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{name}\s", line, re.IGNORECASE)), None)
+    if start is None:
+        return None
+    for index in range(start + 1, len(lines)):
+        if re.match(r"\s*\.ends", lines[index], re.IGNORECASE):
+            return range(start + 1, index)
+    raise MeasureError(f"the {name} subcircuit has no .ends")
+
+
+def rf_varactor(text):
+    """The netlist with each varactor device in the kit's RF mode, finger by finger.
+
+    On the schematic that is every MOS of the varactor subcircuit. On the extracted core,
+    which has no such subcircuit, it is every MOS whose drain and source are both on vtune.
     """
     lines = text.splitlines()
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(r"\s*\.subckt\s+varactor\s", line, re.IGNORECASE)), None)
-    if start is None:
-        raise MeasureError("the netlist has no varactor subcircuit")
+    body = subcircuit(lines, "varactor")
+    extracted = body is None
+    if extracted:
+        body = subcircuit(lines, "core")
+        if body is None:
+            raise MeasureError("the netlist has neither a varactor nor a core subcircuit")
     rewritten = 0
-    for index in range(start + 1, len(lines)):
+    for index in body:
         line = lines[index]
-        if re.match(r"\s*\.ends", line, re.IGNORECASE):
-            break
         if line.lstrip().startswith("+"):
-            raise MeasureError("continued line in the varactor subcircuit")
+            raise MeasureError("continued line in the varactor's subcircuit")
         fields = line.split()
         if not fields or fields[0].startswith("*") or "sg13_lv_nmos" not in [f.lower() for f in fields]:
             continue
-        params = {}
-        for field in fields:
-            if "=" in field:
-                key, value = field.split("=", 1)
-                params[key.lower()] = value
-        if "rfmode" in params:
-            raise MeasureError(f"varactor device already sets rfmode: {line.strip()}")
-        if "w" not in params:
-            raise MeasureError(f"varactor device has no width: {line.strip()}")
-        fingers = round(spice_number(params.get("ng", "1")))
-        copies = round(spice_number(params.get("m", "1")))
-        width = spice_number(params["w"]) / fingers
-        kept = [field for field in fields if "=" not in field or
-                field.split("=", 1)[0].lower() not in ("w", "ng", "m")]
-        lines[index] = " ".join(kept + [f"w={width * 1e6:.6g}u", "ng=1", f"m={fingers * copies}",
-                                        "rfmode=1"])
+        if extracted and not (fields[1] == fields[3] == "vtune"):
+            continue
+        lines[index] = rf_device(line)
         rewritten += 1
-    else:
-        raise MeasureError("the varactor subcircuit has no .ends")
     if rewritten == 0:
-        raise MeasureError("the varactor subcircuit holds no MOS device")
+        raise MeasureError("no varactor device found")
     return "\n".join(lines) + "\n"
 
 

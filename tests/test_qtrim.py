@@ -177,3 +177,29 @@ def test_core_deck_probes_the_core_rails_and_brings_no_cell_of_its_own():
     assert not [line for line in deck.splitlines() if line.lower().startswith(".include spice")]
     for pin in ["vtune_set", "vsupply", "idbias"] + [f"vq{bit}" for bit in range(5)]:
         assert any(line.startswith(pin + " ") for line in deck.splitlines())
+
+
+EXTRACTED = """* core, extracted by the project
+.subckt core vdd vss tankp tankn vtune bandsel dq0 dq1 dq2 dq3 dq4 dbias
+X0 vtune tankp vtune vss sg13_lv_nmos w=2u l=0.18u pre_layout=0 ad=5.8e-13 pd=5.8e-06 as=5.8e-13 ps=5.8e-06 m=208
+X1 tail tankp tankn vss sg13_lv_nmos w=2u l=0.13u pre_layout=0 ad=4.1e-13 pd=2.6e-06 as=3.8e-13 ps=2.4e-06 m=36
+X2 vtune tankn vtune vss sg13_lv_nmos w=2u l=0.18u pre_layout=0 ad=1.9e-13 pd=1.2e-06 as=1.9e-13 ps=1.2e-06 m=208
+Cw0 tankp vtune 2.1e-14
+.ends core
+"""
+
+
+def test_rf_varactor_on_the_extracted_core_takes_the_vtune_devices():
+    lines = qtrim.rf_varactor(EXTRACTED).splitlines()
+    assert lines[2].endswith("w=2u ng=1 m=208 rfmode=1")
+    assert lines[2].startswith("X0 vtune tankp vtune vss sg13_lv_nmos l=0.18u pre_layout=0")
+    assert lines[4].endswith("w=2u ng=1 m=208 rfmode=1")
+    # the pair and the wiring stay as they were
+    assert lines[3] == EXTRACTED.splitlines()[3]
+    assert lines[5] == "Cw0 tankp vtune 2.1e-14"
+
+
+def test_rf_varactor_on_a_core_without_varactor_devices_fails():
+    text = "\n".join(line for line in EXTRACTED.splitlines() if "vtune tank" not in line)
+    with pytest.raises(MeasureError, match="no varactor"):
+        qtrim.rf_varactor(text)
