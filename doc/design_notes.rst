@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and fix. Figures are
-from schematic runs of ``signoff sim`` or from plain ngspice runs of one block, as
-stated.
+Failures met while building the design, each with its cause and fix. Figures are from
+runs of ``signoff sim`` on the schematic or on the extracted core, or from plain ngspice
+runs of one block, as stated. The first-cut notes come first, then those of the drawn
+core.
 
 Tank test current had the wrong sign
 ------------------------------------
@@ -45,8 +46,9 @@ High band short of capacitance range
 ------------------------------------
 
 The varactor and the switched MIM alone left the high band's lowest capacitance per
-side about 0.6 pF short of the plan's figure. A fixed MIM across the rails in ``bank``
-now supplies it.
+side about 0.6 pF short of the plan's figure. In the first cut a fixed MIM across the
+rails in ``bank`` supplied it. The drawn core's own capacitance has since taken its
+place (see the high band after extraction, below).
 
 Magnitude of a differential node in a measure
 ---------------------------------------------
@@ -60,98 +62,153 @@ Demodulator amplitude error from coarse samples
 A tone sampled every 5 ps (33 points per cycle at 6 GHz) read 0.3 % low after linear
 resampling, which moved a 1 dB settling time by 8 ns in the slow-tail test. The wake
 bench takes its final values from the settled run through the same demodulator and
-time step, so the error cancels, and its transients use a 4 ps maximum step.
+time step, so the error cancels. Its transients now run at an 8 ps step: at tt and
+ss_cold wake_ns moved by less than 0.01 ns against the 4 ps runs. At 8 ps the
+trapezoidal rule shifts the tank center by about 0.8 %, inside the bench's own 1 %
+center tolerance, which is why a coarser step was not taken.
 
-Long wake and function runs
----------------------------
+Varactor loss in the kit's RF mode
+----------------------------------
 
-The first ``wake`` deck took 10 minutes at tt (five transients of up to 175 ns at 4 ps)
-and ``function`` 3 minutes (100 ns at 2 ps). The runs were cut to what the figures need:
-wake-up is read to 85 ns after each edge with off times of 10 ns and 50 ns, and the
-tones are read over 50 to 80 ns.
+The default MOS model is quasi-static, and a plain drawn varactor extracts into it, so no
+signed-off run sees the varactor's channel resistance. In the kit's RF mode, finger by
+finger, the first-cut varactor (l=0.25u, 128 fingers of 2 um) lost 1.93 mS per side at
+its 6 GHz bias at ss_hot, which moved the trim window up by about five codes. At
+l=0.18u with 208 fingers of 2 um the swing is the same (501 fF per side at ss_hot) and
+the peak loss falls to 1.31 mS, read from a plain ngspice run of the varactor alone at
+the kit's corner libraries. The shorter channel was taken before any change to the DAC.
 
-Bench run times
----------------
-
-CPU time of one run at tt with ``signoff sim``, one ngspice thread each. ``qtrim`` runs
-once per corner and ten more times for the mismatch samples at tt, and the planted
-one-shot fault reruns ``wake`` at every corner, so a whole ``signoff run`` takes about
-75 minutes of CPU, or about 20 minutes on 8 cores.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - CPU time at tt
-   * - tuning
-     - 14 s
-   * - qtrim
-     - 2 min 30 s
-   * - noise
-     - 7 s
-   * - wake
-     - 7 min
-   * - powerdown
-     - 7 s
-   * - power
-     - 21 s
-   * - function
-     - 3 min 30 s
-
-Open risk: varactor loss under the RF model
--------------------------------------------
-
-The benches use the kit's default quasi-static MOS model, in which the varactor's Q at
-6 GHz is above 150. A block run of the core with the kit's RF variant of the model on
-the varactor alone (``rfmode=1``, non-quasi-static with gate resistance) gave a
-varactor Q near 14, about 1.4 mS of extra loss per side, and moved the Q window at tt up
-by about 5 codes, leaving less than the planned 20 % of spare gm at ss_hot. The drawn
-and extracted core will show which figure holds. If the loss is real, the pair needs
-about 1.5 mS more gm at full scale or the varactor a shorter channel.
-
-Trim at each corner
--------------------
-
-The ``qtrim`` scan of the schematic in the sign-off run of this commit gave the
-following. The step is the change in net conductance per side between the chosen code
-and the next one up. The gm of the pair at ff_cold is only about 1.25 times that at
-ss_hot for the same tail current, less than the 1.55 to 1.75 of the plan, so every
-corner keeps at least two codes in the window with a step under 0.31 mS.
+``make margin`` runs the trim scan on the extracted core with every varactor finger in
+RF mode. Its result on this commit:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Chosen code
-     - Q
-     - Step (mS)
      - Codes with Q 25 to 40
      - First oscillating code
-   * - tt
-     - 17
-     - 33.8
-     - 0.25
-     - 3
-     - 24
-   * - ss_cold
-     - 16
-     - 30.6
-     - 0.30
-     - 3
-     - 23
+     - gm at full scale against gm for Q 40
    * - ss_hot
-     - 20
-     - 30.8
-     - 0.22
-     - 3
-     - 29
+     - 16, 17, 18 (Q 27.8, 31.3, 35.8)
+     - 26
+     - 8.05 against 5.70 mS (1.41 times)
    * - ff_cold
-     - 14
-     - 34.1
-     - 0.30
-     - 2
-     - 19
+     - 12, 13 (Q 29.8, 36.7)
+     - 18
+     - 11.26 against 6.19 mS (1.82 times)
 
-The ten mismatch samples at tt chose code 16 or 17, with Q from 29.3 to 33.5, steps
-from 0.23 to 0.28 mS and three or four codes in the window. The fast-settle pulse was
-16.7 ns (ff_cold) to 20.5 ns (ss_cold) in the ``wake`` runs.
+One extracted device per finger
+-------------------------------
+
+Magic writes one device per finger, so the drawn core came back as 807 devices where
+the schematic has 15 instances. A 20 ns transient of the core alone took 47 s against
+2.4 s on the schematic, which would have pushed every whole-circuit transient far past
+the CI budget. ``layout/fingers.py`` merges fingers that share gate, bulk, model, width,
+length and both channel nets into one instance with ``m`` set to their count, with the
+junction areas and perimeters summed per net, and the merged netlist is what both
+configurations simulate (``extracted`` in their core entry). Magic's own netlist comes
+from ``signoff extract`` on ``layout/extract.toml``, which lists the core without the
+merged view. An AC run of the core alone at tt gave the same center (5.6375 GHz) and
+the same peak impedance (1818.5 ohm) from both netlists, in 3.3 s of CPU against 22 s.
+The merge leaves one mismatch draw per merged device, as the schematic's instances had.
+
+High band after extraction
+--------------------------
+
+With the fixed MIM cut to 7.2 um for a 40 fF per side budget, ``tuning`` on the first
+extracted core read cover_high 6.088 GHz at ss_cold against 6.757 GHz on the schematic.
+The drawn core adds about 90 fF from each rail to vss, vtune, the pair's tail and the
+other rail (read from the extracted netlist), and the bank switch's interleaved source
+and drain wiring adds 69 fF between its two nodes, which loads the bank's capacitors
+with the bank off. At the top of the high band the core gained about 0.14 pF across the
+rails. The fixed MIM was removed, and cover_high is now 6.532 GHz at ss_cold, with
+cover_low at 5.234 GHz (tt) and both bands tuning at least 12.3 %.
+
+Drawing the core
+----------------
+
+- The kit's MIM cell insets its top plate by an amount that depends on its size
+  (0.335 um at 10.75 um, 0.56 um at 17.5 um), which gave TopMetal1 spacing errors at
+  the fixed capacitor. The script now reads the plate from the cell.
+- Via stacks on the pair's outer source stripe landed past the gate strap's end
+  (Metal1 enclosure of Via1). They now go on inner stripes only.
+- A Metal3 line that started at a via's center at a pull-up's well tie broke the Metal3
+  enclosure of Via2. It now starts below the via.
+- A box exactly one TopVia2 wide held no via after floating-point rounding, and the
+  count is now taken with a small tolerance.
+- Without ``KLAYOUT_PATH`` the kit's PCell library is missing, and a PCell that fails
+  leaves an empty cell while KLayout goes on. The script checks both and stops.
+- Strapping the varactor gates at both ends added about 13 fF per side to the tank. The
+  gates are strapped at one end, since the poly is a small share of the loss, and the
+  rails' resistance rose from 0.128 to 0.222 ohm per side, well under the 0.75 ohm
+  first-cut estimate.
+
+Core-alone trim bench in the high band
+--------------------------------------
+
+The first ``coretrim`` ran in the high band and failed at ss_hot with no vtune
+bracketing 6 GHz at code 0. Without the gain stage's and followers' capacitance the core
+alone's high band starts above 6 GHz. The bench now runs in the low band, where the
+core alone reaches 6 GHz at every corner.
+
+Q-of-10 code
+------------
+
+The drawn rails (0.228 ohm per side against 0.75 ohm) take about 1.4 mS off the tank's
+loss, so code 5 read Q 14.3 at tt on the extracted core. The ``qtrim`` scan at tt gives
+Q 10.43 at code 2, which is now the Q-of-10 code of every untrimmed bench.
+
+Power-down current over pin states
+----------------------------------
+
+The worst pin state at every corner is band 0, code 31, vtune 0, and ``powerdown`` now
+reports the worst of the eight states. A schematic run at ff_cold and 85 C in that state
+(4.02 uA), repeated as an operating point with an ammeter in each block's supply, gave
+these paths:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Current
+   * - Follower sinks below threshold with sbias at vss (the followers stay on and their
+       outputs float near 1.09 V)
+     - 2.25 uA
+   * - Varactor gate tunnelling, tank at 1.32 V to vtune at 0 V (gone at vtune = VDD)
+     - 0.59 uA
+   * - Gain pair and its 128-unit tail below threshold
+     - 0.46 uA
+   * - Cross-coupled pair through the off DAC switches
+     - 0.37 uA
+   * - Gate tunnelling of the bank switch with bandsel high (band 0)
+     - 0.22 uA
+   * - Off PMOS mirror devices in ``bias``
+     - 0.13 uA
+
+This is twice the plan's 2 uA share, though under the 5 uA limit. A series power-down
+switch in the follower sinks would remove most of it.
+
+Mixer stub bias
+---------------
+
+The stub's pair was biased by the follower's output and drew 0.7 uA at ss_cold and
+576 uA at ff_cold. With its gates coupled through 0.6 pF MIMs and biased from a 20 uA
+reference of its own through 12 kohm rhigh resistors, each stub device draws 113 uA
+(ss_cold) to 144 uA (ff_cold) in schematic runs of the whole circuit at the four
+corners.
+
+Gain overshoot after the fast-settle pulse
+------------------------------------------
+
+At the slow process with fast passives (``make crossings``) the gain is about 0.8 dB
+high just after the fast-settle pulse ends, and decays with about 45 ns. It stays inside
+the 1 dB tolerance, so wake_ns reads 11 to 12 ns, but a larger release step in ``bias``
+would move wake_ns to the tail's decay time. ss_cold shows the same overshoot.
+
+Mismatch samples on all cores
+-----------------------------
+
+``signoff sim`` runs the mismatch samples of a bench on every core unless told
+otherwise. Design runs use ``--samples 0 -j 1`` (or ``-j 2``) to stay within their
+share of the machine.
+

@@ -3,8 +3,10 @@ Design review
 
 The plan was read against the specification and the locked limits before any circuit
 existed, and each fault below was shown with a concrete failing case. A second set of
-cases was worked through by reading the plan after the first review. Every case keeps
-the test or the run that covers it in this repository.
+cases was worked through by reading the plan after the first review. The first circuit
+was then rerun with decks written apart from the project's benches (C1 to C4), and the
+plan for the drawn core was read again (R7 to R11). Every case keeps the test or the
+run that covers it in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -58,9 +60,8 @@ the test or the run that covers it in this repository.
        (time constant of 3 ns or less on the fast path).
      - ``wake`` prints ``pulse_ns`` beside ``wake_ns`` at every corner. The planted fault
        ``tests/faults/short_oneshot.patch`` cuts the pulse to about 2 ns, and
-       ``wake_up`` then fails (at tt the response has not settled 85 ns after the edge).
-       The crossing run at the slow process with fast passives is listed as open in
-       ``signoff/pending``.
+       ``wake_up`` then fails (at tt the response has not settled 70 ns after the edge).
+       ``make crossings`` runs ``wake`` at the slow process with fast passives.
    * - R5
      - medium
      - A wake measurement that takes its final value from the end of its own run
@@ -76,8 +77,8 @@ the test or the run that covers it in this repository.
        5.41 GHz at the fast process and 1.08 V.
      - The varactor swings at least 0.48 pF per side at the fast process and 1.08 V,
        and the band table was corrected.
-     - ``tuning`` at ff_cold. The crossing run at the fast process, 85 C and 1.08 V is
-       listed as open in ``signoff/pending``.
+     - ``tuning`` at ff_cold, and ``make crossings`` at the fast process, 85 C and
+       1.08 V.
    * - S1
      - high
      - The one-shot is an RC delay with nothing to reset it quickly. After a 10 ns
@@ -97,6 +98,76 @@ the test or the run that covers it in this repository.
      - The loss budget carries a wiring line, the top level places 0.75 ohm per side
        between the inductor and the core as a wire-load estimate, and the DAC is sized
        with it.
-     - Every bench of the whole circuit includes the estimate (``spice/sakvel.sp``).
-       For the drawn core the series resistors will come from the drawn rails; that
-       item is open with the layout in ``signoff/pending``.
+     - The series resistors now come from the drawn rails (R10 below).
+   * - C1
+     - high
+     - The signed-off runs had no varactor loss. The quasi-static model reads varactor Q
+       of 160 to 500 at 6 GHz, while the kit's RF model finger by finger reads Q near 15
+       at tt, about 1.9 mS per side more, and moved the trim window at ss_hot from codes
+       19 to 22 up to 24 to 26 with no code left oscillating.
+     - The varactor went from l=0.25u to l=0.18u with 208 fingers of 2 um, for the same
+       swing with about a third less RF-mode loss. The pair and the DAC were kept.
+     - ``make margin`` runs the trim scan on the extracted core with the varactor in the
+       kit's RF mode at ss_hot and ff_cold and prints the codes in the window, the first
+       oscillating code and the spare gm at full scale (results in the design notes).
+       ``tests/test_qtrim.py`` covers the rewrite of the netlist.
+   * - C2
+     - medium
+     - Power-down current depends on the pin states and the bench held one. At ff,
+       1.32 V and 85 C, band 0 with vtune 0 read 4.02 uA against 3.29 uA in the bench's
+       state.
+     - ``powerdown`` runs band 0 and 1, code 0 and 31 and vtune 0 and VDD, and reports
+       the worst. The leakage paths are named in the design notes.
+     - ``powerdown`` at every corner, 85 C. ``tests/test_bench_post.py`` holds the pick
+       of the worst state.
+   * - C3
+     - medium
+     - The mixer stub was biased by the follower's output (0.37 V at ss_cold, 0.64 V at
+       ff_cold), so its pair drew 0.7 uA at one corner and 576 uA at the other.
+     - The stub's gates are coupled through kit MIM capacitors and biased from its own
+       reference branch through rhigh resistors. The follower's output common mode per
+       corner is in the README's pin table.
+     - ``function``, ``noise`` and ``wake`` at every corner with the new stub.
+   * - C4
+     - medium
+     - cover_high had the thinnest margin of any row (6.51 GHz at ss_cold). The first
+       drawn core, with the fixed MIM cut to 7.2 um for a 40 fF budget, read 6.09 GHz
+       at ss_cold, because the drawn core adds about 0.14 pF across the rails at the top
+       of the high band.
+     - The fixed MIM was removed from ``bank``. The drawn core's own wiring and device
+       capacitance now take its place.
+     - ``tuning`` on the extracted core at every corner, and at the crossings.
+   * - R7
+     - high
+     - The loss budget added up to 9.1 mS per side, but the gm targets were worked from
+       7.0 mS, so a DAC built to them would end at Q 24.1.
+     - Full scale is held to at least 1.2 times the gm needed for Q 40 at ss_hot in the
+       signed-off runs, and at least two codes stay in the window with a stable code
+       above them with the RF-mode varactor.
+     - ``qtrim`` prints a ``margin:`` line (codes in the window, first oscillating code,
+       spare gm at full scale) at every corner and sample, and ``make margin`` does the
+       same with the RF-mode varactor.
+   * - R9
+     - high
+     - The drawn core's locked limits held a row but no corners.
+     - The four corners, with their passives, are locked with the core's row.
+     - ``signoff run signoff/core.toml`` at four corners (``coretrim``).
+   * - R10
+     - medium
+     - Rail resistance typed in by hand reaches no check: a rail thinned by 0.5 ohm per
+       side (about 1.4 mS, five or six codes) would pass every row.
+     - ``layout/core.py`` writes the rails' series resistance from the drawn rails and
+       vias into the build, and ``spice/core_rails.sp`` is held to it by ``[[rebuilt]]``
+       in both configurations. The drive netlist half comes with the control logic.
+     - The layout fault ``tests/faults/dropped_rail_via.patch`` (the via array between
+       each varactor plate and its rail cut to one via) fails ``rebuilt``. The drive
+       netlist is listed in ``signoff/pending``.
+   * - R11
+     - medium
+     - The bench CPU table added up to 107 CPU-minutes before the drawn core, the model
+       and the flow, close to the 120-minute limit on a 2-core machine.
+     - The trim search starts from the previous code's vtune, ``wake`` and ``function``
+       run at 8 ps and 4 ps with shorter runs, and the extracted core's parallel fingers
+       are merged, because Magic's one device per finger made the transients about
+       twenty times slower.
+     - The CPU table in the design notes, taken from this commit's runs.

@@ -8,70 +8,95 @@ devices only, for 1.08 to 1.32 V and -40 to 85 C, as hand-written ngspice netlis
 
 ```
              vdd ──┬──────────── ctap
-                   │     ┌── tankind: 1 nH, Q 10, off the core ──┐  0.75 ohm wiring per side
+                   │     ┌── tankind: 1 nH, Q 10, off the core ──┐  drawn rails, 0.23 ohm per side
  inp ─┤├─┬─ gm ────┼─────┤ tankp                           tankn ├──── follower ── outp ──┐
  inn ─┤├─┘ pair ───┼─────┤  varactor (vtune)   bank (band)       ├──── follower ── outn ──┤ mixer
                    │     │  xcp pair + 5-bit tail dac (q[4:0])    │                        │ (stub in
-                   │     └────────────────── core ────────────────┘                        │  benches)
+                   │     └──────────────── core (drawn) ──────────┘                        │  benches)
  iref ── bias: mirrors, filtered gate lines, power-down, fast-settle one-shot ── en
  band, q[4:0], en ── drive: code gating, band select
 ```
 
+The core (cross-coupled pair, tail DAC, varactors and band bank) is drawn by
+`layout/core.py` from the kit's PCells and takes 104.6 by 78.4 um (8191.5 um2). It is
+clean in the kit's DRC, matches its schematic in LVS, and every whole-circuit bench
+simulates its extracted netlist.
+
+![Drawn core](doc/core_layout.png)
+
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from
-`signoff run signoff/sakvel.toml` on this commit. Q is after trim at each corner's
-chosen code; every other figure is untrimmed at the Q-of-10 code (code 5, chosen at tt).
-Limits are the specification's.
+The figures below come from `signoff run signoff/sakvel.toml` and
+`signoff run signoff/core.toml` on this commit. Whole-circuit figures are on the
+extracted core (capacitance only, with the rails' resistance from the drawing) with the
+other blocks as schematics. Q is after trim at each corner's chosen code; every other
+figure is untrimmed at the Q-of-10 code (code 2, chosen at tt). Limits are the
+specification's.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
-| Lowest center (either band) | at most 5.4 GHz | 5.064 GHz | ff_cold | 4.960 to 5.064 GHz |
-| Highest center (either band) | at least 6.4 GHz | 6.510 GHz | ss_cold | 6.510 to 6.704 GHz |
-| Band overlap | at least 0 MHz | 283 MHz | ss_hot | 283 to 571 MHz |
-| Low band tuning range | at least 10 % | 14.3 % | ss_hot | 14.3 to 17.3 % |
-| High band tuning range | at least 10 % | 17.7 % | ss_hot | 17.7 to 20.6 % |
-| Loaded Q at 6 GHz after trim | 25 to 40 | 30.6 | ss_cold | 30.6 to 34.1 |
-| Kick envelope ratio, trim code and next | at most 0.9 | 1.5e-4 | ff_cold | 2.4e-5 to 1.5e-4 |
-| Loaded Q after trim, 10 mismatch samples | 25 to 40 | 29.3 | tt sample 5 | 29.3 to 33.5 |
-| Kick ratio, 10 mismatch samples | at most 0.9 | 8.0e-5 | tt sample 10 | 1.9e-5 to 8.0e-5 |
-| Noise figure at 6 GHz, Q-of-10 code | at most 15 dB | 11.0 dB | ss_hot | 6.7 to 11.0 dB |
-| Wake-up to 1 dB and 1 % of center | at most 60 ns | 21.3 ns | ss_cold | 17.4 to 21.3 ns |
-| Power-down supply current at 85 C | at most 5 uA | 3.29 uA | ff_cold | 0.11 to 3.29 uA |
-| Power at tt, Q-of-10 code | at most 12 mW | 8.64 mW | tt | |
-| Whole-circuit gain at tt | at least 0 dB | 3.39 dB | tt | |
-| Whole-circuit selectivity | at least 10 dB | 18.0 dB | ss_hot | 18.0 to 19.6 dB |
+| Lowest center (either band) | at most 5.4 GHz | 5.234 GHz | tt | 5.196 to 5.234 GHz |
+| Highest center (either band) | at least 6.4 GHz | 6.532 GHz | ss_cold | 6.532 to 6.567 GHz |
+| Band overlap | at least 0 MHz | 258 MHz | ss_hot | 258 to 501 MHz |
+| Low band tuning range | at least 10 % | 12.4 % | ss_hot | 12.4 to 14.5 % |
+| High band tuning range | at least 10 % | 14.8 % | ss_hot | 14.8 to 16.7 % |
+| Loaded Q at 6 GHz after trim | 25 to 40 | 28.6 | ff_cold | 28.6 to 33.3 |
+| Kick envelope ratio, trim code and next | at most 0.9 | 5.9e-5 | ss_hot | 2.4e-5 to 5.9e-5 |
+| Loaded Q after trim, 10 mismatch samples | 25 to 40 | 29.7 | tt sample 5 | 29.7 to 34.1 |
+| Kick ratio, 10 mismatch samples | at most 0.9 | 1.1e-4 | tt sample 7 | 2.0e-5 to 1.1e-4 |
+| Noise figure at 6 GHz, Q-of-10 code | at most 15 dB | 10.5 dB | ss_hot | 6.2 to 10.5 dB |
+| Wake-up to 1 dB and 1 % of center | at most 60 ns | 21.2 ns | ss_cold | 17.4 to 21.2 ns |
+| Power-down supply current at 85 C, worst pin state | at most 5 uA | 4.00 uA | ff_cold | 0.13 to 4.00 uA |
+| Power at tt, Q-of-10 code | at most 12 mW | 8.43 mW | tt | |
+| Whole-circuit gain at tt | at least 0 dB | 3.32 dB | tt | |
+| Whole-circuit selectivity | at least 10 dB | 18.4 dB | ss_hot | 18.4 to 19.4 dB |
+| Core alone, loaded Q after trim | 25 to 40 | 29.2 | tt | 29.2 to 34.4 |
 | Model center against transistors | at most 2 % | not built | | |
 | Input 1 dB compression on the model (stretch) | at least -20 dBm | not built | | |
 
-Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The control logic rows (self-checking bench, reset test, slack and routing) are not built
+yet. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-The machine needs ngspice 45, the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`, Python 3
-with NumPy and pytest, and the `signoff` command. `signoff` is the project's sign-off
+The machine needs ngspice 45, KLayout 0.30, the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`,
+Python 3 with NumPy and pytest, and the `signoff` command (which runs Magic and Netgen
+for extraction and LVS). `signoff` is the project's sign-off
 tool: it runs the benches at every corner and holds each figure to the locked limits.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means every failure is on the pending list.
 
 ```
 make demo    # the whole circuit at tt: enable edge, three tones, gain and selectivity
-make test    # unit tests of the measurements, then signoff run on every configuration
+make test    # unit tests, then the drawn core and signoff run on every configuration
 ```
 
-`make sim BENCH=qtrim CORNER=ss_hot` runs one bench at one corner while designing.
+Both build the drawn core first. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core into `build/layout/core.gds` and writes the rails' resistance |
+| `make extract` | extracts the core with Magic and merges its parallel fingers for simulation |
+| `make sim BENCH=qtrim CORNER=ss_hot` | one bench at one corner, while designing |
+| `make margin` | the trim scan with the varactor in the kit's RF mode at ss_hot and ff_cold |
+| `make crossings` | the shortest benches at the corner crossings, table in `build/crossings` |
+| `make picture` | the picture of the drawn core in `doc/` |
+
+The results of `make margin` and `make crossings` on this commit are recorded in
+`doc/design_notes.rst`.
 
 ## Blocks
 
 | Block | File | Job |
 |---|---|---|
 | gm | `spice/gm.sp` | MIM-coupled, rsil-degenerated NMOS pair with a mirrored tail, gate bias with a fast-settle bypass |
-| core | `spice/core.sp` | holds `xcp` (cross-coupled pair), `dac` (5-bit binary tail), `varactor` (inversion-mode NMOS), `bank` (switched MIM) |
+| core | `spice/core.sp`, `layout/core.py` | drawn; holds `xcp` (cross-coupled pair), `dac` (5-bit binary tail), `varactor` (inversion-mode NMOS), `bank` (switched MIM) |
 | drive | `spice/drive.sp` | gates the Q code with enable and drives the band switch, from kit standard cells |
 | follower | `spice/follower.sp` | NMOS source followers with mirrored sinks |
 | bias | `spice/bias.sp` | reference mirror, filtered gate lines, power-down switches, RC one-shot for fast settling |
 | tankind | `spice/tankind.sp` | lumped 1 nH differential inductor, Q 10 at 6 GHz (the kit has no inductor model) |
-| sakvel | `spice/sakvel.sp` | top level with the wiring estimate between inductor and core |
+| core_rails | `spice/core_rails.sp` | series resistance of the drawn rails, written by `layout/core.py` |
+| sakvel | `spice/sakvel.sp` | top level |
 
 ## Tank loss budget
 
@@ -82,14 +107,16 @@ Q 10, 25 and 40 need a net conductance of 5.3, 2.1 and 1.3 mS per side.
 | Loss per side at 6 GHz | Budget |
 |---|---|
 | Inductor (Q 10) | 5.3 mS |
-| Rails, vias and finger wiring (0.75 ohm in series) | 2.1 mS |
+| Rails, vias and straps (0.23 ohm in series, from the drawing) | 0.6 mS |
 | Varactor | 0.9 mS or less |
 | Bank with its switch | 0.3 mS or less |
 | Pair, gm drains, followers | 0.5 mS or less |
 
-At code 0 (pair off) the `qtrim` scan at tt reads 7.8 mS per side for the whole tank.
-The bank alone is 0.36 mS at ss_hot in a block run, over its share, which the DAC's
-spare gm covers.
+At code 0 (pair off) the `qtrim` scan at tt reads 6.4 mS per side for the whole tank on
+the extracted core. The bank alone is 0.36 mS at ss_hot in a block run, over its share,
+which the DAC's spare gm covers. The varactor's loss in the kit's RF mode (up to 1.3 mS
+at ss_hot) is in no signed-off run, because a drawn varactor extracts into the
+quasi-static model; `make margin` shows the trim window with it.
 
 ## Pins
 
@@ -97,7 +124,7 @@ spare gm covers.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | input | RF input from a 100 ohm differential source (AC-coupled) |
-| outp, outn | output | buffered tank voltage into the mixer's input pair |
+| outp, outn | output | buffered tank voltage into the mixer's input pair, AC-coupled; DC level 0.52 V at tt, 0.37 V (ss_cold), 0.40 V (ss_hot), 0.64 V (ff_cold) |
 | vtune | input | tuning voltage, 0 V (lowest frequency) to VDD |
 | band | input | 0 selects the low band (bank on), 1 the high band |
 | q0 to q4 | input | Q code of the tail DAC, q0 is the LSB |
@@ -115,18 +142,22 @@ Their post-processing and the trim search are in `meas/`, with tests in `tests/`
 | qtrim | codes 0 up, vtune for 6 GHz, Q and sign of Re(Z) of the tank; 7 fC kick at the chosen code and the next | q_loaded, kick_ratio, trim_code, step_ms, codes_in_window |
 | noise | `.noise` at 6 GHz, referred to 290 K | nf_db |
 | wake | enable edge, 6 GHz tone, sliding quadrature demodulation against a settled run; also after 10 ns and 50 ns off | wake_ns, pulse_ns |
-| powerdown | transient with enable low at 85 C | idd_ua |
+| powerdown | transient with enable low at 85 C, band 0 and 1, code 0 and 31, vtune 0 and VDD, worst state | idd_ua |
 | power | transient after an enable edge, reference included | power_mw |
 | function | enable edge, tones at f0, f0/1.5 and 1.5 f0 | gain_db, selectivity_db |
+| coretrim | in `signoff/core.toml`: the trim scan and kick of the core alone with the inductor model and the rails, low band | q_loaded, kick_ratio, trim_code, step_ms, codes_in_window |
 
-The center frequency is the peak of the gain from the source to the stub in `tuning`,
-`noise`, `wake` and `function`, and the peak of the tank impedance in `qtrim`. Gain is
-from the input pins to the stub's gates.
+The center frequency is the peak of the gain from the source to the outputs in `tuning`,
+`noise`, `wake` and `function`, and the peak of the tank impedance in `qtrim` and
+`coretrim`. Gain is from the input pins to the output pins, which drive the stub's
+coupling capacitors. The stub has its own reference and gate bias, as a mixer's input
+pair would.
 
 ## Documents
 
 - `doc/design_review.rst`: the review table with the test or run that covers each case.
-- `doc/design_notes.rst`: design failures met, with cause and fix, and bench run times.
+- `doc/design_notes.rst`: design failures met, with cause and fix, the trim, RF-margin
+  and crossing runs, and the CPU time of each bench.
 
 The nearest published design is a varactor-tuned, Q-enhanced LC band-pass filter
 (M. Zargarzadeh, "Filter Design for Interference Cancellation for Wide and Narrow Band
