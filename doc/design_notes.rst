@@ -202,7 +202,7 @@ Gain overshoot after the fast-settle pulse
 
 At the slow process with fast passives (``make crossings``) the gain is about 0.8 dB
 high just after the fast-settle pulse ends, and decays with about 45 ns. It stays inside
-the 1 dB tolerance, so wake_ns reads 11 to 12 ns, but a larger release step in ``bias``
+the 1 dB tolerance, so wake_ns reads about 11 ns, but a larger release step in ``bias``
 would move wake_ns to the tail's decay time. ss_cold shows the same overshoot.
 
 Mismatch samples on all cores
@@ -211,4 +211,167 @@ Mismatch samples on all cores
 ``signoff sim`` runs the mismatch samples of a bench on every core unless told
 otherwise. Design runs use ``--samples 0 -j 1`` (or ``-j 2``) to stay within their
 share of the machine.
+
+Trim at each corner
+-------------------
+
+The ``qtrim`` scan of the extracted core in ``signoff run signoff/sakvel.toml`` on this
+commit gave the following. The step is the change in net conductance per side between
+the chosen code and the next one up, and the spare is the gm at full scale over the gm
+needed for Q 40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Chosen code
+     - Q
+     - Step (mS)
+     - Codes with Q 25 to 40
+     - First oscillating code
+     - Spare at full scale
+   * - tt
+     - 11
+     - 29.9
+     - 0.29
+     - 3
+     - 18
+     - 1.86 times
+   * - ss_cold
+     - 11
+     - 31.9
+     - 0.28
+     - 3
+     - 18
+     - 1.90 times
+   * - ss_hot
+     - 14
+     - 33.3
+     - 0.22
+     - 4
+     - 22
+     - 1.62 times
+   * - ff_cold
+     - 9
+     - 28.6
+     - 0.36
+     - 2
+     - 15
+     - 2.15 times
+
+The ten mismatch samples at tt chose code 11 or 12, with Q from 29.7 to 34.1, steps from
+0.26 to 0.29 mS and two or three codes in the window. ff_cold is the tightest corner,
+with two codes in the window and a step of 0.36 mS against the plan's 0.4 mS. The core
+alone (``coretrim`` in ``signoff run signoff/core.toml``, low band) chose codes 10 to 14
+with Q from 29.2 (tt) to 34.4 (ff_cold).
+
+Corner crossings
+----------------
+
+``make crossings`` on this commit ran ``tuning``, ``noise``, ``powerdown`` (at 85 C),
+``wake`` and ``qtrim`` on the extracted core at the four crossings that the sign-off
+corners leave out, with model headers built from the kit's corner libraries, because
+``signoff sim`` cannot set the passives apart from the corner. Every row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - cover_low / cover_high (GHz)
+     - Tuning low / high (%)
+     - NF (dB)
+     - Power-down (uA)
+     - Wake (ns), pulse (ns)
+     - Q, code, step (mS), codes in window
+   * - ss, -40 C, 1.32 V, slow passives
+     - 5.198 / 6.576
+     - 13.0 / 15.6
+     - 6.87
+     - 0.18
+     - 20.1, 19.4
+     - 31.0, 9, 0.32, 3
+   * - ff, 85 C, 1.08 V, fast passives
+     - 5.287 / 6.586
+     - 14.0 / 16.0
+     - 9.43
+     - 3.10
+     - 17.7, 16.8
+     - 29.9, 13, 0.26, 3
+   * - ss, -40 C, 1.08 V, fast passives
+     - 5.347 / 6.627
+     - 13.4 / 15.4
+     - 6.76
+     - 0.13
+     - 11.0, 17.1
+     - 33.9, 12, 0.27, 2
+   * - ff, -40 C, 1.32 V, slow passives
+     - 5.114 / 6.511
+     - 13.7 / 16.4
+     - 6.63
+     - 4.00
+     - 21.0, 20.3
+     - 32.1, 9, 0.35, 2
+
+The slow devices with fast passives are nearest the bottom limit of the coverage
+(cover_low 5.347 GHz against 5.4 GHz), because the fast MIMs lower the low band's
+largest capacitance.
+
+Bench run times
+---------------
+
+CPU time of one run of each bench with ``signoff sim --samples 0 -j 1`` on this commit,
+extracted core, in seconds. ``qtrim`` also runs ten mismatch samples at tt, and the
+planted one-shot fault reruns ``wake`` at every corner. The whole
+``signoff run signoff/sakvel.toml`` took 30 CPU-minutes (5 minutes on 8 cores) and
+``signoff run signoff/core.toml`` 1 CPU-minute, against the 120 CPU-minutes that a
+2-core machine has in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - tuning
+     - 9
+     - 11
+     - 9
+     - 8
+   * - qtrim
+     - 72
+     - 77
+     - 79
+     - 68
+   * - noise
+     - 5
+     - 6
+     - 6
+     - 5
+   * - wake
+     - 87
+     - 88
+     - 86
+     - 86
+   * - powerdown (85 C)
+     - 5
+     - 5
+     - 6
+     - 6
+   * - power
+     - 12
+     - 12
+     - 13
+     - 13
+   * - function
+     - 40
+     - 42
+     - 40
+     - 40
+   * - coretrim
+     - 9
+     - 11
+     - 9
+     - 10
 
