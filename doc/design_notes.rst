@@ -121,8 +121,8 @@ The drawn core adds about 90 fF from each rail to vss, vtune, the pair's tail an
 other rail (read from the extracted netlist), and the bank switch's interleaved source
 and drain wiring adds 69 fF between its two nodes, which loads the bank's capacitors
 with the bank off. At the top of the high band the core gained about 0.14 pF across the
-rails. The fixed MIM was removed, and cover_high is now 6.532 GHz at ss_cold, with
-cover_low at 5.234 GHz (tt) and both bands tuning at least 12.3 %.
+rails. The fixed MIM was removed, and cover_high is now 6.551 GHz at ss_cold, with
+cover_low at 5.246 GHz (ff_cold) and both bands tuning at least 12.3 %.
 
 Drawing the core
 ----------------
@@ -321,10 +321,9 @@ Bench run times
 
 CPU time of one run of each bench with ``signoff sim --samples 0 -j 1`` on this commit,
 extracted core, in seconds. ``qtrim`` also runs ten mismatch samples at tt, and the
-planted one-shot fault reruns ``wake`` at every corner. The whole
-``signoff run signoff/sakvel.toml`` took 30 CPU-minutes (5 minutes on 8 cores) and
-``signoff run signoff/core.toml`` 1 CPU-minute, against the 120 CPU-minutes that a
-2-core machine has in CI.
+planted one-shot fault reruns ``wake`` at every corner. A whole CI run on a clean clone
+(unit tests, the drawn core, both sign-off runs) took 27.5 CPU-minutes, or 4 minutes
+46 seconds on 8 cores, against the 120 CPU-minutes that a 2-core machine has in CI.
 
 .. list-table::
    :header-rows: 1

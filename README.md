@@ -35,10 +35,10 @@ specification's.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
-| Lowest center (either band) | at most 5.4 GHz | 5.234 GHz | tt | 5.196 to 5.234 GHz |
-| Highest center (either band) | at least 6.4 GHz | 6.532 GHz | ss_cold | 6.532 to 6.567 GHz |
-| Band overlap | at least 0 MHz | 258 MHz | ss_hot | 258 to 501 MHz |
-| Low band tuning range | at least 10 % | 12.4 % | ss_hot | 12.4 to 14.5 % |
+| Lowest center (either band) | at most 5.4 GHz | 5.246 GHz | ff_cold | 5.207 to 5.246 GHz |
+| Highest center (either band) | at least 6.4 GHz | 6.551 GHz | ss_cold | 6.551 to 6.584 GHz |
+| Band overlap | at least 0 MHz | 259 MHz | ss_hot | 259 to 504 MHz |
+| Low band tuning range | at least 10 % | 12.4 % | ss_hot | 12.4 to 14.6 % |
 | High band tuning range | at least 10 % | 14.8 % | ss_hot | 14.8 to 16.7 % |
 | Loaded Q at 6 GHz after trim | 25 to 40 | 28.6 | ff_cold | 28.6 to 33.3 |
 | Kick envelope ratio, trim code and next | at most 0.9 | 5.9e-5 | ss_hot | 2.4e-5 to 5.9e-5 |
