@@ -1,10 +1,4 @@
 # Parallel MOS fingers of an extracted netlist merged into one device each (make extract)
-#
-# Magic writes one device per finger, which makes the whole-circuit transients about twenty
-# times slower. Fingers that share gate, bulk, model, width, length and the same two
-# channel nets become one instance with m = finger count. Junction areas and perimeters are
-# summed per net and shared out evenly, so the quasi-static model sees the same device.
-# Every other line is kept as it is.
 import re
 import sys
 from collections import OrderedDict
@@ -47,6 +41,10 @@ def parse_device(line):
 
 
 def merge(text):
+    """Fingers that share gate, bulk, model, width, length and both channel nets become one
+    instance with m set to their count. Magic writes one device per finger, which made the
+    whole-circuit transients about twenty times slower. Junction areas and perimeters are
+    summed per net and shared out evenly, so the quasi-static model sees the same device."""
     lines = text.splitlines()
     if any(line.startswith("+") for line in lines):
         raise NetlistError("continuation lines are not read")

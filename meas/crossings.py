@@ -1,9 +1,4 @@
-"""Benches at the corner crossings that the sign-off corners leave out, run outside CI.
-
-Each crossing gets a model header built from the kit's corner libraries, the bench deck
-with its includes inlined, and the bench's own post or command, as in a sign-off run.
-Figures are held to the specification's rows and written to build/crossings.
-"""
+"""Benches at the corner crossings that the sign-off corners leave out, run outside CI."""
 
 import argparse
 import concurrent.futures

@@ -1,11 +1,4 @@
-"""Q trim search and kick test, run by the sign-off as a command bench.
-
-Codes are scanned upward from 0. At each code vtune is set for a 6 GHz center, searched
-from the previous code's vtune, and the tank impedance seen by a small differential test
-current gives Q (3 dB bandwidth) and the sign of its real part. The choice among the
-stable codes is in trim.choose; the chosen code and the next one up are then kicked with
-7 fC in a transient. The core-alone bench runs the same scan on its own frame.
-"""
+"""Q trim search and kick test, run by the sign-off as a command bench."""
 
 import os
 import re
