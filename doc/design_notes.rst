@@ -322,8 +322,8 @@ Bench run times
 CPU time of one run of each bench with ``signoff sim --samples 0 -j 1`` on this commit,
 extracted core, in seconds. ``qtrim`` also runs ten mismatch samples at tt, and the
 planted one-shot fault reruns ``wake`` at every corner. A whole CI run on a clean clone
-(unit tests, the drawn core, both sign-off runs) took 27.5 CPU-minutes, or 4 minutes
-46 seconds on 8 cores, against the 120 CPU-minutes that a 2-core machine has in CI.
+(unit tests, the drawn core, both sign-off runs) took 25.3 CPU-minutes, or 4 minutes
+22 seconds on 8 cores, against the 120 CPU-minutes that a 2-core machine has in CI.
 
 .. list-table::
    :header-rows: 1
