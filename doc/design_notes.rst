@@ -75,8 +75,11 @@ signed-off run sees the varactor's channel resistance. In the kit's RF mode, fin
 finger, the first-cut varactor (l=0.25u, 128 fingers of 2 um) lost 1.93 mS per side at
 its 6 GHz bias at ss_hot, which moved the trim window up by about five codes. At
 l=0.18u with 208 fingers of 2 um the swing is the same (501 fF per side at ss_hot) and
-the peak loss falls to 1.31 mS, read from a plain ngspice run of the varactor alone at
-the kit's corner libraries. The shorter channel was taken before any change to the DAC.
+the peak loss falls to 1.31 mS. Both figures come from a one-off ngspice deck of the
+varactor alone at the kit's corner libraries, which is not kept. The shorter channel was
+taken before any change to the DAC. It was needed because cutting the fixed MIM had moved
+the 6 GHz point nearer threshold, into the varactor's loss peak: with the old varactor
+and a 9.8 um MIM, the RF-mode spare at ss_hot fell to 1.05 times.
 
 ``make margin`` runs the trim scan on the extracted core with every varactor finger in
 RF mode. Its result on this commit:
@@ -101,16 +104,21 @@ One extracted device per finger
 -------------------------------
 
 Magic writes one device per finger, so the drawn core came back as 807 devices where
-the schematic has 15 instances. A 20 ns transient of the core alone took 47 s against
-2.4 s on the schematic, which would have pushed every whole-circuit transient far past
-the CI budget. ``layout/fingers.py`` merges fingers that share gate, bulk, model, width,
+the schematic has 15 instances. A 20 ns transient of the core alone (a one-off deck, not
+kept) took 47 s against 2.4 s on the schematic, which would have pushed every
+whole-circuit transient far past the CI budget. ``layout/fingers.py`` merges fingers that share gate, bulk, model, width,
 length and both channel nets into one instance with ``m`` set to their count, with the
 junction areas and perimeters summed per net, and the merged netlist is what both
 configurations simulate (``extracted`` in their core entry). Magic's own netlist comes
 from ``signoff extract`` on ``layout/extract.toml``, which lists the core without the
-merged view. An AC run of the core alone at tt gave the same center (5.6375 GHz) and
-the same peak impedance (1818.5 ohm) from both netlists, in 3.3 s of CPU against 22 s.
-The merge leaves one mismatch draw per merged device, as the schematic's instances had.
+merged view, because with ``extracted`` set, ``signoff extract`` writes the project's
+netlist back instead of Magic's. A one-off AC deck of the core alone at tt (not kept)
+gave the same center (5.6375 GHz) and the same peak impedance (1818.5 ohm) from both
+netlists, in 3.3 s of CPU against 22 s. ``tests/test_fingers.py`` keeps a smaller case:
+four fingers in both orientations with unequal junctions and their merged device give
+the same node impedance in ngspice with the kit's models, and halving a junction area
+fails it. The merge leaves one mismatch draw per merged device, as the schematic's
+instances had.
 
 High band after extraction
 --------------------------
@@ -121,7 +129,8 @@ The drawn core adds about 90 fF from each rail to vss, vtune, the pair's tail an
 other rail (read from the extracted netlist), and the bank switch's interleaved source
 and drain wiring adds 69 fF between its two nodes, which loads the bank's capacitors
 with the bank off. At the top of the high band the core gained about 0.14 pF across the
-rails. The fixed MIM was removed, and cover_high is now 6.551 GHz at ss_cold, with
+rails, from a one-off AC deck of the core alone at ss_cold on both netlists (not
+kept). The fixed MIM was removed, and cover_high is now 6.551 GHz at ss_cold, with
 cover_low at 5.246 GHz (ff_cold) and both bands tuning at least 12.3 %.
 
 Drawing the core
@@ -163,8 +172,8 @@ Power-down current over pin states
 
 The worst pin state at every corner is band 0, code 31, vtune 0, and ``powerdown`` now
 reports the worst of the eight states. A schematic run at ff_cold and 85 C in that state
-(4.02 uA), repeated as an operating point with an ammeter in each block's supply, gave
-these paths:
+(4.02 uA), repeated as a one-off operating point with an ammeter in each block's
+supply (not kept), gave these paths:
 
 .. list-table::
    :header-rows: 1
@@ -204,6 +213,13 @@ At the slow process with fast passives (``make crossings``) the gain is about 0.
 high just after the fast-settle pulse ends, and decays with about 45 ns. It stays inside
 the 1 dB tolerance, so wake_ns reads about 11 ns, but a larger release step in ``bias``
 would move wake_ns to the tail's decay time. ss_cold shows the same overshoot.
+
+Control-language traps in the trim search
+-----------------------------------------
+
+``ac lin 2`` returns a single point in ngspice 45, and ``>`` inside ``let`` is read as an
+output redirection. The search probes three points (5.999, 6.000 and 6.001 GHz) and
+compares with ``gt`` and ``lt``.
 
 Mismatch samples on all cores
 -----------------------------

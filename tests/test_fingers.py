@@ -1,3 +1,6 @@
+import os
+
+import numpy
 import pytest
 
 from layout.fingers import NetlistError, main, merge
@@ -87,3 +90,35 @@ def test_garbled_or_empty_netlist_fails(body):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         main(["fingers.py", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
+
+
+# four fingers in alternating orientation with unequal junctions, as Magic writes them
+FINGERS = """* fingers
+.subckt core vdd g b
+X0 vdd g b b sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.13u pre_layout=0
+X1 b g vdd b sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X2 vdd g b b sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X3 b g vdd b sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+Cw0 vdd b 2e-15
+.ends core
+"""
+
+
+def test_merged_device_simulates_as_its_fingers(run_case, tmp_path):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        pytest.fail("PDK_ROOT is not set")
+    ngspice = os.path.join(kit, "ihp-sg13g2", "libs.tech", "ngspice")
+    (tmp_path / ".spiceinit").write_text("".join(
+        f"osdi {os.path.join(ngspice, 'osdi', name)}\n" for name in ("psp103.osdi", "psp103_nqs.osdi")))
+    responses = []
+    for name, text in (("fingers", FINGERS), ("merged", merge(FINGERS))):
+        netlist = tmp_path / f"{name}.spice"
+        netlist.write_text(text)
+        data = numpy.loadtxt(run_case("finger_merge.sp", MODELS=os.path.join(ngspice, "models"),
+                                      NETLIST=netlist))
+        responses.append(data[:, 1] + 1j * data[:, 2])
+    assert len(devices(merge(FINGERS))) == 1
+    # the node impedance, set by the channel and the junctions, agrees to 1e-6
+    assert numpy.allclose(responses[0], responses[1], rtol=1e-6)
+    assert abs(responses[0][0]) > 0
