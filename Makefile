@@ -1,14 +1,17 @@
 PYTHON ?= python3
 KLAYOUT ?= klayout
 CORNER ?= tt
+RUN ?= build/signoff/sakvel
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: demo test unit signoff pending sim layout extract picture crossings margin
+.PHONY: demo test unit signoff pending sim layout extract picture plots crossings margin
 
-# whole circuit at the typical corner: enable edge, three tones, gain and selectivity
+# whole circuit at the typical corner: the response over vtune in both bands and three
+# tones after an enable edge, printed as a table and drawn in build/demo/response.png
 demo: extract
-	signoff sim signoff/sakvel.toml function --corner tt
+	signoff sim signoff/sakvel.toml tuning function --corner tt --samples 0 -j 2 --out build/demo
+	$(PYTHON) -m meas.demo build/demo
 
 test: unit signoff
 
@@ -47,6 +50,10 @@ picture: layout
 	rm -f doc/core_layout.png
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/picture.py
 	test -s doc/core_layout.png
+
+# datasheet plots in doc/ from a sign-off run's folder: make plots RUN=build/sheetrun
+plots:
+	$(PYTHON) doc/plots.py $(RUN)
 
 # each block's shortest bench at the corner crossings, two at a time, outside CI;
 # the table is left in build/crossings/table.md

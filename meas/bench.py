@@ -11,6 +11,9 @@ from . import demod, noise, tank, tones, tuning
 from .data import MeasureError, print_figure, read_columns, read_complex
 
 SOURCE_OHM = 100.0
+TUNING_STEPS = 13
+TONES = (("f0/1.5", 4e9), ("f0", 6e9), ("1.5 f0", 9e9))
+TONE_WINDOW_S = (50e-9, 80e-9)
 WAKE_EDGE_S = 5.025e-9
 OFF_TIMES_NS = (10, 50)
 POWERDOWN_STATES = [(band, code, tune) for band in (0, 1) for code in (0, 31) for tune in (0, 1)]
@@ -39,12 +42,15 @@ def center_of(path):
     return tank.analyse(freq, gain)
 
 
+def tuning_responses(folder, band):
+    """Center and loaded Q of the gain at each vtune step of one band."""
+    return [center_of(folder / f"tuning_band{band}_{index}.dat") for index in range(TUNING_STEPS)]
+
+
 def post_tuning(folder):
     bands = []
     for band in (0, 1):
-        centers = []
-        for index in range(13):
-            centers.append(center_of(folder / f"tuning_band{band}_{index}.dat")["f0"])
+        centers = [response["f0"] for response in tuning_responses(folder, band)]
         print(f"band {band} centers GHz: " + " ".join(f"{f / 1e9:.3f}" for f in centers))
         bands.append(centers)
     # band pin 0 switches the bank in, so it is the low band
@@ -88,17 +94,23 @@ def post_wake(folder):
     print_figure("wake_ns", worst * 1e9)
 
 
-def post_function(folder):
+def tone_gains(folder):
+    """Gain from the input pins to the outputs at each tone, over the settled window."""
     time, output, time_again, source = read_columns(folder / "function.dat", 4, min_rows=100)
     if time != time_again:
         raise MeasureError("function.dat: the two vectors have different time scales")
-    start, stop = 50e-9, 80e-9
     gains = {}
-    for label, frequency in (("f0/1.5", 4e9), ("f0", 6e9), ("1.5 f0", 9e9)):
-        out = tones.amplitude(time, output, frequency, start, stop)
-        pins = tones.amplitude(time, source, frequency, start, stop)
+    for label, frequency in TONES:
+        out = tones.amplitude(time, output, frequency, *TONE_WINDOW_S)
+        pins = tones.amplitude(time, source, frequency, *TONE_WINDOW_S)
         gains[label] = out / pins
-        print(f"tone {label}: {20 * math.log10(out / pins):.2f} dB")
+    return gains
+
+
+def post_function(folder):
+    gains = tone_gains(folder)
+    for label, gain in gains.items():
+        print(f"tone {label}: {20 * math.log10(gain):.2f} dB")
     print_figure("gain_db", 20 * math.log10(gains["f0"]))
     rejected = max(gains["f0/1.5"], gains["1.5 f0"])
     print_figure("selectivity_db", 20 * math.log10(gains["f0"] / rejected))
