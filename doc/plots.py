@@ -35,15 +35,17 @@ def save(figure, name):
     print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
 
 
-def tuning_plot(run, corners):
+def read_tuning(run, corners):
     curves, views = {}, []
     for corner in corners:
         folder = runfolder.bench_dir(run, "tuning", corner)
         curves[corner] = runfolder.tuning_curves(folder)
         views.append(runfolder.core_view(folder))
         print(f"read {folder}: 2 bands of {bench.TUNING_STEPS} steps, {views[-1]}")
-    view = runfolder.one_view(views)
+    return curves, runfolder.one_view(views)
 
+
+def tuning_plot(corners, curves, view):
     figure, ax = pyplot.subplots(figsize=(7.6, 4.0))
     palette = colors(corners)
     ax.axhspan(5.4, 6.4, color="0.92", zorder=0, label="5.4 to 6.4 GHz")
@@ -59,7 +61,7 @@ def tuning_plot(run, corners):
     save(figure, "tuning_curves.png")
 
 
-def q_plot(run, corners):
+def read_q(run, corners):
     scans, views = {}, []
     for corner in corners:
         folder = runfolder.bench_dir(run, "qtrim", corner)
@@ -68,8 +70,10 @@ def q_plot(run, corners):
         scan, first, chosen = scans[corner]
         print(f"read {folder}: codes 0 to {scan[-1]['code']}, trim code {chosen}, "
               f"first oscillating code {first}, {views[-1]}")
-    view = runfolder.one_view(views)
+    return scans, runfolder.one_view(views)
 
+
+def q_plot(corners, scans, view):
     figure, ax = pyplot.subplots(figsize=(6.4, 4.0))
     palette = colors(corners)
     ax.axhspan(*trim.Q_WINDOW, color="0.92", zorder=0, label="Q 25 to 40")
@@ -95,7 +99,7 @@ def q_plot(run, corners):
     save(figure, "q_code.png")
 
 
-def wake_plot(run, corner="tt"):
+def read_wake(run, corner):
     folder = runfolder.bench_dir(run, "wake", corner)
     view = runfolder.core_view(folder)
     response = tank.analyse(*read_complex(folder / "wake_ac.dat"))
@@ -109,17 +113,27 @@ def wake_plot(run, corner="tt"):
     print(f"read {folder}: wake_off.dat and wake_settled.dat, settled {settle * 1e9:.2f} ns after the edge, {view}")
 
     after = ends >= bench.WAKE_EDGE_S
-    time = (ends[after] - bench.WAKE_EDGE_S) * 1e9
-    gain_error = [20 * math.log10(max(value, 1e-12) / final_amplitude[-1]) for value in amplitude[after]]
-    phase_error = [math.degrees(math.remainder(value - final_phase[-1], 2 * math.pi)) for value in phase[after]]
+    return {
+        "corner": corner,
+        "view": view,
+        "settle": settle,
+        "tolerance": tolerance,
+        "time": (ends[after] - bench.WAKE_EDGE_S) * 1e9,
+        "gain_error": [20 * math.log10(max(value, 1e-12) / final_amplitude[-1]) for value in amplitude[after]],
+        "phase_error": [math.degrees(math.remainder(value - final_phase[-1], 2 * math.pi))
+                        for value in phase[after]],
+    }
 
+
+def wake_plot(wake):
+    time, settle = wake["time"], wake["settle"]
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    top.plot(time, gain_error, color="C0", linewidth=1)
+    top.plot(time, wake["gain_error"], color="C0", linewidth=1)
     top.axhspan(-1, 1, color="0.92", zorder=0)
     top.set_ylim(-10, 3)
     top.set_ylabel("Gain error (dB)")
-    bottom.plot(time, phase_error, color="C1", linewidth=1)
-    degrees = math.degrees(tolerance)
+    bottom.plot(time, wake["phase_error"], color="C1", linewidth=1)
+    degrees = math.degrees(wake["tolerance"])
     bottom.axhspan(-degrees, degrees, color="0.92", zorder=0)
     bottom.set_ylim(-4 * degrees, 4 * degrees)
     bottom.set_ylabel("Phase error (deg)")
@@ -129,7 +143,7 @@ def wake_plot(run, corner="tt"):
         ax.grid(alpha=0.3)
     top.annotate(f"settled at {settle * 1e9:.1f} ns", (settle * 1e9, -8), xytext=(4, 0),
                  textcoords="offset points", fontsize=8)
-    top.set_title(f"Wake-up from power-down at 6 GHz, {corner}, wake bench, {view}", fontsize=9)
+    top.set_title(f"Wake-up from power-down at 6 GHz, {wake['corner']}, wake bench, {wake['view']}", fontsize=9)
     save(figure, "wake_up.png")
 
 
@@ -140,9 +154,15 @@ def main(argv):
     if not (args.run / "spec").is_dir():
         raise MeasureError(f"{args.run}: no spec folder, so not a sign-off run folder")
     corners = runfolder.corners()
-    tuning_plot(args.run, corners)
-    q_plot(args.run, corners)
-    wake_plot(args.run)
+
+    # every input is read before the first plot is written, so a bad run leaves doc/ as it was
+    tuning = read_tuning(args.run, corners)
+    scans = read_q(args.run, corners)
+    wake = read_wake(args.run, "tt")
+
+    tuning_plot(corners, *tuning)
+    q_plot(corners, *scans)
+    wake_plot(wake)
 
 
 if __name__ == "__main__":
