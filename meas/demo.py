@@ -94,7 +94,7 @@ def plot_response(result, path):
     axes[0].set_ylabel("Gain, inputs to outputs (dB)")
     scale = matplotlib.cm.ScalarMappable(matplotlib.colors.Normalize(0, result["vdd"]), "viridis")
     figure.colorbar(scale, ax=axes, label="vtune (V)", fraction=0.04)
-    figure.suptitle(f"Response over vtune in {len(curve)} steps, {result['corner']}, "
+    figure.suptitle(f"Response over vtune in {bench.TUNING_STEPS} steps, {result['corner']}, "
                     f"tuning bench, {result['view']}", fontsize=9)
     figure.savefig(path, dpi=90)
     pyplot.close(figure)
