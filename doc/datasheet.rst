@@ -12,7 +12,7 @@ tank into the mixer's input pair. The block powers down on the en pin and wakes 
 
 It is built in IHP SG13G2 with sg13_lv MOS devices only and runs from one supply of 1.08
 to 1.32 V at -40 to 85 C. The core (cross-coupled pair, tail DAC, varactors and band
-bank) is drawn and every figure below is simulated on its extracted netlist, with the
+bank) is drawn, and every simulated figure below comes from its extracted netlist, with the
 other blocks as schematics.
 
 Pins
