@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: demo test unit signoff pending sim layout extract picture crossings margin
+.PHONY: demo test unit signoff pending sim layout extract picture crossings margin flow logic
 
 # whole circuit at the typical corner: enable edge, three tones, gain and selectivity
 demo: extract
@@ -19,7 +19,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: pending extract
+signoff: pending extract flow
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -28,6 +28,18 @@ signoff: pending extract
 # one bench at one corner while designing: make sim BENCH=tuning CORNER=ss_hot
 sim: extract
 	signoff sim signoff/sakvel.toml $(BENCH) --corner $(CORNER)
+
+# stock flow on drive, then drive's SPICE from the routed netlist; the transistor
+# benches simulate spice/drive.sp, which signoff holds equal to build/flow/drive.sp
+flow:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	rm -f build/flow/drive.sp
+	flow/run.sh build/flow
+	$(PYTHON) -m flow.spice build/flow/drive_cells.v build/flow/drive.sp
+
+# self-checking Icarus testbench of the control logic
+logic:
+	$(PYTHON) -m meas.logicbench build/logic
 
 # drawn core and its rails' series resistance, from layout/core.py
 layout:
