@@ -60,13 +60,22 @@ module logic_tb;
         count_unknown("enb", 32'(enb), 1);
     endtask
 
+    // every block under test, called after each input change
+    task automatic check_blocks();
+        check_drive();
+    endtask
+
+    task automatic count_unknown_blocks();
+        count_unknown_drive();
+    endtask
+
     initial begin
         // reset: enable low, every other input driven
         en = 1'b0;
         for (int vector = 0; vector < 64; vector++) begin
             {band, q} = 6'(vector);
             #SETTLE;
-            count_unknown_drive();
+            count_unknown_blocks();
         end
 
         // The code must stay gated even while the code pins are still unknown, because
@@ -83,7 +92,7 @@ module logic_tb;
                 #SETTLE;
                 {en, band, q} = 7'(to);
                 #SETTLE;
-                check_drive();
+                check_blocks();
             end
         end
 
