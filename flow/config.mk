@@ -13,9 +13,11 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# A dozen cells need far less, but the stock grid's TopMetal straps need a core this wide.
-export DIE_AREA = 0 0 95 95
-export CORE_AREA = 17.5 17.5 77.5 77.5
+# The stock grid's TopMetal straps need a core 60 um wide, so a grid of our own
+# on Metal1, Metal4 and Metal5 holds the block to the size of its dozen cells.
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
+export DIE_AREA = 0 0 40 40
+export CORE_AREA = 7 7 33 33
 export PLACE_DENSITY = 0.60
 
 # The platform's tracks miss the cell grid, so we lay them on the cells' pitches.
@@ -24,5 +26,9 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Decaps placed after detailed routing collide with the routes, so fill only.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
+# Every pin's load and driver is known and stated in the SDC, so port buffers would add
+# only devices, delay and leakage to the transistor benches.
+export DONT_BUFFER_PORTS = 1
 
 export OR_SEED = 7
