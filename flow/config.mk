@@ -14,7 +14,7 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
 # The stock grid's TopMetal straps need a core 60 um wide, so a grid of our own
-# on Metal1, Metal4 and Metal5 holds the block to the size of its dozen cells.
+# on Metal1, Metal4 and Metal5 holds the block to the size of its few cells.
 export PDN_TCL = $(FLOW_DIR)/pdn.tcl
 export DIE_AREA = 0 0 40 40
 export CORE_AREA = 7 7 33 33
@@ -24,7 +24,7 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decaps placed after detailed routing collide with the routes, so fill only.
+# Fill only, because decaps would add their gate leakage to the power-down current.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 # Every pin's load and driver is known and stated in the SDC, so port buffers would add
