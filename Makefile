@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: demo test unit signoff pending sim layout extract picture crossings margin
+.PHONY: demo test unit signoff pending sim layout extract picture crossings margin law qsweep compression
 
 # whole circuit at the typical corner: enable edge, three tones, gain and selectivity
 demo: extract
@@ -60,3 +60,19 @@ margin: extract
 		line=$$(grep -h '^margin: ' build/margin/spec/qtrim/$$corner/command.log) || exit 1; \
 		echo "$$corner: $${line#margin: }"; \
 	done
+
+# compression law of the model, fitted to the whole circuit at tt and the Q-of-10 code;
+# writes model/compression.law, which is committed
+law: extract
+	$(PYTHON) -m meas.law
+
+# Q against code on the model at every corner, with the parameters that the model bench
+# writes there; a corner whose bench fails is listed in doc/qsweep.rst
+qsweep: extract
+	-signoff sim signoff/sakvel.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/qsweep
+	$(PYTHON) -m meas.qsweep build/qsweep doc/qsweep.rst
+
+# output against input level on the model at 6 GHz and the Q-of-10 code, and its P1dB
+compression: extract
+	signoff sim signoff/sakvel.toml model --corner tt --samples 0 --out build/compression
+	$(PYTHON) -m meas.compression build/compression doc/compression.rst
