@@ -332,6 +332,43 @@ The slow devices with fast passives are nearest the bottom limit of the coverage
 (cover_low 5.347 GHz against 5.4 GHz), because the fast MIMs lower the low band's
 largest capacitance.
 
+Control logic through the stock flow
+------------------------------------
+
+``drive`` is written in ``rtl/drive.sv`` and put through the kit's stock OpenROAD flow
+by ``flow/run.sh``. ``flow/spice.py`` writes its SPICE netlist from the flow's netlist
+of placed kit cells, and every transistor bench simulates that netlist. Five things
+went wrong on the way.
+
+The stock power grid stopped the flow (PDN-0185), because its TopMetal straps need a
+core about 60 um wide. A 95 um die worked but held the cells in 1.7 % of its area.
+``flow/pdn.tcl`` now lays a grid on Metal1, Metal4 and Metal5, and the die is 40 um.
+
+OpenSTA crashed with signal 11 in its fanout check when the fanout violation count was
+read first. ``flow/sta.tcl`` runs ``report_check_types`` before it reads the counts.
+
+The slack printed as 0.0000, because OpenSTA returns slack in seconds from its Tcl
+calls. The script converts it to ns before printing.
+
+A test of the SPICE writer with an output port that reached no cell passed. The writer
+now fails when a port reaches no cell, as it does for an unknown cell, an open pin, an
+``assign`` or a constant.
+
+The flow's port buffers and buf_16 drivers took ``drive`` from 8 to 20 cells, and the
+power-down current at ff_cold rose from 4.00 to 4.25 uA. Every pin's load and driver is
+stated in the SDC (switch-gate loads from a small-signal ngspice deck of the DAC and bank
+switches at tt, which is not kept), so we set ``DONT_BUFFER_PORTS``. With the 40 um die
+the block has ten cells, and ``powerdown`` at ff_cold reads 4.08 uA
+(``signoff sim signoff/sakvel.toml powerdown --corner ff_cold --samples 0``). Hold slack
+at the fast corner fell from 0.170 to 0.082 ns without the port buffers, which is still
+positive with the 5 % derate.
+
+The kit's DRC deck, run by the flow's ``drc`` step, reports 15 items on the block, every
+one a chip-level density rule (global density or 800 um windows) that a 40 um block
+cannot meet before chip fill. ``flow.violations`` counts routing, antenna and every
+other DRC item but not these, and the ``flow`` bench prints the density items on their
+own line at every run.
+
 Bench run times
 ---------------
 
