@@ -9,7 +9,8 @@ from pathlib import Path
 from .data import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/drive.sv", "tb/logic_tb.sv"]
+SOURCES = ["rtl/drive.sv", "model/sakvel_model.sv", "tb/logic_tb.sv"]
+PARAMETERS = "tests/cases/model_tt.params"
 TOP = "logic_tb"
 FIGURES = ("failures", "unknown_outputs")
 DONE = "vectors done"
@@ -32,7 +33,7 @@ def parse(output):
     return counts
 
 
-def run(sources, out_dir, top=TOP):
+def run(sources, out_dir, top=TOP, plusargs=()):
     """Compile and run with Icarus in out_dir; the simulator's output."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -49,7 +50,7 @@ def run(sources, out_dir, top=TOP):
     if compile_step.returncode != 0 or not image.is_file():
         raise MeasureError("iverilog failed:\n" + compile_step.stderr.strip())
 
-    run_step = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+    run_step = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True,
                               cwd=out_dir, timeout=TIMEOUT_S)
     (out_dir / "vvp.log").write_text(run_step.stdout + run_step.stderr)
     if run_step.returncode != 0:
@@ -63,7 +64,11 @@ def main(argv):
         print("usage: python3 -m meas.logicbench [OUTDIR]", file=sys.stderr)
         return 2
     try:
-        output = run([ROOT / source for source in SOURCES], out_dir)
+        parameters = ROOT / PARAMETERS
+        if not parameters.is_file():
+            raise MeasureError(f"{parameters}: no such parameter file")
+        output = run([ROOT / source for source in SOURCES], out_dir,
+                     plusargs=[f"+sakvel_params={parameters}"])
         counts = parse(output)
     except (MeasureError, subprocess.TimeoutExpired) as error:
         print(f"logicbench: {error}", file=sys.stderr)
