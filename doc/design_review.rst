@@ -152,16 +152,36 @@ run that covers it in this repository.
      - The drawn core's locked limits held a row but no corners.
      - The four corners, with their passives, are locked with the core's row.
      - ``signoff run signoff/core.toml`` at four corners (``coretrim``).
+   * - R8
+     - high
+     - C(vtune) from the core alone leaves out about 120 fF per side from gm and the
+       follower, so the model reads f0 3.6 to 5.2 % high. Fitting the fixed capacitance
+       to the whole-circuit points instead would absorb any circuit fault.
+     - The ``model`` bench takes every parameter from block benches: the core alone with
+       the inductor and rails for C(vtune) and G(code), and the tank-port admittance of
+       ``gm`` (fed by ``bias``) and of ``follower`` with the mixer stub. The whole circuit
+       is simulated only at the compared points, which lie between the table's nodes in
+       both bands, plus one at the model's own trim code. The ports read 127 to 133 fF
+       for gm and 46 to 48 fF for the follower per side, about 6.4 % of f0.
+     - ``model`` at every corner (``model_f0``). The planted fault
+       ``tests/faults/band_polarity.patch`` feeds the core's bank switch with ``band``
+       instead of ``bandsel`` in ``sakvel``, which no block bench sees, and fails
+       ``model_f0`` (9.7 % at tt on a patched copy).
    * - R10
      - medium
      - Rail resistance typed in by hand reaches no check: a rail thinned by 0.5 ohm per
        side (about 1.4 mS, five or six codes) would pass every row.
      - ``layout/core.py`` writes the rails' series resistance from the drawn rails and
        vias into the build, and ``spice/core_rails.sp`` is held to it by ``[[rebuilt]]``
-       in both configurations. The drive netlist half comes with the control logic.
+       in both configurations. ``flow/spice.py`` writes ``drive``'s SPICE from the stock
+       flow's netlist of placed kit cells, with each cell's pin order read from the kit,
+       and ``spice/drive.sp`` is held to it by ``[[rebuilt]]``.
      - The layout fault ``tests/faults/dropped_rail_via.patch`` (the via array between
-       each varactor plate and its rail cut to one via) fails ``rebuilt``. The drive
-       netlist is listed in ``signoff/pending``.
+       each varactor plate and its rail cut to one via) fails ``rebuilt``. ``make flow``
+       runs in CI ahead of sign-off, so an RTL change that is not carried into
+       ``spice/drive.sp`` fails ``rebuilt``. The logic fault
+       ``tests/faults/ungated_code.patch`` fails ``logic_bench``. ``tests/test_drive_netlist.py``
+       checks the writer on a small netlist and fails it on an unknown cell or open port.
    * - R11
      - medium
      - The bench CPU table added up to 107 CPU-minutes before the drawn core, the model

@@ -60,15 +60,16 @@ yet. Open items, with their reasons, are listed in `signoff/pending`, which CI p
 ## Getting started
 
 The machine needs ngspice 45, KLayout 0.30, the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`,
-Python 3 with NumPy and pytest, and the `signoff` command (which runs Magic and Netgen
-for extraction and LVS). `signoff` is the project's sign-off
-tool: it runs the benches at every corner and holds each figure to the locked limits.
-Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means every failure is on the pending list.
+Icarus Verilog 13, Yosys with `read_slang`, OpenROAD and the stock OpenROAD flow under
+`$FLOW_HOME` (platform ihp-sg13g2), Python 3 with NumPy, pytest and matplotlib, and the
+`signoff` command (which runs Magic and Netgen for extraction and LVS). `signoff` is the
+project's sign-off tool: it runs the benches at every corner and holds each figure to
+the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means every failure is on the pending list.
 
 ```
-make demo    # the whole circuit at tt: enable edge, three tones, gain and selectivity
-make test    # unit tests, then the drawn core and signoff run on every configuration
+make demo    # the response at tt: center and Q in both bands, gain at three tones, build/demo/response.png
+make test    # unit tests, then the drawn core, the flow and signoff run on every configuration
 ```
 
 Both build the drawn core first. Other targets:
@@ -77,13 +78,19 @@ Both build the drawn core first. Other targets:
 |---|---|
 | `make layout` | draws the core into `build/layout/core.gds` and writes the rails' resistance |
 | `make extract` | extracts the core with Magic and merges its parallel fingers for simulation |
+| `make flow` | the stock flow on `rtl/drive.sv`, timing at slow and fast, and `build/flow/drive.sp` |
+| `make logic` | the self-checking Icarus testbench of `drive` and the real-number model |
 | `make sim BENCH=qtrim CORNER=ss_hot` | one bench at one corner, while designing |
+| `make qsweep` | Q against code on the model at the four corners, into `doc/qsweep.rst` |
+| `make compression` | output against input level on the model at 6 GHz, into `doc/compression.rst` |
+| `make law` | fits the model's compression law to the whole circuit at tt (`model/compression.law`) |
 | `make margin` | the trim scan with the varactor in the kit's RF mode at ss_hot and ff_cold |
 | `make crossings` | the shortest benches at the corner crossings, table in `build/crossings` |
 | `make picture` | the picture of the drawn core in `doc/` |
+| `make plots RUN=build/signoff/sakvel` | the datasheet's plots from a sign-off run folder |
 
 The results of `make margin` and `make crossings` on this commit are recorded in
-`doc/design_notes.rst`.
+`doc/design_notes.rst`, and those of `make qsweep` and `make compression` in `doc/`.
 
 ## Blocks
 
@@ -91,12 +98,13 @@ The results of `make margin` and `make crossings` on this commit are recorded in
 |---|---|---|
 | gm | `spice/gm.sp` | MIM-coupled, rsil-degenerated NMOS pair with a mirrored tail, gate bias with a fast-settle bypass |
 | core | `spice/core.sp`, `layout/core.py` | drawn; holds `xcp` (cross-coupled pair), `dac` (5-bit binary tail), `varactor` (inversion-mode NMOS), `bank` (switched MIM) |
-| drive | `spice/drive.sp` | gates the Q code with enable and drives the band switch, from kit standard cells |
+| drive | `rtl/drive.sv`, `spice/drive.sp` | gates the Q code with enable and drives the band switch; SystemVerilog through the stock flow, and its SPICE written from the flow's netlist of kit cells by `flow/spice.py` |
 | follower | `spice/follower.sp` | NMOS source followers with mirrored sinks |
 | bias | `spice/bias.sp` | reference mirror, filtered gate lines, power-down switches, RC one-shot for fast settling |
 | tankind | `spice/tankind.sp` | lumped 1 nH differential inductor, Q 10 at 6 GHz (the kit has no inductor model) |
 | core_rails | `spice/core_rails.sp` | series resistance of the drawn rails, written by `layout/core.py` |
 | sakvel | `spice/sakvel.sp` | top level |
+| sakvel_model | `model/sakvel_model.sv` | real-number model of the whole block, with `drive`'s RTL inside |
 
 ## Tank loss budget
 
@@ -124,7 +132,7 @@ quasi-static model; `make margin` shows the trim window with it.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | input | RF input from a 100 ohm differential source (AC-coupled) |
-| outp, outn | output | buffered tank voltage into the mixer's input pair, AC-coupled; DC level 0.52 V at tt, 0.37 V (ss_cold), 0.40 V (ss_hot), 0.64 V (ff_cold) |
+| outp, outn | output | buffered tank voltage into the mixer's input pair, DC-coupled (the mixer brings its own coupling capacitors); DC level 0.52 V at tt, 0.37 V (ss_cold), 0.40 V (ss_hot), 0.64 V (ff_cold) |
 | vtune | input | tuning voltage, 0 V (lowest frequency) to VDD |
 | band | input | 0 selects the low band (bank on), 1 the high band |
 | q0 to q4 | input | Q code of the tail DAC, q0 is the LSB |
