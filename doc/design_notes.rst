@@ -369,6 +369,44 @@ cannot meet before chip fill. ``flow.violations`` counts routing, antenna and ev
 other DRC item but not these, and the ``flow`` bench prints the density items on their
 own line at every run.
 
+Real-number model
+-----------------
+
+``model/sakvel_model.sv`` takes its tables from block benches at each corner, written by
+the ``model`` bench (``meas/model.py``), and its center is compared with the whole
+circuit's at 25 points. Six things went wrong while it was built.
+
+The first supply bench tied each input pin to ground through 50 ohm. vbias was then
+still 0.33 V at 70 ns, because the gain stage's 1.9 pF coupling capacitors charge
+through the fast-settle bypass. The supply bench now uses the frame's source, and the
+hazard itself is the next section.
+
+A first one-off comparison at tt read the model 0.17 % off at the steepest point of the
+C-V curve. The gain stage's 1.5 mA per side drops about 3 mV across the inductor and the
+rails, which shifts the varactor's bias. The core-alone bench now carries the same DC
+current into the tank ports, taken from the port bench, and that point reads +0.03 %.
+
+The model's gain referred to the input pins read 0.41 dB low at tt (2.85 against
+3.26 dB). At the center the tank feeds back through the gain stage's drain-gate
+capacitance, so the pins see 0.887 of the source in the whole circuit against 0.935 with
+the tank ports held. Gain and the input transconductance are now referred to the
+source's open-circuit voltage.
+
+Two forms of the compression law failed. A Rapp law on the output fitted the tt points
+to 0.10 dB rms but missed P1dB by 1.1 dB. A law with a fixed share of the loss cancelled
+by the pair fitted tt to 0.02 dB rms but read ff_cold 2.3 dB optimistic (-17.4 against
+-19.7 dBm). The share is now the model's own gm_pair/G_loss at the code and corner (the
+whole circuit's own share agrees, 0.203 against 0.206 at tt), and the hard limit acts
+on the source amplitude, that is, on the gain stage.
+
+The P1dB search took its reference gain from a level that was already compressed, which
+gave 0.2 dB of error. A sweep must now move less than 0.02 dB over its first 6 dB, and
+the sweeps start at -60 dBm (model) and -50 dBm (transistors).
+
+Icarus 13 treats ``soft`` as a keyword, and its functions take neither output nor
+unpacked-array arguments, so the tables sit in two-dimensional arrays addressed by a
+table id.
+
 Bench run times
 ---------------
 
