@@ -27,9 +27,10 @@ tran $step 10n 0 $step
 wrdata wake_settled.dat v(outp,outn)
 destroy all
 
-* wake from a settled power-down, read to 70 ns after the edge
+* wake from a settled power-down, read to 200 ns after the edge so that a slow drift
+* after the 60 ns point fails too
 alter @ven[pwl] = [ 0 0 5n 0 5.05n $vmax ]
-tran $step 75.1n 0 $step
+tran $step 205.1n 0 $step
 meas tran fast_rise when v(xdut.fast)=$vmax/2 rise=1
 meas tran fast_fall when v(xdut.fast)=$vmax/2 fall=1
 let pulse = (fast_fall - fast_rise) * 1e9

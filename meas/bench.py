@@ -19,8 +19,10 @@ OFF_TIMES_NS = (10, 50)
 POWERDOWN_STATES = [(band, code, tune) for band in (0, 1) for code in (0, 31) for tune in (0, 1)]
 POWERDOWN_WINDOW_S = (0.5e-6, 1e-6)
 # an unsettled run reports its own length after the edge as a lower bound, so it must
-# reach past the specification's 60 ns
+# reach past the specification's 60 ns; the run from power-down goes on to 200 ns, so a
+# drift that starts after the 60 ns point still fails
 MIN_WAKE_RUN_S = 65e-9
+MIN_WAKE_RUN_FROM_OFF_S = 195e-9
 
 
 def run_dir():
@@ -77,13 +79,14 @@ def post_wake(folder):
           f"phase tolerance {math.degrees(tolerance):.1f} deg")
     _, final_amplitude, final_phase = demodulated(folder / "wake_settled.dat")
     final = (final_amplitude[-1], final_phase[-1])
-    runs = [("from power-down", folder / "wake_off.dat", WAKE_EDGE_S)]
+    runs = [("from power-down", folder / "wake_off.dat", WAKE_EDGE_S, MIN_WAKE_RUN_FROM_OFF_S)]
     for off in OFF_TIMES_NS:
-        runs.append((f"after {off} ns off", folder / f"wake_off{off}.dat", WAKE_EDGE_S + 0.05e-9 + off * 1e-9))
+        runs.append((f"after {off} ns off", folder / f"wake_off{off}.dat", WAKE_EDGE_S + 0.05e-9 + off * 1e-9,
+                     MIN_WAKE_RUN_S))
     worst = 0.0
-    for label, path, edge in runs:
+    for label, path, edge, min_run in runs:
         ends, amplitude, phase = demodulated(path)
-        if ends[-1] - edge < MIN_WAKE_RUN_S:
+        if ends[-1] - edge < min_run:
             raise MeasureError(f"{path.name}: the run ends {(ends[-1] - edge) * 1e9:.1f} ns after the edge")
         settle, settled = demod.settle_time(ends, amplitude, phase, final[0], final[1], edge, 1.0, tolerance)
         if settled:

@@ -3,21 +3,22 @@
 
 * enable buffers
 xbuf_en en_buf en vdd vss sg13g2_buf_2                        $ drives the ramp resistor and two mirror switches
-xinv_en enb en vdd vss sg13g2_inv_2                           $ drives eleven pull-down gates
+xinv_en enb en vdd vss sg13g2_inv_2                           $ drives ten pull-down gates and the vdio replica switch
 
 * reference
 * The reference diode is never switched off, because the bench current keeps flowing into iref.
 xm_ref iref iref vss vss sg13_lv_nmos w=2u l=4u m=2           $ long channel holds the ratio while pmir follows the supply
-xm_mir pmir iref vss vss sg13_lv_nmos w=2u l=4u m=2           $ 50 uA into the PMOS diode
-xm_mir_sw pgate en_buf pmir vss sg13_lv_nmos w=4u l=0.13u     $ few mV drop at 1.08 V
+xm_mir pmir iref vss vss sg13_lv_nmos w=2u l=4u m=4           $ 100 uA into the PMOS diode, which also carries the boost leg's gates
+xm_mir_sw pgate en_buf pmir vss sg13_lv_nmos w=8u l=0.13u ng=2 $ few mV drop at 1.08 V
 
 * PMOS mirror
-xm_pdio pgate pgate vdd vdd sg13_lv_pmos w=5u l=0.25u m=2     $ 25 uA a unit, short channel keeps pgate settling near 1 ns
+xm_pdio pgate pgate vdd vdd sg13_lv_pmos w=5u l=0.25u m=4     $ 25 uA a unit, settles pgate to 1 % in 7 ns with the boost leg's gates
 xm_pup pgate en_buf vdd vdd sg13_lv_pmos w=1u l=0.13u         $ minimum, only holds the mirror off
 xm_pn ndio pgate vdd vdd sg13_lv_pmos w=5.6u l=0.25u m=3      $ 25 uA a unit in a consumer with its drain at 0.3 V
 xm_ps sdio pgate vdd vdd sg13_lv_pmos w=5.6u l=0.25u m=3      $ 25 uA a unit in a consumer with its drain at 0.3 V
 xm_pd ddio pgate vdd vdd sg13_lv_pmos w=5.2u l=0.25u m=3      $ 25 uA a unit in a consumer with its drain at 0.3 V
-xm_pv vdio pgate vdd vdd sg13_lv_pmos w=5u l=0.25u m=4        $ 50 uA for each pair finger replica
+xm_pv pv pgate vdd vdd sg13_lv_pmos w=5u l=0.25u m=4          $ 50 uA for each pair finger replica
+xm_pv_sw vdio enb pv vdd sg13_lv_pmos w=12u l=0.13u ng=2      $ same drop per unit as xm_pvb_sw, so both legs see the same drain voltage
 
 * line replicas
 xm_rn ndio ndio vss vss sg13_lv_nmos w=2u l=0.25u m=3         $ three gm tail units, enough current to slew the line in the pulse
@@ -32,6 +33,7 @@ xr_fs sdio sbias vss rppd w=0.5u l=770u                       $ 400 kohm, about 
 xr_fd ddio dbias vss rppd w=0.5u l=770u                       $ 400 kohm, about 440 ns with the DAC gates
 xr_fv vdio vbias vss rppd w=0.5u l=770u                       $ 400 kohm
 xc_fv vss vbias vss vss sg13_lv_nmos w=5u l=4u                $ brings vbias to about 250 ns and dilutes the release charge
+xc_fvm vbias vss cap_cmim w=32u l=32u                         $ 1.5 pF, keeps the release glitch on vbias under 3 %; a MOS cap this size leaks mV across xr_fv
 
 * fast-settle bypass
 * The NMOS and PMOS widths are balanced so that the charge released at the end of the pulse
@@ -42,8 +44,21 @@ xm_bs_n sdio fast sbias vss sg13_lv_nmos w=15u l=0.13u        $ release charge b
 xm_bs_p sdio fastb sbias sdio sg13_lv_pmos w=24u l=0.13u      $ carries the bypass at the slow corner
 xm_bd_n ddio fast dbias vss sg13_lv_nmos w=14u l=0.13u        $ release charge balance, lower line voltage
 xm_bd_p ddio fastb dbias ddio sg13_lv_pmos w=24u l=0.13u      $ carries the bypass at the slow corner
-xm_bv_p vdio fastb vbias vdio sg13_lv_pmos w=16u l=0.13u      $ an NMOS would be off with vbias near 0.8 V
-xm_bv_dummy vbias fast vbias vdio sg13_lv_pmos w=8u l=0.13u   $ half width, takes back the channel charge of xm_bv_p
+xm_bv_p vdio fastb vbias vdio sg13_lv_pmos w=72u l=0.13u ng=12 $ carries the boost current into the gm coupling caps, 70 ohm or less near 0.8 V
+xm_bv_n vdio fast vbias vss sg13_lv_nmos w=16u l=0.13u ng=3   $ conducts below 0.5 V, where xm_bv_p is off at ss_cold
+xm_bv_dummy vbias fast vbias vdio sg13_lv_pmos w=72u l=0.13u ng=12 $ takes back the vbias-side channel charge of xm_bv_p and of both gm bypass PMOS
+
+* vbias boost
+* The source holds the input pins at 0 V, so the pulse must charge both 1.9 pF coupling caps
+* to vbias, about 3 pC. A 16-times copy of the vdio replica runs only in the pulse. Its NMOS
+* stack is switched at the gate, so nothing sits in series with the diode, and its PMOS leg's
+* switch drops the same voltage per unit as xm_pv_sw, so the current density and vdio match.
+xm_pvb pvb pgate vdd vdd sg13_lv_pmos w=5u l=0.25u m=64       $ 1.6 mA, sixteen times xm_pv, settles the gm gates to 1 % in 12 ns at ss_hot
+xm_pvb_sw vdio fastb pvb vdd sg13_lv_pmos w=192u l=0.13u ng=32 $ sixteen times xm_pv_sw
+xm_rvb vdio gnb vmidb vss sg13_lv_nmos w=4u l=0.13u m=32      $ sixteen times xm_rv
+xm_rhb vmidb gnb vss vss sg13_lv_nmos w=1u l=0.8u m=32        $ sixteen times xm_rh
+xm_gnb_p gnb fastb vdio vdio sg13_lv_pmos w=2u l=0.13u        $ no DC current, only the stack's gate charge
+xm_gnb_dn gnb fastb vss vss sg13_lv_nmos w=1u l=0.13u         $ minimum, holds the stack off outside the pulse
 
 * power-down pull-downs
 xm_dn_nd ndio enb vss vss sg13_lv_nmos w=1u l=0.13u           $ minimum, discharges in about 1 ns
@@ -62,7 +77,12 @@ xc_os vdd ramp vdd vdd sg13_lv_pmos w=10u l=2u                $ stays inverted o
 xm_os_rst ramp enb vss vss sg13_lv_nmos w=1u l=0.13u          $ empties xc_os in under 1 ns, faster than the lines
 xinv_ramp rampb ramp vdd vss sg13g2_inv_1                     $ minimum load on the ramp
 xnand_os pulseb en_buf rampb vdd vss sg13g2_nand2_2           $ drives the two output inverters
-xinv_fast fast pulseb vdd vss sg13g2_inv_8                    $ 44 um of switch gates here plus the gm bypass
-xinv_fastb fastb fast vdd vss sg13g2_inv_8                    $ 96 um of PMOS switch gates
+xinv_fast fast pulseb vdd vss sg13g2_inv_8                    $ 132 um of switch gates here plus the gm bypass
+xinv_fastb fastb fast vdd vss sg13g2_inv_16                   $ 338 um of PMOS switch gates, rises in 0.25 ns
+
+* wire loads
+cwire_vdio vdio vss 10f                                       $ wire-load estimate, replica, boost stack and bypass
+cwire_pvb pvb vss 15f                                         $ wire-load estimate, boost PMOS drains to their switch
+cwire_gnb gnb vss 5f                                          $ wire-load estimate, boost stack gates
 
 .ends bias

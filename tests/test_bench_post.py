@@ -57,7 +57,7 @@ def write_tone(path, envelope, end, step=4e-12, phase=0.3):
     numpy.savetxt(path, numpy.column_stack([time, voltage]))
 
 
-def write_wake_case(folder, tail_tau, end_after_edge=70e-9, step=4e-12):
+def write_wake_case(folder, tail_tau, end_after_edge=70e-9, step=4e-12, from_off_end=200e-9, sag=None):
     import numpy
     write_gain(folder / "wake_ac.dat", 6e9, q=10.0)
     write_tone(folder / "wake_settled.dat", lambda t: 0.1 + 0 * t, 10e-9, step)
@@ -65,7 +65,13 @@ def write_wake_case(folder, tail_tau, end_after_edge=70e-9, step=4e-12):
     def rising(edge):
         return lambda t: numpy.where(t < edge, 0.0, 0.1 * (1 - numpy.exp(-(t - edge) / tail_tau)))
 
-    write_tone(folder / "wake_off.dat", rising(bench.WAKE_EDGE_S), bench.WAKE_EDGE_S + end_after_edge, step)
+    from_off = rising(bench.WAKE_EDGE_S)
+    if sag is not None:
+        start, depth_db, tau = sag
+        settled = from_off
+        from_off = lambda t: settled(t) * 10 ** (-depth_db / 20 * numpy.clip(
+            1 - numpy.exp(-(t - bench.WAKE_EDGE_S - start) / tau), 0, None))
+    write_tone(folder / "wake_off.dat", from_off, bench.WAKE_EDGE_S + from_off_end, step)
     for off in bench.OFF_TIMES_NS:
         edge = bench.WAKE_EDGE_S + 0.05e-9 + off * 1e-9
         write_tone(folder / f"wake_off{off}.dat", rising(edge), edge + end_after_edge, step)
@@ -94,6 +100,29 @@ def test_wake_post_refuses_a_short_run(tmp_path, end_after_edge):
     write_wake_case(tmp_path, 5e-9, end_after_edge=end_after_edge)
     with pytest.raises(MeasureError):
         bench.post_wake(tmp_path)
+
+
+def test_wake_post_refuses_a_run_from_power_down_that_stops_at_70_ns(tmp_path):
+    write_wake_case(tmp_path, 5e-9, from_off_end=70e-9)
+    with pytest.raises(MeasureError):
+        bench.post_wake(tmp_path)
+
+
+def test_wake_post_fails_a_sag_that_starts_after_60_ns(tmp_path, capsys):
+    # settled in about 11 ns, then the gain falls 2 dB with a 100 ns time constant from 80 ns on,
+    # leaving 1 dB near 150 ns
+    write_wake_case(tmp_path, 5e-9, sag=(80e-9, 2.0, 100e-9))
+    bench.post_wake(tmp_path)
+    out = capsys.readouterr().out
+    assert "from power-down: not settled" in out
+    assert float(out.split("wake_ns = ")[1]) > 190
+
+
+def test_wake_post_passes_a_sag_that_stays_inside_1_db(tmp_path, capsys):
+    write_wake_case(tmp_path, 5e-9, sag=(80e-9, 0.5, 100e-9))
+    bench.post_wake(tmp_path)
+    value = float(capsys.readouterr().out.split("wake_ns = ")[1])
+    assert value == pytest.approx(2.216 * 5, abs=1.0)
 
 
 def write_function_case(path, gains):

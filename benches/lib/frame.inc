@@ -23,9 +23,11 @@ vq3 q3 0 {vdd*(floor(qcode/8)-2*floor(qcode/16))}
 vq4 q4 0 {vdd*(floor(qcode/16)-2*floor(qcode/32))}
 
 * 100 ohm differential source; the deck drives vin between sp and sn
+* Its midpoint is grounded, as a transformer's grounded center tap holds an LNA output, so the input pins sit at 0 V DC.
 rsp sp inp 50
 rsn sn inn 50
-rdc sn 0 1meg
+rmid_p sp 0 1
+rmid_n sn 0 1
 
 xdut vdd 0 inp inn outp outn vtune iref en band q0 q1 q2 q3 q4 sakvel
 xstub vstub 0 outp outn mixstub

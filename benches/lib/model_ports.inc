@@ -7,7 +7,8 @@
 vin sp sn dc 0 ac 0
 rsp sp inp 50
 rsn sn inn 50
-rdc sn 0 1meg
+rmid_p sp 0 1
+rmid_n sn 0 1
 xgm vdd 0 inp inn gm_p gm_n nbias vbias fast gm
 vgm_p gm_drive_p 0 dc {vdd} ac 0.5
 vgm_n gm_drive_n 0 dc {vdd} ac 0.5 180

@@ -18,13 +18,12 @@ vq4 q4 0 0
 vtune_set vtune_src 0 {vtune0}
 rtune vtune_src vtune 1k
 
-* 100 ohm differential source at rest, floating as in the whole-circuit frame
-* The input pins must float. Tied to ground through 50 ohm each, the coupling capacitors
-* hold vbias near 0.33 V at 70 ns, because the line has to charge them through the bypass.
+* 100 ohm differential source at rest, midpoint grounded as in the whole-circuit frame
 vin sp sn dc 0
 rsp sp inp 50
 rsn sn inn 50
-rdc sn 0 1meg
+rmid_p sp 0 1
+rmid_n sn 0 1
 
 xdrive vdd 0 en band q0 q1 q2 q3 q4 bandsel dq0 dq1 dq2 dq3 dq4 enb drive
 xbias vdd 0 iref en nbias vbias dbias sbias fast bias
