@@ -378,8 +378,7 @@ circuit's at 25 points. Six things went wrong while it was built.
 
 The first supply bench tied each input pin to ground through 50 ohm. vbias was then
 still 0.33 V at 70 ns, because the gain stage's 1.9 pF coupling capacitors charge
-through the fast-settle bypass. The supply bench now uses the frame's source, and the
-hazard itself is the next section.
+through the fast-settle bypass. That hazard is the next section.
 
 A first one-off comparison at tt read the model 0.17 % off at the steepest point of the
 C-V curve. The gain stage's 1.5 mA per side drops about 3 mV across the inductor and the
@@ -406,6 +405,62 @@ the sweeps start at -60 dBm (model) and -50 dBm (transistors).
 Icarus 13 treats ``soft`` as a keyword, and its functions take neither output nor
 unpacked-array arguments, so the tables sit in two-dimensional arrays addressed by a
 table id.
+
+Input bias with a source that holds the pins
+--------------------------------------------
+
+Until this change the benches' 100 ohm source floated, with 1 Mohm from one side to
+ground. In power-down the bias block pulls vbias, and so the gain stage's gates, to vss.
+At the enable edge the fast-settle bypass charged the gates to vbias, and the input pins
+rose with them through the 1.9 pF coupling capacitors, so almost no charge was needed.
+The pins then discharged through the 1 Mohm over microseconds and pulled the gates
+down, from 0.815 V at 20 ns to 0.62 V at 0.5 to 1 us (one-off 6 us run of the whole
+circuit at tt, not kept). ``power`` averaged over 200 to 300 ns, inside that dip, and read
+8.43 mW where the settled figure is 9.35 mW. ``wake`` passed because the gain drifted
+only 0.55 dB by 200 ns.
+
+An LNA output behind a transformer with a grounded center tap holds the pins at 0 V, and
+then the pulse has to charge both coupling capacitors to vbias, about 3 pC. The vbias
+replica could give only its own 100 uA, so the gates were still at 0.31 V when the pulse
+ended, ``wake`` at tt did not settle within 70 ns and ``power`` read 6.19 mW. The frame's
+source now has its midpoint grounded, and ``bias`` has a 16-times copy of the vbias
+replica (1.6 mA) that runs only during the pulse. Its PMOS leg sits behind a drain
+switch matched per unit by a switch in the main replica's leg, and its NMOS leg is
+switched at the gates, so the current density and vdio are the same in both. The
+bypass into vbias is wider (72 um PMOS in fingers of 6 um, with a 16 um NMOS for the
+low-voltage start), and a 1.5 pF MIM on vbias dilutes the release charge. The gates now
+reach 3 % of their final value 6.4 to 10.0 ns after the switches close, and vbias is
+within 0.7 % of its final value 10 ns after the pulse ends (one-off transients at the
+four corners, not kept).
+
+Several tries failed on the way:
+
+- Boost legs placed on vbias itself gave an 83 mV spike when they switched off at
+  different times. The boost now sits on vdio, behind the bypass.
+- A first 48 um single-finger PMOS bypass was weaker than the old 16 um one. In the lv
+  PMOS model the current per um falls off above about 12 um a finger (at tt and
+  VSG 0.74 V, a 24 um finger carries 41 % and a 48 um finger 11 % of the current per um
+  of 4 um fingers). Every new PMOS uses fingers of 6 um or less. The older 24 um fingers
+  of xm_bn_p, xm_bs_p and xm_bd_p were left as they are, and their release balance rests
+  on that part of the model.
+- A separate boost mirror from iref kicked iref up by 0.17 V at the edge, which took
+  10 ns to recover. The pgate diode runs at 100 uA instead.
+- A transmission gate switching the boost PMOS at its gate was nearly off at ss_cold
+  (pgate near 0.47 V at 1.08 V), so the leg lagged by 5 ns.
+- A PMOS-only bypass stays off below about 0.6 V at ss_cold, so vbias sat near 0 V for
+  9 ns. The NMOS half fixed it.
+- Half-width charge dummies on the gain stage's gates cost 0.1 dB of gain and 0.17 dB
+  of NF at every corner, and were removed. The release residual is +0.2 to +0.7 %.
+- Skew between the fast and fastb edges, and vdio's collapse coupling through the
+  bypass wells, gave a release glitch of about 5 % on vbias. The 1.5 pF MIM and a
+  stronger fastb inverter (inv_16) fixed it. A MOS capacitor of that size leaked across
+  the 400 kohm filter and moved vbias by 2.4 mV at ff_cold.
+
+``wake`` now reads the run from power-down to 200 ns after the edge, so a drift after
+the 60 ns point fails, and ``power`` averages the third microsecond and prints no figure
+unless it is within 0.2 % of the second. With the old design that bench would have read
+a 2.3 % drift. The new bias raised the power-down current at ff_cold and 85 C from 4.08
+to 4.22 uA.
 
 Bench run times
 ---------------

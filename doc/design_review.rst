@@ -5,8 +5,9 @@ The plan was read against the specification and the locked limits before any cir
 existed, and each fault below was shown with a concrete failing case. A second set of
 cases was worked through by reading the plan after the first review. The first circuit
 was then rerun with decks written apart from the project's benches (C1 to C4), and the
-plan for the drawn core was read again (R7 to R11). Every case keeps the test or the
-run that covers it in this repository.
+plan for the drawn core was read again (R7 to R11). C5 was found later, by a one-off
+6 us run of the whole circuit while the model's supply bench was built. Every case keeps
+the test or the run that covers it in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +61,7 @@ run that covers it in this repository.
        (time constant of 3 ns or less on the fast path).
      - ``wake`` prints ``pulse_ns`` beside ``wake_ns`` at every corner. The planted fault
        ``tests/faults/short_oneshot.patch`` cuts the pulse to about 2 ns, and
-       ``wake_up`` then fails (at tt the response has not settled 70 ns after the edge).
+       ``wake_up`` then fails (at tt the response has not settled 200 ns after the edge).
        ``make crossings`` runs ``wake`` at the slow process with fast passives.
    * - R5
      - medium
@@ -137,6 +138,21 @@ run that covers it in this repository.
      - The fixed MIM was removed from ``bank``. The drawn core's own wiring and device
        capacitance now take its place.
      - ``tuning`` on the extracted core at every corner, and at the crossings.
+   * - C5
+     - high
+     - The benches' source floated. A source that holds the input pins' DC, as an LNA
+       behind a grounded center tap does, needs about 3 pC into the coupling capacitors
+       within the fast-settle pulse, and the 100 uA vbias replica left the gain stage's
+       gates at 0.31 V when the pulse ended at tt. With the floating source the gates
+       sagged over microseconds instead, and ``power`` read 8.43 mW inside that sag
+       against 9.35 mW settled.
+     - The frame's source has its midpoint grounded, and a 16-times copy of the vbias
+       replica runs during the pulse only, with matched switches so that the line settles
+       to the same voltage. ``wake`` judges 200 ns after the edge, and ``power`` prints
+       only a settled figure.
+     - ``wake``, ``power``, ``noise`` and ``function`` at every corner with the held
+       source. ``tests/test_bench_post.py``: a 2 dB sag starting at 80 ns fails the wake
+       measurement, a 0.5 dB one passes, and a 70 ns run is refused.
    * - R7
      - high
      - The loss budget added up to 9.1 mS per side, but the gm targets were worked from
