@@ -20,7 +20,7 @@ unit:
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 signoff: pending extract flow
 	@for config in $(CONFIGS); do \

@@ -33,7 +33,8 @@ Pins
      - ground
    * - inp, inn
      - input
-     - RF input from a 100 ohm differential source, AC-coupled on chip
+     - RF input from a 100 ohm differential source, AC-coupled on chip. The benches hold
+       the pins at 0 V DC, as a transformer with a grounded center tap does.
    * - outp, outn
      - output
      - buffered tank voltage, DC-coupled, for a mixer input pair with its own coupling
@@ -60,7 +61,7 @@ switch.
 
 The follower outputs sit at the DC levels below. They were read from the operating
 point of the ``noise`` bench (enabled, Q-of-10 code, vtune for a 6 GHz center, high
-band) in the design run, on the extracted core.
+band) in the sign-off run, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -125,23 +126,17 @@ codes upward from 0. The Q-of-10 code is code 2, chosen once at tt. All untrimme
 (tuning, noise, wake-up, power, gain) use it at every corner.
 
 For example, at tt a 6 GHz center in the high band needs vtune = 0.674 V at code 2. The
-trim code there is 11, which gives Q 29.9, and the tank oscillates from code 18 up.
+trim code there is 11, which gives Q 30.0, and the tank oscillates from code 18 up.
 
-Design run
-----------
+Where the figures come from
+---------------------------
 
-The figures in this datasheet come from one run of the benches at the four corners,
-without mismatch samples, on the extracted core with the other blocks as schematics:
-
-.. code-block:: text
-
-   signoff sim signoff/sakvel.toml tuning qtrim noise wake powerdown power function \
-       --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/sheetrun
-   make plots RUN=build/sheetrun
-
-This is a design run, not a sign-off run. The sign-off's mismatch rows (trim and kick at
-ten samples at tt) are not part of it. ``make plots`` reads the run folder and writes the
-PNG files in ``doc/``, and each plot's title says which view of the core it holds.
+Every figure below comes from ``signoff run signoff/sakvel.toml`` on this commit, as
+``make test`` runs it (the corner runs, without the mismatch samples, which the README's
+results table gives). That run simulates the extracted core with the other blocks as
+schematics, and the model's figures come from its ``model`` bench. The plots are drawn
+from the same run's folder by ``make plots RUN=build/signoff/sakvel``, and each plot's
+title says which view of the core it holds.
 
 Tuning
 ------
@@ -151,9 +146,9 @@ Tuning
 
    Center frequency (peak of the gain from the input pins to the outputs) against vtune
    in 13 steps from 0 V to VDD, both bands, Q-of-10 code. ``tuning`` bench at the four
-   corners of the design run, extracted core.
+   corners of the sign-off run, extracted core.
 
-.. list-table:: Coverage, ``tuning`` bench, design run, extracted core
+.. list-table:: Coverage, ``tuning`` bench, sign-off run, extracted core
    :header-rows: 1
 
    * - Corner
@@ -200,7 +195,7 @@ Q against code
    Loaded Q of the tank at 6 GHz against the Q code, with vtune set for a 6 GHz center at
    each code. The circle is the trim code and the dotted line the first code at which
    the tank's real impedance at the center turns negative. ``qtrim`` bench at the four
-   corners of the design run, extracted core.
+   corners of the sign-off run, extracted core.
 
 Q is read from the 3 dB bandwidth of the tank impedance seen by a small differential
 test current, and stability from the sign of its real part at the center. The kick ratio
@@ -209,7 +204,7 @@ of the trim code and the next code up. The step is the change in net conductance
 side between the trim code and the next one, and the spare is the gm at full scale over
 the gm needed for Q 40.
 
-.. list-table:: Trim, ``qtrim`` bench, design run, extracted core
+.. list-table:: Trim, ``qtrim`` bench, sign-off run, extracted core
    :header-rows: 1
 
    * - Corner
@@ -224,12 +219,12 @@ the gm needed for Q 40.
    * - tt
      - 10.4
      - 11
-     - 29.9
+     - 30.0
      - 10 to 12
-     - 0.29
+     - 0.27
      - 18
      - 1.86 times
-     - 2.5e-5
+     - 2.6e-5
    * - ss_cold
      - 10.9
      - 11
@@ -238,16 +233,16 @@ the gm needed for Q 40.
      - 0.28
      - 18
      - 1.90 times
-     - 5.5e-5
+     - 5.6e-5
    * - ss_hot
      - 10.2
      - 14
-     - 33.3
+     - 33.4
      - 12 to 15
      - 0.22
      - 22
      - 1.62 times
-     - 5.9e-5
+     - 6.1e-5
    * - ff_cold
      - 10.8
      - 9
@@ -272,7 +267,7 @@ tones at once, at 6 GHz (the center, set by vtune), 4 GHz and 9 GHz. The gain is
 input pins to the outputs over 50 to 80 ns, at the Q-of-10 code in the high band, with
 the mixer stub as the load.
 
-.. list-table:: Gain, ``function`` bench, design run, extracted core
+.. list-table:: Gain, ``function`` bench, sign-off run, extracted core
    :header-rows: 1
 
    * - Corner
@@ -281,24 +276,24 @@ the mixer stub as the load.
      - Gain at 9 GHz (dB)
      - Selectivity (dB)
    * - tt
-     - 3.32
-     - -15.52
-     - -16.81
+     - 3.29
+     - -15.55
+     - -16.85
      - 18.8
    * - ss_cold
-     - 4.26
-     - -14.90
-     - -16.39
+     - 4.09
+     - -15.08
+     - -16.58
      - 19.2
    * - ss_hot
-     - 0.61
-     - -17.74
-     - -19.54
+     - 0.59
+     - -17.76
+     - -19.56
      - 18.4
    * - ff_cold
-     - 6.07
-     - -13.35
-     - -14.29
+     - 5.99
+     - -13.44
+     - -14.38
      - 19.4
 
 Selectivity is the center tone over the stronger of the two others. ``make demo`` runs
@@ -312,7 +307,7 @@ Noise figure
 The noise figure is taken from ``.noise`` at 6 GHz from a 100 ohm differential source,
 at the Q-of-10 code, referred to 290 K at every corner.
 
-.. list-table:: Noise, ``noise`` bench, design run, extracted core
+.. list-table:: Noise, ``noise`` bench, sign-off run, extracted core
    :header-rows: 1
 
    * - Corner
@@ -320,13 +315,13 @@ at the Q-of-10 code, referred to 290 K at every corner.
      - Noise figure (dB)
    * - tt
      - 3.32
-     - 8.36
+     - 8.37
    * - ss_cold
-     - 2.82
-     - 7.14
+     - 2.83
+     - 7.15
    * - ss_hot
      - 4.28
-     - 10.49
+     - 10.50
    * - ff_cold
      - 2.53
      - 6.23
@@ -339,7 +334,7 @@ Wake-up
 
    Gain and phase of a 6 GHz tone at the outputs against their settled values, after an
    enable edge from a settled power-down, Q-of-10 code. The grey bands are 1 dB and the
-   phase change of a 1 % center shift. ``wake`` bench at tt in the design run, extracted
+   phase change of a 1 % center shift. ``wake`` bench at tt in the sign-off run, extracted
    core.
 
 The wake-up time runs from the enable edge until the gain stays within 1 dB and the center
@@ -349,7 +344,7 @@ power-down and after 10 ns and 50 ns off, and reports the worst. The fast-settle
 bypasses the bias filters after the edge, and the small step at its end is visible in
 the figure.
 
-.. list-table:: Wake-up, ``wake`` bench, design run, extracted core
+.. list-table:: Wake-up, ``wake`` bench, sign-off run, extracted core
    :header-rows: 1
 
    * - Corner
@@ -358,59 +353,79 @@ the figure.
      - After 50 ns off (ns)
      - Fast-settle pulse (ns)
    * - tt
-     - 18.9
-     - 18.9
-     - 18.9
-     - 18.1
+     - 18.99
+     - 19.01
+     - 19.00
+     - 18.07
    * - ss_cold
-     - 11.3
-     - 21.2
-     - 21.2
-     - 20.5
+     - 21.55
+     - 21.64
+     - 21.58
+     - 20.51
    * - ss_hot
-     - 20.5
-     - 20.5
-     - 20.5
-     - 19.5
+     - 20.65
+     - 20.67
+     - 20.66
+     - 19.50
    * - ff_cold
-     - 17.4
-     - 17.4
-     - 17.4
-     - 16.7
+     - 17.48
+     - 17.50
+     - 17.49
+     - 16.71
 
 Power and power-down current
 ----------------------------
 
-Power is the supply current averaged from 200 to 300 ns in a run with the enable edge
-at 2 ns, at the Q-of-10 code, times VDD, with the 50 uA reference included and the mixer stub's own
-supply left out. The specification states power at tt. Power-down current is the supply
+Power is the supply current averaged over the third microsecond after the enable edge,
+at the Q-of-10 code, times VDD, with the 50 uA reference included and the mixer stub's own
+supply left out. The bench prints no figure unless the average is within 0.2 % of the
+second microsecond's. The specification states power at tt. Power-down current is the supply
 current with en low at 85 C, reference excluded, in the worst of the eight states of
 band, code (0 or 31) and vtune (0 or VDD). At every corner that is band 0, code 31 and
 vtune 0 V.
 
-.. list-table:: ``power`` and ``powerdown`` benches, design run, extracted core
+The sign-off run judges power at tt only. The other corners' power comes from
+``signoff sim signoff/sakvel.toml power --corner tt,ss_cold,ss_hot,ff_cold --samples 0``
+on the same design, which gives the same tt figure.
+
+.. list-table:: ``power`` and ``powerdown`` benches, extracted core
    :header-rows: 1
 
    * - Corner
      - Power (mW)
      - Power-down current at 85 C (uA)
    * - tt
-     - 8.43
-     - 0.84
+     - 9.35
+     - 0.88
    * - ss_cold
-     - 6.08
+     - 6.91
      - 0.13
    * - ss_hot
-     - 6.48
+     - 7.21
      - 0.13
    * - ff_cold
-     - 10.21
-     - 4.00
+     - 11.35
+     - 4.22
 
 ss_cold and ss_hot give the same power-down current, because at 85 C both are the slow
 process at 1.08 V. More than half of the ff_cold figure flows through the followers,
 whose sinks are below threshold but not off. The design notes break it down by path in
-the section "Power-down current over pin states".
+the section "Power-down current over pin states". The boosted vbias replica added
+0.14 uA at ff_cold.
+
+Input level and device stress
+-----------------------------
+
+The tank sits at VDD, so at 1.32 V and vtune = 0 the varactors already hold 1.32 V from
+gate to channel, and each volt of tank swing adds to it. The sg13_lv devices are rated
+for 1.5 V across any two terminals, which leaves 0.18 V of peak swing per side
+(0.36 V peak differential on the tank). On the model at ff_cold (1.32 V), Q-of-10 code and
+6 GHz, the tank reaches that swing at an input of -13 dBm of available source power (at
+tt, -11.5 dBm). At the trim code the gain is about 10 dB higher, so the bound is near
+-23 dBm there. These figures come from a one-off run of the model with the ``model``
+bench's ff_cold and tt parameters of ``make qsweep``, taking the tank swing as the
+output over the follower's gain (0.77 at ff_cold), and that run is not kept. Inputs
+above the bound must be kept out by the receiver's gain control.
 
 Core area and layout
 --------------------
@@ -426,10 +441,71 @@ the control cells are outside it.
 
    The drawn core, from ``make picture``.
 
-Model agreement
----------------
+Real-number model
+-----------------
 
-The real-number SystemVerilog model is held to the extracted transistors on its center
-frequency. That figure comes from the ``model`` bench, as row ``model_f0`` of the sign-off
-(the specification's limit is 2 % at each corner). The model and its bench are not built
-yet, so the row is on the pending list and this datasheet gives no figure for it.
+``model/sakvel_model.sv`` is a real-number SystemVerilog model of the whole block, with
+``drive``'s RTL inside it. From band, vtune, the Q code, enable and temperature it gives
+the center frequency, the loaded Q, the gain at the center, the supply current, a
+``ready`` output that rises one wake-up delay after the enable edge, and the output
+amplitude through a compression law. Its tables come from block benches at each corner:
+the drawn core alone with the inductor model and the rails for C(vtune) and the pair's
+conductance against code, and the tank-port admittance of the gain stage and of the
+followers with the mixer stub. They are written by the ``model`` bench, which then
+compares the model's center with the whole circuit's at 25 points between the table's
+nodes in both bands and at the model's own trim code.
+
+.. list-table:: ``model`` bench, sign-off run, whole circuit on the extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Worst center error (%)
+     - Input P1dB on the model (dBm)
+   * - tt
+     - 0.049
+     - -14.85
+   * - ss_cold
+     - 0.068
+     - -16.42
+   * - ss_hot
+     - 0.085
+     - -11.50
+   * - ff_cold
+     - 0.052
+     - -18.97
+
+The specification's limit on the center error is 2 % at every corner. Input 1 dB
+compression is a stretch row of at least -20 dBm, taken as the available power of the
+100 ohm source at 6 GHz and the Q-of-10 code. The compression law is fitted to the whole
+circuit at tt by ``make law``, and ``doc/compression.rst`` holds the model's curve beside
+the transistor points. ``doc/qsweep.rst`` gives the model's Q against code at the four
+corners.
+
+Control logic
+-------------
+
+``drive`` is written in SystemVerilog (``rtl/drive.sv``) and put through the kit's stock
+OpenROAD flow by ``flow/run.sh``. The routed block is 40 by 40 um and holds ten kit
+cells. A virtual clock of 1 ns bounds the delay from the pins to the switch gates, with
+the switch gates' capacitance as the load. The transistor benches simulate the netlist
+that ``flow/spice.py`` writes from the flow's placed cells.
+
+.. list-table:: ``flow`` and ``logic`` benches, sign-off run
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow and fast Liberty, 5 % derate
+     - 0.410 ns
+   * - Worst hold slack, slow and fast Liberty, 5 % derate
+     - 0.082 ns
+   * - Routing, antenna and rule violations
+     - 0
+   * - Failed checks of the logic testbench
+     - 0
+   * - Unknown outputs after reset
+     - 0
+
+The kit's DRC deck also reports chip-level density rules on the block, which a 40 um
+block cannot meet before chip fill. They are printed by the ``flow`` bench and not
+counted as violations.

@@ -465,11 +465,18 @@ to 4.22 uA.
 Bench run times
 ---------------
 
-CPU time of one run of each bench with ``signoff sim --samples 0 -j 1`` on this commit,
-extracted core, in seconds. ``qtrim`` also runs ten mismatch samples at tt, and the
-planted one-shot fault reruns ``wake`` at every corner. A whole CI run on a clean clone
-(unit tests, the drawn core, both sign-off runs) took 25.3 CPU-minutes, or 4 minutes
-22 seconds on 8 cores, against the 120 CPU-minutes that a 2-core machine has in CI.
+CPU time of one run of each bench with ``signoff sim --samples 0`` on the extracted core,
+in seconds. The ``wake``, ``power`` and ``model`` rows were taken with the held input
+source and the boosted vbias replica, ``wake`` two runs at a time (it takes 129 s at tt
+run alone). The other rows were taken one run at a time before those changes. The held source alone
+made the old ``wake`` deck about 19 % slower, so those rows may read low by as much. ``qtrim`` also runs ten mismatch samples at tt, and the
+planted faults rerun ``wake`` and ``model`` at every corner and ``logic`` once. ``flow``
+and ``logic`` run once, with no corner, and ``make flow`` runs the stock flow once more
+ahead of sign-off (45 CPU-seconds) to write ``drive``'s netlist. A whole CI run on a clean
+clone with an empty HOME (unit tests, the drawn core, the flow and both sign-off runs)
+took 55.0 CPU-minutes, or 12 minutes 17 seconds on 8 cores, against the 120 CPU-minutes
+that a 2-core machine has in CI. The three planted faults of ``signoff/sakvel.toml``
+took 308 s of that run's wall time.
 
 .. list-table::
    :header-rows: 1
@@ -479,6 +486,7 @@ planted one-shot fault reruns ``wake`` at every corner. A whole CI run on a clea
      - ss_cold
      - ss_hot
      - ff_cold
+
    * - tuning
      - 9
      - 11
@@ -495,20 +503,20 @@ planted one-shot fault reruns ``wake`` at every corner. A whole CI run on a clea
      - 6
      - 5
    * - wake
-     - 87
-     - 88
-     - 86
-     - 86
+     - 137
+     - 137
+     - 148
+     - 147
    * - powerdown (85 C)
      - 5
      - 5
      - 6
      - 6
    * - power
-     - 12
-     - 12
-     - 13
-     - 13
+     - 9
+     - 9
+     - 9
+     - 9
    * - function
      - 40
      - 42
@@ -519,4 +527,18 @@ planted one-shot fault reruns ``wake`` at every corner. A whole CI run on a clea
      - 11
      - 9
      - 10
-
+   * - model
+     - 34
+     - 39
+     - 33
+     - 32
+   * - flow
+     - 53
+     -
+     -
+     -
+   * - logic
+     - 2
+     -
+     -
+     -

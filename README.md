@@ -30,8 +30,10 @@ The figures below come from `signoff run signoff/sakvel.toml` and
 `signoff run signoff/core.toml` on this commit. Whole-circuit figures are on the
 extracted core (capacitance only, with the rails' resistance from the drawing) with the
 other blocks as schematics. Q is after trim at each corner's chosen code; every other
-figure is untrimmed at the Q-of-10 code (code 2, chosen at tt). Limits are the
-specification's.
+figure is untrimmed at the Q-of-10 code (code 2, chosen at tt). The benches' 100 ohm
+source holds the input pins at 0 V DC. The model rows compare the real-number model,
+built from block benches, with the whole circuit, and the logic rows come from the
+Icarus testbench and the stock flow. Limits are the specification's.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
@@ -40,22 +42,30 @@ specification's.
 | Band overlap | at least 0 MHz | 259 MHz | ss_hot | 259 to 504 MHz |
 | Low band tuning range | at least 10 % | 12.4 % | ss_hot | 12.4 to 14.6 % |
 | High band tuning range | at least 10 % | 14.8 % | ss_hot | 14.8 to 16.7 % |
-| Loaded Q at 6 GHz after trim | 25 to 40 | 28.6 | ff_cold | 28.6 to 33.3 |
-| Kick envelope ratio, trim code and next | at most 0.9 | 5.9e-5 | ss_hot | 2.4e-5 to 5.9e-5 |
-| Loaded Q after trim, 10 mismatch samples | 25 to 40 | 29.7 | tt sample 5 | 29.7 to 34.1 |
-| Kick ratio, 10 mismatch samples | at most 0.9 | 1.1e-4 | tt sample 7 | 2.0e-5 to 1.1e-4 |
+| Loaded Q at 6 GHz after trim | 25 to 40 | 28.6 | ff_cold | 28.6 to 33.4 |
+| Kick envelope ratio, trim code and next | at most 0.9 | 6.1e-5 | ss_hot | 2.4e-5 to 6.1e-5 |
+| Loaded Q after trim, 10 mismatch samples | 25 to 40 | 29.8 | tt sample 2 | 29.8 to 33.1 |
+| Kick ratio, 10 mismatch samples | at most 0.9 | 9.6e-5 | tt sample 9 | 2.0e-5 to 9.6e-5 |
 | Noise figure at 6 GHz, Q-of-10 code | at most 15 dB | 10.5 dB | ss_hot | 6.2 to 10.5 dB |
-| Wake-up to 1 dB and 1 % of center | at most 60 ns | 21.2 ns | ss_cold | 17.4 to 21.2 ns |
-| Power-down supply current at 85 C, worst pin state | at most 5 uA | 4.00 uA | ff_cold | 0.13 to 4.00 uA |
-| Power at tt, Q-of-10 code | at most 12 mW | 8.43 mW | tt | |
-| Whole-circuit gain at tt | at least 0 dB | 3.32 dB | tt | |
+| Wake-up to 1 dB and 1 % of center | at most 60 ns | 21.6 ns | ss_cold | 17.5 to 21.6 ns |
+| Power-down supply current at 85 C, worst pin state | at most 5 uA | 4.22 uA | ff_cold | 0.13 to 4.22 uA |
+| Power at tt, Q-of-10 code | at most 12 mW | 9.35 mW | tt | |
+| Whole-circuit gain at tt | at least 0 dB | 3.29 dB | tt | |
 | Whole-circuit selectivity | at least 10 dB | 18.4 dB | ss_hot | 18.4 to 19.4 dB |
 | Core alone, loaded Q after trim | 25 to 40 | 29.2 | tt | 29.2 to 34.4 |
-| Model center against transistors | at most 2 % | not built | | |
-| Input 1 dB compression on the model (stretch) | at least -20 dBm | not built | | |
+| Model center against transistors (model against extracted core) | at most 2 % | 0.085 % | ss_hot | 0.049 to 0.085 % |
+| Input 1 dB compression on the model (stretch) | at least -20 dBm | -18.97 dBm | ff_cold | -18.97 to -11.50 dBm |
+| Logic testbench failures, with the model | 0 | 0 | | |
+| Unknown outputs after reset | 0 | 0 | | |
+| Setup slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 0.410 ns | slow | |
+| Hold slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 0.082 ns | fast | |
+| Routing and rule violations of the routed logic | 0 | 0 | | |
 
-The control logic rows (self-checking bench, reset test, slack and routing) are not built
-yet. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+Both configurations end in `SIGNOFF PASS`. `signoff/pending`, which CI prints, holds
+nothing of the specification. The whole circuit's gain falls to 0.59 dB at ss_hot, which
+the specification does not judge (it quotes gain at tt). The kit's density rules, which a
+40 um logic block cannot meet before chip fill, are printed by the `flow` bench and not
+counted as violations.
 
 ## Getting started
 
@@ -163,6 +173,10 @@ pair would.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with the tuning curves, Q against code, noise,
+  wake-up, power, the model's agreement, the control logic and the core's layout.
+- `doc/qsweep.rst` and `doc/compression.rst`: Q against code and compression on the
+  model, written by `make qsweep` and `make compression`.
 - `doc/design_review.rst`: the review table with the test or run that covers each case.
 - `doc/design_notes.rst`: design failures met, with cause and fix, the trim, RF-margin
   and crossing runs, and the CPU time of each bench.
