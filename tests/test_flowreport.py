@@ -27,7 +27,7 @@ def flow_folder(tmp_path):
     shutil.copy(CASES / "flow_fast.rpt", tmp_path / "sta" / "fast.rpt")
     shutil.copy(CASES / "flow_route.log", logs / "5_2_route.log")
     shutil.copy(CASES / "flow_route_drc.rpt", reports / "5_route_drc.rpt")
-    shutil.copy(CASES / "flow_drc.lyrdb", reports / "6_drc.lyrdb")
+    shutil.copy(CASES / "flow_drc_report.xml", reports / "6_drc.lyrdb")
     (reports / "drt_antennas.log").write_text("")
     return tmp_path
 
@@ -82,14 +82,14 @@ def test_route_count_that_disagrees_with_its_report_fails():
 
 
 def test_density_rules_are_split_from_the_rest():
-    counted, density = flowreport.drc_items(case("flow_drc.lyrdb"))
+    counted, density = flowreport.drc_items(case("flow_drc_report.xml"))
     assert counted == {"M2.b": 1}
     assert density == {"M1.j/k": 1}
 
 
 def test_garbled_drc_database_fails():
     with pytest.raises(MeasureError):
-        flowreport.drc_items(case("flow_drc.lyrdb")[:400])
+        flowreport.drc_items(case("flow_drc_report.xml")[:400])
     with pytest.raises(MeasureError):
         flowreport.drc_items("<report-database></report-database>")
 
