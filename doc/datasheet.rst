@@ -132,7 +132,7 @@ Where the figures come from
 ---------------------------
 
 Every figure below comes from ``signoff run signoff/sakvel.toml`` on this commit, as
-``make test`` runs it (the corner runs, without the mismatch samples, which the README's
+``make test`` runs it on a clean clone, unless its section names another run (the corner runs, without the mismatch samples, which the README's
 results table gives). That run simulates the extracted core with the other blocks as
 schematics, and the model's figures come from its ``model`` bench. The plots are drawn
 from the same run's folder by ``make plots RUN=build/signoff/sakvel``, and each plot's

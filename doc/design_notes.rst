@@ -303,34 +303,39 @@ corners leave out, with model headers built from the kit's corner libraries, bec
      - 5.198 / 6.576
      - 13.0 / 15.6
      - 6.87
-     - 0.18
-     - 20.1, 19.4
-     - 31.0, 9, 0.32, 3
+     - 0.19
+     - 20.2, 19.5
+     - 31.1, 9, 0.32, 3
    * - ff, 85 C, 1.08 V, fast passives
      - 5.287 / 6.586
      - 14.0 / 16.0
      - 9.43
-     - 3.10
-     - 17.7, 16.8
-     - 29.9, 13, 0.26, 3
+     - 3.30
+     - 17.8, 16.8
+     - 29.9, 13, 0.25, 3
    * - ss, -40 C, 1.08 V, fast passives
      - 5.347 / 6.627
      - 13.4 / 15.4
-     - 6.76
+     - 6.77
      - 0.13
-     - 11.0, 17.1
-     - 33.9, 12, 0.27, 2
+     - 18.3, 17.1
+     - 34.0, 12, 0.27, 2
    * - ff, -40 C, 1.32 V, slow passives
      - 5.114 / 6.511
      - 13.7 / 16.4
-     - 6.63
-     - 4.00
-     - 21.0, 20.3
-     - 32.1, 9, 0.35, 2
+     - 6.64
+     - 4.22
+     - 21.2, 20.3
+     - 32.2, 9, 0.35, 2
 
 The slow devices with fast passives are nearest the bottom limit of the coverage
 (cover_low 5.347 GHz against 5.4 GHz), because the fast MIMs lower the low band's
 largest capacitance.
+
+The table is from the run after the input source was held and the vbias replica
+boosted (see "Input bias with a source that holds the pins"). Wake-up at the slow devices with fast passives rose from
+11.0 to 18.3 ns with that change, because the pulse now charges the input coupling
+capacitors, and power-down at the fast devices rose by about 0.2 uA.
 
 Control logic through the stock flow
 ------------------------------------
@@ -474,9 +479,9 @@ planted faults rerun ``wake`` and ``model`` at every corner and ``logic`` once. 
 and ``logic`` run once, with no corner, and ``make flow`` runs the stock flow once more
 ahead of sign-off (45 CPU-seconds) to write ``drive``'s netlist. A whole CI run on a clean
 clone with an empty HOME (unit tests, the drawn core, the flow and both sign-off runs)
-took 55.0 CPU-minutes, or 12 minutes 17 seconds on 8 cores, against the 120 CPU-minutes
+took 51.2 CPU-minutes, or 11 minutes 9 seconds on 8 cores, against the 120 CPU-minutes
 that a 2-core machine has in CI. The three planted faults of ``signoff/sakvel.toml``
-took 308 s of that run's wall time.
+took 305 s of that run's wall time.
 
 .. list-table::
    :header-rows: 1
