@@ -332,10 +332,10 @@ The slow devices with fast passives are nearest the bottom limit of the coverage
 (cover_low 5.347 GHz against 5.4 GHz), because the fast MIMs lower the low band's
 largest capacitance.
 
-The table is from the run after the input source was held and the vbias replica
-boosted (see "Input bias with a source that holds the pins"). Wake-up at the slow devices with fast passives rose from
-11.0 to 18.3 ns with that change, because the pulse now charges the input coupling
-capacitors, and power-down at the fast devices rose by about 0.2 uA.
+The table is from the run after the input source was held and the vbias replica boosted
+(see "Input bias with a source that holds the pins"). Wake-up at the slow devices with
+fast passives rose from 11.0 to 18.3 ns with that change, because the pulse now charges
+the input coupling capacitors, and power-down at the fast devices rose by about 0.2 uA.
 
 Control logic through the stock flow
 ------------------------------------
