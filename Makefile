@@ -5,13 +5,24 @@ RUN ?= build/signoff/sakvel
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: demo test unit signoff pending sim layout extract picture plots crossings margin flow logic law qsweep compression
+.PHONY: setup demo codestep test unit signoff pending sim layout extract picture plots crossings margin flow logic law qsweep compression
 
 # whole circuit at the typical corner: the response over vtune in both bands and three
 # tones after an enable edge, printed as a table and drawn in build/demo/response.png
-demo: extract
+demo: setup extract
 	signoff sim signoff/sakvel.toml tuning function --corner tt --samples 0 -j 2 --out build/demo
 	$(PYTHON) -m meas.demo build/demo
+
+# Python packages of the demo and the tests, installed only when an import fails; the
+# second import stops the make at once if the install did not help
+setup:
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || \
+		$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy pytest matplotlib
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib'
+
+# tail DAC settling after a code step, at the corners where the review measured it
+codestep: extract
+	signoff sim signoff/sakvel.toml codestep --corner ss_hot,ff_cold --samples 0 -j 2 --out build/codestep
 
 test: unit signoff
 
@@ -72,12 +83,20 @@ plots:
 crossings: extract
 	$(PYTHON) -m meas.crossings --jobs 2
 
-# trim scan on the extracted core with the varactor in the kit's RF mode, finger by finger, at the corners where the trim margin is thinnest
+# trim scan on the extracted core at the corners where the trim margin is thinnest, with the
+# varactor in the kit's RF mode, finger by finger; then the same with the inductor's series
+# resistance given a metal temperature coefficient, where the scan also finds the bare
+# threshold in the calibrated mode (the reach of the base current and the DAC)
 margin: extract
 	SAKVEL_VARACTOR=rf signoff sim signoff/sakvel.toml qtrim --corner ss_hot,ff_cold --samples 0 -j 2 --out build/margin
+	SAKVEL_VARACTOR=rf SAKVEL_INDUCTOR=metal signoff sim signoff/sakvel.toml qtrim --corner ss_hot,ff_cold --samples 0 -j 2 --out build/margin_metal
 	@for corner in ss_hot ff_cold; do \
 		line=$$(grep -h '^margin: ' build/margin/spec/qtrim/$$corner/command.log) || exit 1; \
-		echo "$$corner: $${line#margin: }"; \
+		echo "$$corner, RF-mode varactor: $${line#margin: }"; \
+		line=$$(grep -h '^margin: ' build/margin_metal/spec/qtrim/$$corner/command.log) || exit 1; \
+		echo "$$corner, RF-mode varactor and metal inductor: $${line#margin: }"; \
+		line=$$(grep -h '^reach: ' build/margin_metal/spec/qtrim/$$corner/command.log) || exit 1; \
+		echo "$$corner, calibrated mode, RF-mode varactor and metal inductor: $${line#reach: }"; \
 	done
 
 # compression law of the model, fitted to the whole circuit at tt and the Q-of-10 code;

@@ -10,22 +10,30 @@ option reltol=1e-4 method=gear
 let top = @vsupply[dc]
 set vmax = "$&top"
 
-* band, every code bit and vtune at each end of their range
-foreach band 0 1
-  alter vband dc = $band * $vmax
-  foreach code 0 31
-    let level = $code / 31 * top
-    set level = "$&level"
-    alter vq0 dc = $level
-    alter vq1 dc = $level
-    alter vq2 dc = $level
-    alter vq3 dc = $level
-    alter vq4 dc = $level
-    foreach tune 0 1
-      alter vtune_set dc = $tune * $vmax
-      tran 5n 1u
-      wrdata powerdown_band{$band}_code{$code}_vtune{$tune}.dat i(vsupply)
-      destroy all
+* band, every code bit, vtune at each end of its range, and the calibration pins (qmode,
+* search, kick, deten and clk) all low or all high
+foreach cal 0 1
+  alter vqmode dc = $cal * $vmax
+  alter vsearch dc = $cal * $vmax
+  alter vkick dc = $cal * $vmax
+  alter vdeten dc = $cal * $vmax
+  alter vclk dc = $cal * $vmax
+  foreach band 0 1
+    alter vband dc = $band * $vmax
+    foreach code 0 31
+      let level = $code / 31 * top
+      set level = "$&level"
+      alter vq0 dc = $level
+      alter vq1 dc = $level
+      alter vq2 dc = $level
+      alter vq3 dc = $level
+      alter vq4 dc = $level
+      foreach tune 0 1
+        alter vtune_set dc = $tune * $vmax
+        tran 5n 1u
+        wrdata powerdown_cal{$cal}_band{$band}_code{$code}_vtune{$tune}.dat i(vsupply)
+        destroy all
+      end
     end
   end
 end

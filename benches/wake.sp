@@ -1,15 +1,19 @@
 Sakvel wake-up: enable edge to settled gain and phase at 6 GHz
 .include benches/lib/frame.inc
 * DC high for the center search; the transients set their own edges
-ven en_src 0 dc {vdd} pwl(0 0 5n 0 5.05n {vdd})
+ven en_src 0 dc {vdd} pwl(0 0 1n 0 1.05n {vdd})
 ren en_src en 50
 vin sp sn dc 0 ac 1 sin(0 10m 6g)
+* Newton from the zero state never converges on the whole circuit, so every operating
+* point goes straight to gmin stepping instead of spending 100 iterations first.
+.option noopiter
 .include benches/lib/center6g.inc
 
 .control
 set num_threads=1
 let top = @vsupply[dc]
 set vmax = "$&top"
+save outp outn xdut.fast
 
 * tank response for the phase tolerance
 ac lin 401 5g 7g
@@ -29,8 +33,10 @@ destroy all
 
 * wake from a settled power-down, read to 200 ns after the edge so that a slow drift
 * after the 60 ns point fails too
-alter @ven[pwl] = [ 0 0 5n 0 5.05n $vmax ]
-tran $step 205.1n 0 $step
+* Every edge sits 1 ns into its run. The state before it is the operating point, so a
+* longer lead only costs CPU.
+alter @ven[pwl] = [ 0 0 1n 0 1.05n $vmax ]
+tran $step 201.1n 0 $step
 meas tran fast_rise when v(xdut.fast)=$vmax/2 rise=1
 meas tran fast_fall when v(xdut.fast)=$vmax/2 fall=1
 let pulse = (fast_fall - fast_rise) * 1e9
@@ -38,13 +44,13 @@ echo "pulse_ns = $&pulse"
 wrdata wake_off.dat v(outp,outn)
 destroy all
 
-* short power-down pulses from the enabled state; the edge is at 5 ns plus the off time
+* short power-down pulses from the enabled state; the edge is at 1 ns plus the off time
 foreach off 10 50
-  let rising = (5.05 + $off) * 1e-9
+  let rising = (1.05 + $off) * 1e-9
   let risen = rising + 50p
   set rising = "$&rising"
   set risen = "$&risen"
-  alter @ven[pwl] = [ 0 $vmax 5n $vmax 5.05n 0 $rising 0 $risen $vmax ]
+  alter @ven[pwl] = [ 0 $vmax 1n $vmax 1.05n 0 $rising 0 $risen $vmax ]
   let stop = rising + 70.1n
   set stop = "$&stop"
   tran $step $stop 0 $step

@@ -19,3 +19,11 @@ set_load 0.04 [get_ports {dq[1]}]
 set_load 0.02 [get_ports {dq[0]}]
 set_load 0.50 [get_ports bandsel]
 set_load 0.02 [get_ports enb]
+
+# Calibration outputs: the base switches are as wide as eight DAC units, the Q-setting
+# switch is a few fF, each kick line drives one inverter, and the detector enable a few gates.
+set_load 0.15 [get_ports baseon]
+set_load 0.02 [get_ports qres]
+set_load 0.02 [get_ports kickp]
+set_load 0.02 [get_ports kickn]
+set_load 0.02 [get_ports deton]

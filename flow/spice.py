@@ -7,7 +7,9 @@ from pathlib import Path
 
 # the order of the drive instance in spice/sakvel.sp
 PORTS = ["vdd", "vss", "en", "band", "q0", "q1", "q2", "q3", "q4",
-         "bandsel", "dq0", "dq1", "dq2", "dq3", "dq4", "enb"]
+         "qmode", "search", "kick", "deten",
+         "bandsel", "dq0", "dq1", "dq2", "dq3", "dq4", "enb",
+         "qres", "baseon", "kickp", "kickn", "deton"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 KIT_SPICE = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 

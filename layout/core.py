@@ -22,6 +22,9 @@ DAC_SWITCH_L = 0.13
 DAC_MIRROR_UNITS = 2
 DAC_MIRROR_W = 4.0
 DAC_MIRROR_L = 0.5
+# base current (xm_swb, xm_unitb), in switch units of the LSB; an odd count puts its last
+# unit in two half units, one either side of the center column
+DAC_BASE_UNITS = 12
 
 # varactor, per side (spice/varactor.sp)
 VARACTOR_FINGERS = 208
@@ -37,6 +40,23 @@ BANK_SWITCH_L = 0.13
 BANK_SWITCH_PIECES = 4
 WEAK_W = 0.5
 WEAK_L = 1.0
+
+# Q-setting resistor (spice/qset.sp): DC blocks, rppd halves, a switch drawn as two pieces
+# across the axis whose fingers together give its w, and the weak inverters of the bank
+QSET_CAP_SIDE = 20.0
+QSET_RES_W = 2.0
+QSET_RES_L = 3.9
+QSET_SWITCH_FINGERS = 4
+QSET_SWITCH_FINGER_W = 1.5
+QSET_SWITCH_L = 0.13
+QSET_WEAK_W = 0.3
+QSET_WEAK_L = 1.0
+QSET_OHMS = 620.0        # resistor and half the switch, only to weigh its current in the rails' ledger
+
+# kick capacitors (spice/kick.sp)
+KICK_CAP_SIDE = 3.6
+
+F0 = 6e9                 # the tank's frequency, for the Q-setting branch's current
 
 # floorplan
 RAIL_GAP = 5.0           # TM2.bR: rails wider than 5 um running over 50 um
@@ -101,11 +121,15 @@ def rect(layer, x1, y1, x2, y2):
     return box
 
 
-def label(metal, text, x, y):
+def label(metal, text, x, y, right=False):
+    """Pin label; `right` aligns its text to the left of the point, for pins on the right edge."""
     number, _ = LAYERS[metal]
     pin = layout.layer(number, 2)
     top.shapes(pin).insert(db.DBox(snap(x) - 0.1, snap(y) - 0.1, snap(x) + 0.1, snap(y) + 0.1))
-    top.shapes(pin).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+    text_shape = db.DText(text, db.DTrans(db.DVector(snap(x), snap(y))))
+    if right:
+        text_shape.halign = db.HAlign.HAlignRight
+    top.shapes(pin).insert(text_shape)
 
 
 # kit PCells, each variant made once and checked, because a PCell that fails leaves an
@@ -282,15 +306,24 @@ def ptap_strip(x1, x2, y):
     return y + 0.3
 
 
-def dac_pattern(bits):
-    """Bit of each column, mirror-symmetric about the center column, which holds bit 0.
-    Column d away from the center takes bit (bits - 1 - trailing zeros of d), so each
-    bit's units spread over the whole row."""
-    half = []
+def dac_pattern(bits, base):
+    """(unit, share) of each column, mirror-symmetric about the center column, which holds
+    bit 0; unit is a bit or "b" for the base current, share 1 or 0.5 for a half unit.
+    Among the bits, the d-th column away from the center takes bit (bits - 1 - trailing
+    zeros of d), so each bit's units spread over the whole row; the base's whole units are
+    spread evenly among them, and an odd base's half units sit next to the center."""
+    bit_half = []
     for d in range(1, 2 ** (bits - 1)):
         zeros = (d & -d).bit_length() - 1
-        half.append(bits - 1 - zeros)
-    return half[::-1] + [0] + half
+        bit_half.append(bits - 1 - zeros)
+    pairs = base // 2
+    slots = len(bit_half) + pairs
+    base_slots = {int((k + 0.5) * slots / pairs) for k in range(pairs)} if pairs else set()
+    remaining = iter(bit_half)
+    half = [("b", 1) if slot in base_slots else (next(remaining), 1) for slot in range(slots)]
+    if base % 2:
+        half.insert(0, ("b", 0.5))
+    return half[::-1] + [(0, 1)] + half
 
 
 def tie_off(piece, strap_side, drop_to):
@@ -305,11 +338,62 @@ def tie_off(piece, strap_side, drop_to):
     return xg
 
 
+def weak_inverter(xw, sign, y_down, y_up, node_bar, end, ptap_y, supply_top, bridged=False,
+                  w=WEAK_W, length=WEAK_L):
+    """Weak pull-down (nmos at y_down) and pull-up (pmos at y_up) of one switch node, at xw
+    beyond a row's end on the `sign` side: both drains to the node's bar from the row's end,
+    the pull-down's source onto the ptap strip at ptap_y, the pull-up in its well with a tie
+    beside it, whose Metal3 rises to supply_top. The pull-up's gate has a strap of its own on
+    top, or is `bridged` in poly to the pull-down's. Returns the two pieces and the tie's x."""
+    width = piece_width(1, length)
+    down = Piece("nmos", 1, w, length, xw, y_down)
+    up = Piece("pmos", 1, w, length, xw, y_up)
+    gate_strap(down, "bottom")
+    if bridged:
+        rect("GatPoly", up.poly[0][0], down.top, up.poly[0][1], up.bottom)
+    else:
+        gate_strap(up, "top")
+    inner = 1 if sign < 0 else 0
+    outer = 1 - inner
+    xi, xo = down.stripes[inner], down.stripes[outer]
+    # short stripes need taller Metal1 pads (M1.d), close ones narrower Metal2 (M2.b)
+    pad = 0.145 if w >= 0.5 else 0.22
+    half = min(0.2, snap((abs(xo - xi) - 0.22) / 2))
+
+    # node: both drains to the bar on this side's end
+    for piece, yv in ((down, y_down + w / 2), (up, y_up + w / 2)):
+        rect("Metal1", xi - 0.105, yv - pad, xi + 0.105, yv + pad)
+        rect("Via1", xi - 0.095, yv - 0.095, xi + 0.095, yv + 0.095)
+    rect("Metal2", xi - half, y_down + w / 2 - 0.2, xi + half, y_up + w / 2 + 0.2)
+    rect("Metal2", min(xi, end), node_bar[0], max(xi, end), node_bar[1])
+
+    # pull-down source to the ptap strip below
+    yv = y_down + w / 2
+    rect("Metal1", xo - 0.105, yv - pad, xo + 0.105, yv + pad)
+    rect("Via1", xo - 0.095, yv - 0.095, xo + 0.095, yv + 0.095)
+    rect("Via1", xo - 0.095, ptap_y - 0.095, xo + 0.095, ptap_y + 0.095)
+    rect("Metal2", xo - half, ptap_y - 0.2, xo + half, yv + 0.2)
+
+    # pull-up in its well with a tie beside it
+    xt = xw - 1.6 if sign < 0 else xw + width + 0.6
+    tie = pcell("ntap1", w=um(1.0), l=um(1.0))
+    place(tie, xt, y_up - 0.25)
+    rect("NWell", min(xt, xw) - 0.31, y_up - 0.55, max(xt + 1.0, xw + width) + 0.31, y_up + w + 0.31)
+    yv = y_up + w / 2
+    rect("Metal1", min(xo, xt + 0.5), yv - 0.15, max(xo, xt + 0.5), yv + 0.15)
+    stack(xt + 0.5, y_up + 0.25, "Metal1", "Metal3")
+    rect("Metal3", xt + 0.3, y_up + 0.05, xt + 0.7, supply_top)
+    return down, up, xt
+
+
 # ---------------------------------------------------------------------------------------
 # tail DAC
 if DAC_SWITCH_FINGERS < 2:
     raise RuntimeError("a DAC switch unit needs two fingers: its gate and node lines drop at either end")
-pattern = dac_pattern(DAC_BITS)
+if DAC_BASE_UNITS % 2 and (DAC_SWITCH_FINGERS % 4 or DAC_MIRROR_UNITS % 2):
+    raise RuntimeError("an odd base splits a unit in two halves: DAC_SWITCH_FINGERS must be a multiple "
+                       "of 4 and DAC_MIRROR_UNITS even")
+pattern = dac_pattern(DAC_BITS, DAC_BASE_UNITS)
 columns = len(pattern) + 2
 switch_width = piece_width(DAC_SWITCH_FINGERS, DAC_SWITCH_L)
 mirror_width = piece_width(DAC_MIRROR_UNITS, DAC_MIRROR_L)
@@ -320,7 +404,8 @@ edge = snap(dac_half + 3.0)            # vss side rails
 y = 0.0
 ptap_dac = ptap_strip(-edge - 0.5, edge + 0.5, y)
 y_mirror = y + 0.6 + 1.4
-buses = [f"dq{b}" for b in reversed(range(DAC_BITS))] + [f"n{b}" for b in reversed(range(1, DAC_BITS))]
+gate_buses = [f"dq{b}" for b in reversed(range(DAC_BITS))] + ["baseon"]
+buses = gate_buses + ["nb"] + [f"n{b}" for b in reversed(range(1, DAC_BITS))]
 y_bus_bottom = y_mirror + DAC_MIRROR_W + 0.7
 bus_y = {name: y_bus_bottom + (len(buses) - 1 - k) * 0.7 + 0.2 for k, name in enumerate(buses)}
 y_switch = y_bus_bottom + len(buses) * 0.7 + 0.6
@@ -354,15 +439,19 @@ for column in range(columns):
         rect("Metal2", xm - 0.2, y_strap - 0.2, xm + 0.2, vss_bar[1])
         continue
 
-    switch = Piece("nmos", DAC_SWITCH_FINGERS, DAC_SWITCH_FINGER_W, DAC_SWITCH_L,
-                   xc - switch_width / 2, y_switch)
-    mirror = Piece("nmos", DAC_MIRROR_UNITS, DAC_MIRROR_W, DAC_MIRROR_L,
-                   xc - mirror_width / 2, y_mirror)
-    bit = pattern[column - 1]
+    unit, share = pattern[column - 1]
+    switch_fingers = round(DAC_SWITCH_FINGERS * share)
+    mirror_fingers = round(DAC_MIRROR_UNITS * share)
+    switch = Piece("nmos", switch_fingers, DAC_SWITCH_FINGER_W, DAC_SWITCH_L,
+                   xc - piece_width(switch_fingers, DAC_SWITCH_L) / 2, y_switch)
+    mirror = Piece("nmos", mirror_fingers, DAC_MIRROR_W, DAC_MIRROR_L,
+                   xc - piece_width(mirror_fingers, DAC_MIRROR_L) / 2, y_mirror)
+    gate_bus = "baseon" if unit == "b" else f"dq{unit}"
+    node_bus = "nb" if unit == "b" else (f"n{unit}" if unit > 0 else None)
     active_left = switch.left if active_left is None else active_left
     active_right = switch.right
 
-    # switch: drains on the tail line, sources on the bit's node
+    # switch: drains on the tail line, sources on the unit's node
     y_gate, _ = gate_strap(switch, "bottom")
     drains = range(1, len(switch.stripes), 2)
     sources = range(0, len(switch.stripes), 2)
@@ -370,30 +459,30 @@ for column in range(columns):
     stripe_vias(switch, sources, *nbar_switch)
     rect("Metal2", switch.left, nbar_switch[0], switch.right, nbar_switch[1])
 
-    # gate down to its dq bus
+    # gate down to its gate bus
     xg = sum(switch.poly[0]) / 2
     rect("Via1", xg - 0.095, y_gate - 0.095, xg + 0.095, y_gate + 0.095)
     rect("Metal2", xg - 0.2, y_gate - 0.2, xg + 0.2, y_gate + 0.2)
     rect("Via2", xg - 0.095, y_gate - 0.095, xg + 0.095, y_gate + 0.095)
-    yb = bus_y[f"dq{bit}"]
+    yb = bus_y[gate_bus]
     rect("Metal3", xg - 0.15, yb - 0.15, xg + 0.15, y_gate + 0.15)
     rect("Via3", xg - 0.095, yb - 0.095, xg + 0.095, yb + 0.095)
 
-    # mirror: sources on the vss bar, drain on the bit's node
+    # mirror: sources on the vss bar, drain on the unit's node
     gate_strap(mirror, "bottom")
     stripe_vias(mirror, range(0, len(mirror.stripes), 2), *vss_bar)
     stripe_vias(mirror, range(1, len(mirror.stripes), 2), *nbar_mirror)
     rect("Metal2", mirror.left, nbar_mirror[0], mirror.right, nbar_mirror[1])
 
-    # bit node: switch source to mirror drain, and onto the bit's bus
+    # unit's node: switch source to mirror drain, and onto the node's bus (bit 0 has one column)
     xn = sum(switch.poly[-1]) / 2
     y_top_n = (nbar_switch[0] + nbar_switch[1]) / 2
     y_bottom_n = (nbar_mirror[0] + nbar_mirror[1]) / 2
     for yv in (y_top_n, y_bottom_n):
         rect("Via2", xn - 0.095, yv - 0.095, xn + 0.095, yv + 0.095)
     rect("Metal3", xn - 0.15, y_bottom_n - 0.15, xn + 0.15, y_top_n + 0.15)
-    if bit > 0:
-        yb = bus_y[f"n{bit}"]
+    if node_bus:
+        yb = bus_y[node_bus]
         rect("Via3", xn - 0.095, yb - 0.095, xn + 0.095, yb + 0.095)
 
 # lines across the DAC
@@ -401,9 +490,9 @@ rect("Metal2", active_left, tail_y[0], active_right, tail_y[1])
 rect("Metal2", -edge - 0.2, vss_bar[0], edge + 0.2, vss_bar[1])
 rect("Metal1", active_left + 0.1, y_mirror - 0.59, active_right - 0.1, y_mirror - 0.29)
 for name, yb in bus_y.items():
-    x_start = -edge - 1.0 if name.startswith("dq") else active_left
+    x_start = -edge - 1.0 if name in gate_buses else active_left
     rect("Metal4", x_start, yb - 0.2, active_right, yb + 0.2)
-    if name.startswith("dq"):
+    if name in gate_buses:
         label("Metal4", name, -edge - 0.7, yb)
 label("Metal1", "dbias", active_left + 0.5, y_mirror - 0.44)
 dac_top = y_switch + DAC_SWITCH_FINGER_W + 0.18
@@ -599,41 +688,9 @@ weak = {}
 for side, sign in (("p", -1), ("n", 1)):
     width = piece_width(1, WEAK_L)
     xw = bank_left - 1.2 - width if sign < 0 else bank_right + 1.2
-    down = Piece("nmos", 1, WEAK_W, WEAK_L, xw, y_bank)
-    y_up = y_bank + BANK_SWITCH_FINGER_W - WEAK_W
-    up = Piece("pmos", 1, WEAK_W, WEAK_L, xw, y_up)
-    weak[side] = (down, up)
-    gate_strap(down, "bottom")
-    gate_strap(up, "top")
-    inner = 1 if sign < 0 else 0
-    outer = 1 - inner
-    xi, xo = down.stripes[inner], down.stripes[outer]
-
-    # node: both drains to the bar on this side's end
-    node_bar = lower if side == "p" else upper
-    for piece, yv in ((down, y_bank + WEAK_W / 2), (up, y_up + WEAK_W / 2)):
-        rect("Metal1", xi - 0.105, yv - 0.145, xi + 0.105, yv + 0.145)
-        rect("Via1", xi - 0.095, yv - 0.095, xi + 0.095, yv + 0.095)
-    rect("Metal2", xi - 0.2, y_bank + WEAK_W / 2 - 0.2, xi + 0.2, y_up + WEAK_W / 2 + 0.2)
-    end = bank_left if sign < 0 else bank_right
-    rect("Metal2", min(xi, end), node_bar[0], max(xi, end), node_bar[1])
-
-    # pull-down source to the ptap strip below
-    yv = y_bank + WEAK_W / 2
-    rect("Metal1", xo - 0.105, yv - 0.145, xo + 0.105, yv + 0.145)
-    rect("Via1", xo - 0.095, yv - 0.095, xo + 0.095, yv + 0.095)
-    rect("Via1", xo - 0.095, ptap_bank_low - 0.095, xo + 0.095, ptap_bank_low + 0.095)
-    rect("Metal2", xo - 0.2, ptap_bank_low - 0.2, xo + 0.2, yv + 0.2)
-
-    # pull-up in its well with a tie beside it
-    xt = xw - 1.6 if sign < 0 else xw + width + 0.6
-    tie = pcell("ntap1", w=um(1.0), l=um(1.0))
-    place(tie, xt, y_up - 0.25)
-    rect("NWell", min(xt, xw) - 0.31, y_up - 0.55, max(xt + 1.0, xw + width) + 0.31, y_up + WEAK_W + 0.31)
-    yv = y_up + WEAK_W / 2
-    rect("Metal1", min(xo, xt + 0.5), yv - 0.15, max(xo, xt + 0.5), yv + 0.15)
-    stack(xt + 0.5, y_up + 0.25, "Metal1", "Metal3")
-    rect("Metal3", xt + 0.3, y_up + 0.05, xt + 0.7, y_strap_high + 0.75)
+    weak[side] = weak_inverter(xw, sign, y_bank, y_bank + BANK_SWITCH_FINGER_W - WEAK_W,
+                               lower if side == "p" else upper, bank_left if sign < 0 else bank_right,
+                               ptap_bank_low, y_strap_high + 0.75)
 
 # both gate straps, across the row to the weak devices, joined at the ends
 rect("Metal1", weak["p"][0].left - 0.1, y_strap_low - 0.15, weak["n"][0].right + 0.1, y_strap_low + 0.15)
@@ -686,7 +743,136 @@ for side in ("p", "n"):
     taps[side].append(((plate[1] + plate[3]) / 2, [name]))
 cap_top = y_cap + BANK_CAP_SIDE + 0.6
 
-core_top = cap_top + 1.5
+# ---------------------------------------------------------------------------------------
+# Q-setting resistor above the band capacitors. The switch nodes sit behind the resistors
+# and load the tank, so they are kept small: two switch pieces across the axis with sp on
+# the lower bar and sn on the upper one (the right piece's stripes swap roles, so both
+# nodes get the same diffusion), a short riser from each bar's end up to its resistor's
+# lower head, and the weak inverter just beyond. The resistors stand above the row and
+# their upper heads go up to the DC blocks' bottom plates under the rails.
+y_ptap_q = cap_top + 0.5
+ptap_q = ptap_strip(-edge - 0.5, edge + 0.5, y_ptap_q)
+y_q = y_ptap_q + 0.6 + 1.6
+if QSET_SWITCH_FINGERS % 4:
+    raise RuntimeError("QSET_SWITCH_FINGERS must be a multiple of 4: two pieces of even fingers, mirrored")
+q_fingers = QSET_SWITCH_FINGERS // 2
+q_width = piece_width(q_fingers, QSET_SWITCH_L)
+# one row of cuts on each bar, the bars held apart: their coupling counts twice on each node
+q_low = (y_q + 0.1, y_q + 0.5)                                          # sp
+q_up = (y_q + QSET_SWITCH_FINGER_W - 0.5, y_q + QSET_SWITCH_FINGER_W - 0.1)  # sn
+q_pieces = []
+for x in (-0.5 - q_width, 0.5):
+    piece = Piece("nmos", q_fingers, QSET_SWITCH_FINGER_W, QSET_SWITCH_L, x, y_q)
+    evens = range(0, q_fingers + 1, 2)
+    odds = range(1, q_fingers + 1, 2)
+    left_half = piece.center() < 0
+    stripe_vias(piece, evens if left_half else odds, *q_low)
+    stripe_vias(piece, odds if left_half else evens, *q_up)
+    gate_strap(piece, "bottom")
+    q_pieces.append(piece)
+q_right = q_pieces[-1].right
+sp_stripes = [q_pieces[0].stripes[i] for i in range(0, q_fingers + 1, 2)] + \
+    [q_pieces[1].stripes[i] for i in range(1, q_fingers + 1, 2)]
+sn_stripes = [q_pieces[0].stripes[i] for i in range(1, q_fingers + 1, 2)] + \
+    [q_pieces[1].stripes[i] for i in range(0, q_fingers + 1, 2)]
+
+# resistors: the kit's cell has its heads at the bottom and top, on Metal1
+resistor = pcell("rppd", w=um(QSET_RES_W), l=um(QSET_RES_L))
+res_box = resistor.dbbox()
+low_head, high_head = sorted(boxes(resistor, "Metal1"), key=lambda b: b[1])
+y_well_top = y_q + QSET_SWITCH_FINGER_W + 0.31       # the pull-ups' wells
+y_res = y_well_top + 0.6 - res_box.bottom
+y_qcap = y_res + res_box.top + 1.2
+qweak = {}
+for side, sign in (("p", -1), ("n", 1)):
+    x_riser = sign * (q_right + 0.6)
+    # the node's bar runs from its riser to its farthest stripe only
+    node_bar = q_low if side == "p" else q_up
+    far = max(sp_stripes) + 0.2 if side == "p" else min(sn_stripes) - 0.2
+    rect("Metal2", min(far, x_riser), node_bar[0], max(far, x_riser), node_bar[1])
+
+    x_res = x_riser - (low_head[0] + low_head[2]) / 2
+    place(resistor, x_res, y_res)
+    lo = (x_res + low_head[0], y_res + low_head[1], x_res + low_head[2], y_res + low_head[3])
+    hi = (x_res + high_head[0], y_res + high_head[1], x_res + high_head[2], y_res + high_head[3])
+    # riser onto the lower head
+    rect("Metal2", x_riser - 0.2, node_bar[0], x_riser + 0.2, lo[3])
+    rect("Metal2", x_riser - 0.45, lo[1] - 0.05, x_riser + 0.45, lo[3] + 0.05)
+    yv = (lo[1] + lo[3]) / 2
+    for dx in (-0.25, 0.25):
+        rect("Via1", x_riser + dx - 0.095, yv - 0.095, x_riser + dx + 0.095, yv + 0.095)
+    # upper head up to Metal5, which rises to the DC block's bottom plate
+    yv = (hi[1] + hi[3]) / 2
+    for dx in (-0.5, 0.5):
+        stack(x_riser + dx, yv, "Metal1", "Metal5")
+    rect("Metal5", hi[0], hi[1] - 0.1, hi[2], y_qcap - 0.5)
+
+    # weak inverter just beyond the riser, the pull-up's gate bridged to the pull-down's
+    width = piece_width(1, QSET_WEAK_L)
+    xw = x_riser - 0.8 - width if sign < 0 else x_riser + 0.8
+    y_up = y_q + QSET_SWITCH_FINGER_W - QSET_WEAK_W
+    y_supply = y_q + QSET_SWITCH_FINGER_W + 1.2
+    qweak[side] = weak_inverter(xw, sign, y_q, y_up, node_bar, x_riser, ptap_q, y_supply + 0.4,
+                                bridged=True, w=QSET_WEAK_W, length=QSET_WEAK_L)
+
+# gate line across the row, from one pull-down to the other
+rect("Metal1", qweak["p"][0].left - 0.1, y_q - 0.59, qweak["n"][0].right + 0.1, y_q - 0.29)
+label("Metal1", "qres", qweak["p"][0].left + 0.1, y_q - 0.44)
+
+# supply: from each tie outward, and down to the ends of the bank's vdd line
+for side, end_x in (("p", x_vdd[0]), ("n", x_vdd[1])):
+    xt = qweak[side][2]
+    x1, x2 = (end_x, xt + 0.7) if side == "p" else (xt + 0.3, end_x)
+    rect("Metal3", x1, y_supply, x2, y_supply + 0.4)
+    xv = end_x + 0.2 if side == "p" else end_x - 0.2
+    rect("Metal3", xv - 0.2, vdd_y, xv + 0.2, y_supply + 0.4)
+
+# DC blocks under the rails, top plates onto the rails
+qcap = pcell("cmim", w=um(QSET_CAP_SIDE), l=um(QSET_CAP_SIDE))
+omega = 2 * math.pi * F0
+qcap_farads = MIM_DENSITY * (QSET_CAP_SIDE * 1e-6) ** 2
+# the branch's current, as the capacitance that would draw as much (the switch on)
+qset_load = 1 / abs(complex(QSET_OHMS, -1 / (omega * qcap_farads))) / omega
+for side in ("p", "n"):
+    x1 = rail_center[side] - QSET_CAP_SIDE / 2
+    place(qcap, x1, y_qcap)
+    inner = plate_of(qcap)
+    plate = (x1 + inner[0], y_qcap + inner[1], x1 + inner[2], y_qcap + inner[3])
+    rx1, rx2 = rail_x[side]
+    cuts = {"TopVia2": via_fill("TopVia2", max(plate[0], rx1), plate[1], min(plate[2], rx2), plate[3])}
+    name = f"qset_{side}"
+    ledgers[side].load(name, qset_load)
+    ledgers[side].cuts(cuts, [name], VIA_OHMS)
+    taps[side].append(((plate[1] + plate[3]) / 2, [name]))
+qcap_top = y_qcap + QSET_CAP_SIDE + 0.6
+
+# ---------------------------------------------------------------------------------------
+# kick capacitors under the rails' outer edges beside the resistor's row: top plate up to
+# the rail through a TopMetal1 pad (the kit's plate is narrower than TopMetal1 may be),
+# bottom plate out on Metal4 to the core's side
+kick = pcell("cmim", w=um(KICK_CAP_SIDE), l=um(KICK_CAP_SIDE))
+y_kick = y_q + QSET_SWITCH_FINGER_W / 2
+for side, sign, name in (("p", -1, "kickp"), ("n", 1, "kickn")):
+    outer = rail_x[side][1] if sign > 0 else rail_x[side][0]
+    xk = outer - sign * 3.0
+    place(kick, xk - KICK_CAP_SIDE / 2, y_kick - KICK_CAP_SIDE / 2)
+    rect("TopMetal1", xk - 0.95, y_kick - 0.95, xk + 0.95, y_kick + 0.95)
+    cuts = {"TopVia2": via_fill("TopVia2", xk - 0.95, y_kick - 0.95, xk + 0.95, y_kick + 0.95)}
+    load = f"kick_{side}"
+    ledgers[side].load(load, MIM_DENSITY * (KICK_CAP_SIDE * 1e-6) ** 2)
+    ledgers[side].cuts(cuts, [load], VIA_OHMS)
+    taps[side].append((y_kick, [load]))
+    plate_edge = xk + sign * (KICK_CAP_SIDE / 2 + 0.6)
+    tab = plate_edge + sign * 1.0
+    rect("Metal5", plate_edge, y_kick - 0.4, tab, y_kick + 0.4)
+    for dy in (-0.21, 0.21):
+        xv = plate_edge + sign * 0.5
+        rect("Via4", xv - 0.095, y_kick + dy - 0.095, xv + 0.095, y_kick + dy + 0.095)
+    x_out = sign * (edge + 1.0)
+    rect("Metal4", plate_edge, y_kick - 0.4, x_out, y_kick + 0.4)
+    label("Metal4", name, x_out - sign * 0.3, y_kick, right=sign > 0)
+
+core_top = qcap_top + 1.5
 
 # rails from the top edge, where the inductor's ports land, down past the pair's straps
 rail_bottom = strap_n[0]
@@ -698,9 +884,9 @@ for side, name in (("p", "tankp"), ("n", "tankn")):
 
 # ---------------------------------------------------------------------------------------
 # substrate: every strip onto vss side rails on Metal3
-strips = [ptap_dac, ptap_pair_low, ptap_var_low, ptap_bank_low, ptap_cap]
+strips = [ptap_dac, ptap_pair_low, ptap_var_low, ptap_bank_low, ptap_cap, ptap_q]
 for xe in (-edge, edge):
-    rect("Metal3", xe - 0.2, ptap_dac - 0.2, xe + 0.2, ptap_cap + 0.2)
+    rect("Metal3", xe - 0.2, ptap_dac - 0.2, xe + 0.2, ptap_q + 0.2)
     for ys in strips:
         stack(xe, ys, "Metal1", "Metal3")
     yv = (vss_bar[0] + vss_bar[1]) / 2

@@ -14,9 +14,10 @@ SOURCE_OHM = 100.0
 TUNING_STEPS = 13
 TONES = (("f0/1.5", 4e9), ("f0", 6e9), ("1.5 f0", 9e9))
 TONE_WINDOW_S = (50e-9, 80e-9)
-WAKE_EDGE_S = 5.025e-9
+WAKE_EDGE_S = 1.025e-9
 OFF_TIMES_NS = (10, 50)
-POWERDOWN_STATES = [(band, code, tune) for band in (0, 1) for code in (0, 31) for tune in (0, 1)]
+POWERDOWN_STATES = [(cal, band, code, tune) for cal in (0, 1) for band in (0, 1) for code in (0, 31)
+                    for tune in (0, 1)]
 POWERDOWN_WINDOW_S = (0.5e-6, 1e-6)
 # an unsettled run reports its own length after the edge as a lower bound, so it must
 # reach past the specification's 60 ns; the run from power-down goes on to 200 ns, so a
@@ -140,17 +141,24 @@ def worst_state(currents):
     return max(currents, key=lambda state: currents[state])
 
 
+def powerdown_state(state):
+    cal, band, code, tune = state
+    return (f"calibration pins {'high' if cal else 'low'}, band {band}, code {code}, "
+            f"vtune {'VDD' if tune else '0 V'}")
+
+
 def post_powerdown(folder):
     currents = {}
-    for band, code, tune in POWERDOWN_STATES:
-        time, supply = read_columns(folder / f"powerdown_band{band}_code{code}_vtune{tune}.dat", 2, min_rows=100)
+    for cal, band, code, tune in POWERDOWN_STATES:
+        path = folder / f"powerdown_cal{cal}_band{band}_code{code}_vtune{tune}.dat"
+        time, supply = read_columns(path, 2, min_rows=100)
         # the supply source reads negative while it delivers current
-        currents[(band, code, tune)] = -window_average(time, supply, *POWERDOWN_WINDOW_S) * 1e6
-    for (band, code, tune), current in currents.items():
-        print(f"band {band}, code {code}, vtune {'VDD' if tune else '0 V'}: {current:.4f} uA")
-    band, code, tune = worst_state(currents)
-    print(f"worst state: band {band}, code {code}, vtune {'VDD' if tune else '0 V'}")
-    print_figure("idd_ua", currents[(band, code, tune)])
+        currents[(cal, band, code, tune)] = -window_average(time, supply, *POWERDOWN_WINDOW_S) * 1e6
+    for state, current in currents.items():
+        print(f"{powerdown_state(state)}: {current:.4f} uA")
+    worst = worst_state(currents)
+    print(f"worst state: {powerdown_state(worst)}")
+    print_figure("idd_ua", currents[worst])
 
 
 def main(argv):

@@ -91,7 +91,9 @@ def deck(title, header, netlist, frames, extra=(), control=()):
     lines = [title, f".include {header}", f".include {netlist}", *extra]
     for frame in frames:
         lines += expand(frame)
-    lines += [".control", "set num_threads=1", *control, ".endc", ".end"]
+    # Newton from the zero state fails on every deck here and falls back to gmin stepping
+    # after 100 iterations, so each operating point starts with gmin stepping
+    lines += [".control", "set num_threads=1", "option noopiter", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

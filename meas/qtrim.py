@@ -27,6 +27,12 @@ WIDE_SWEEP = "ac lin 401 5g 7g"
 WIDE_CENTER_INDEX = 200
 
 VARACTOR_MODE = "SAKVEL_VARACTOR"
+INDUCTOR_MODE = "SAKVEL_INDUCTOR"
+# a metal spiral's series resistance, per kelvin from 27 C
+METAL_TC = 0.0039
+
+# calibrated mode with the Q-setting resistor held out, for the reach of the bare threshold
+SEARCH_MODE = ["alter vqmode dc = $vmax", "alter vsearch dc = $vmax"]
 
 
 class Bench:
@@ -159,6 +165,52 @@ def varactor_netlist(netlist, folder):
     return copy
 
 
+def metal_inductor(text):
+    """The inductor model with a metal temperature coefficient on its series resistors."""
+    lines = text.splitlines()
+    body = subcircuit(lines, "tankind")
+    if body is None:
+        raise MeasureError("no tankind subcircuit")
+    changed = 0
+    for index in body:
+        fields = lines[index].split()
+        if fields and fields[0].lower().startswith("r"):
+            if any("=" in field for field in fields):
+                raise MeasureError(f"inductor resistor already has parameters: {lines[index].strip()}")
+            lines[index] = " ".join(fields[:4] + [f"tc1={METAL_TC}"])
+            changed += 1
+    if changed != 2:
+        raise MeasureError(f"expected two series resistors in tankind, found {changed}")
+    return "\n".join(lines) + "\n"
+
+
+def inductor_header(header, folder):
+    """The header to simulate: the sign-off's own, or a copy whose inductor has the metal coefficient."""
+    mode = os.environ.get(INDUCTOR_MODE, "")
+    if mode == "":
+        print("inductor: fixed series resistance")
+        return header
+    if mode != "metal":
+        raise MeasureError(f"{INDUCTOR_MODE}={mode!r}: only 'metal' is known")
+    lines = []
+    replaced = 0
+    for line in header.read_text().splitlines():
+        match = re.match(r'\s*\.include\s+"?([^"]*tankind\.sp)"?\s*$', line, re.IGNORECASE)
+        if match:
+            copy = folder / "tankind_metal.sp"
+            copy.write_text(metal_inductor(Path(match.group(1)).read_text()))
+            lines.append(f".include {copy}")
+            replaced += 1
+        else:
+            lines.append(line)
+    if replaced != 1:
+        raise MeasureError("the header does not include the inductor model exactly once")
+    copy = folder / "header_metal_inductor.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    print(f"inductor: series resistance with {METAL_TC} /K from 27 C")
+    return copy
+
+
 # decks
 
 def circuit(bench, header, netlist):
@@ -282,16 +334,17 @@ def search_lines(bench, code):
     return lines
 
 
-def scan_deck(bench, header, netlist):
+def scan_deck(bench, header, netlist, codes=CODES, setup=(), full_scale=True, start=VTUNE_START):
     """Codes upward to the first with a negative real part at 6 GHz, then full scale.
 
     Full scale is scanned even past oscillation because its small-signal conductance
-    gives the spare gm.
+    gives the spare gm. `setup` holds control lines run once before the scan, such as
+    the calibration pins' settings.
     """
-    lines = circuit(bench, header, netlist) + control_start()
-    lines += [f"set start = {VTUNE_START}", "let failed = 0", "let unstable = 0"]
-    for code in CODES:
-        condition = "failed = 0" if code == FULL_SCALE else "failed = 0 & unstable = 0"
+    lines = circuit(bench, header, netlist) + control_start() + list(setup)
+    lines += [f"set start = {start}", "let failed = 0", "let unstable = 0"]
+    for code in codes:
+        condition = "failed = 0" if full_scale and code == FULL_SCALE else "failed = 0 & unstable = 0"
         lines += [f"* code {code}", f"if {condition}"]
         lines += ["  " + line for line in code_lines(code) + search_lines(bench, code)]
         lines.append("end")
@@ -299,16 +352,16 @@ def scan_deck(bench, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def kick_deck(bench, header, netlist, runs):
+def kick_deck(bench, header, netlist, runs, setup=(), step="2p"):
     lines = circuit(bench, header, netlist)
     # 70 uA for 100 ps puts 7 fC across the tank, about 10 mV differential
     lines.append(f"ikick {bench.tankp} {bench.tankn} pulse(0 70u 1n 10p 10p 90p 1)")
-    lines += control_start() + ["option method=trap"]
+    lines += control_start() + list(setup) + ["option method=trap"]
     for code, vtune in runs:
         lines += code_lines(code)
         lines += [
             f"alter vtune_set dc = {vtune}",
-            "tran 2p 27n 0 2p",
+            f"tran {step} 27n 0 {step}",
             f"wrdata kick_code{code}.dat v({bench.tankp},{bench.tankn})",
             "destroy all",
         ]
@@ -330,8 +383,8 @@ def ngspice(deck_path, log_path):
     return text
 
 
-def vtunes(log_text):
-    """vtune of each scanned code. Code 0 and an unbroken run of codes upward are required."""
+def vtunes(log_text, first=0):
+    """vtune of each scanned code. Code `first` and an unbroken run of codes upward are required."""
     failed = re.search(r"^no bracket for code (\d+)$", log_text, re.MULTILINE)
     if failed:
         raise MeasureError(f"no vtune brackets 6 GHz at code {failed.group(1)}")
@@ -348,8 +401,8 @@ def vtunes(log_text):
         found[code] = float(match.group(2))
     codes = sorted(found)
     upward = [code for code in codes if code != FULL_SCALE]
-    if 0 not in found or upward != list(range(len(upward))):
-        raise MeasureError(f"the scan log holds codes {codes}, not a run upward from code 0")
+    if first not in found or upward != list(range(first, first + len(upward))):
+        raise MeasureError(f"the scan log holds codes {codes}, not a run upward from code {first}")
     if codes[-1] > FULL_SCALE:
         raise MeasureError(f"the scan log holds code {codes[-1]}, outside the DAC")
     return found
@@ -396,9 +449,44 @@ def report_margin(scan, choice, full):
     print("margin: " + "; ".join(words))
 
 
+def report_reach(bench, header, netlist, folder, manual_scan):
+    """Bare threshold in the calibrated mode, the step there, and full scale against the loss.
+
+    The bare loss is the manual mode's code 0 (pair off). The search mode adds the base
+    current, so its full scale is the most gm that a calibration can reach.
+    """
+    deck = folder / f"{bench.prefix}_search.sp"
+    text = scan_deck(bench, header, netlist, setup=SEARCH_MODE).replace("z_code", "z_search")
+    deck.write_text(text)
+    settings = vtunes(ngspice(deck, folder / f"{bench.prefix}_search.log"))
+    scan = []
+    for code in CODES:
+        if code not in settings:
+            break
+        result = tank.analyse(*read_complex(folder / f"z_search{code}.dat"))
+        scan.append({"code": code, **result})
+        if result["re_z"] <= 0:
+            break
+    full = scan[-1] if scan[-1]["code"] == FULL_SCALE else \
+        {"code": FULL_SCALE, **tank.analyse(*read_complex(folder / f"z_search{FULL_SCALE}.dat"))}
+    loss = trim.net_conductance_ms(manual_scan[0]["re_z"])
+    gm_full = loss - trim.net_conductance_ms(full["re_z"])
+    unstable = [entry["code"] for entry in scan if entry["re_z"] <= 0]
+    words = [f"bare loss {loss:.2f} mS", f"gm at full scale {gm_full:.2f} mS ({gm_full / loss:.2f} times)"]
+    if unstable:
+        threshold = unstable[0]
+        step = trim.net_conductance_ms(scan[threshold - 1]["re_z"]) - trim.net_conductance_ms(
+            scan[threshold]["re_z"]) if threshold > 0 else float("nan")
+        words.insert(0, f"threshold code {threshold}, step there {step:.3f} mS")
+    else:
+        words.insert(0, "no code oscillates")
+    print("reach: " + "; ".join(words))
+
+
 def run(bench):
     header, netlist, folder = environment()
     netlist = varactor_netlist(netlist, folder)
+    header = inductor_header(header, folder)
     deck = folder / f"{bench.prefix}_scan.sp"
     deck.write_text(scan_deck(bench, header, netlist))
     settings = vtunes(ngspice(deck, folder / f"{bench.prefix}_scan.log"))
@@ -406,6 +494,8 @@ def run(bench):
     scan, full = analyse_codes(folder, settings)
     choice = trim.choose(scan)
     report_margin(scan, choice, full)
+    if os.environ.get(INDUCTOR_MODE, ""):
+        report_reach(bench, header, netlist, folder, scan)
     if choice["step_ms"] is None:
         raise MeasureError("no code above the chosen one was scanned")
     code = choice["code"]

@@ -73,13 +73,23 @@ module sakvel_model (
     logic [4:0] dq;
     logic       enb;
 
+    // manual mode only: the calibration inputs are held low
     drive gating (
         .en(en),
         .band(band),
         .q(q),
+        .qmode(1'b0),
+        .search(1'b0),
+        .kick(1'b0),
+        .deten(1'b0),
         .bandsel(bandsel),
         .dq(dq),
-        .enb(enb)
+        .enb(enb),
+        .qres(),
+        .baseon(),
+        .kickp(),
+        .kickn(),
+        .deton()
     );
 
     // parameter file

@@ -29,8 +29,12 @@ xm_rh vmid vdio vss vss sg13_lv_nmos w=1u l=0.8u m=2          $ triode, leaves 0
 
 * line filters
 xr_fn ndio nbias vss rppd w=0.5u l=770u                       $ 400 kohm, about 280 ns with the gm tail gates
-xr_fs sdio sbias vss rppd w=0.5u l=770u                       $ 400 kohm, about 360 ns with the sink gates
-xr_fd ddio dbias vss rppd w=0.5u l=770u                       $ 400 kohm, about 440 ns with the DAC gates
+* The sink line is filtered lightly too. A large code step moves the tank's DC by the
+* inductor's resistance, and the follower sinks' drains kick sbias.
+xr_fs sdio sbias vss rppd w=0.5u l=38u                        $ about 20 kohm, about 20 ns with the sink gates
+* The DAC line is filtered lightly. Every code step kicks dbias through the mirror units'
+* drain overlap, and the tail must be back within 0.3 % before the next calibration trial.
+xr_fd ddio dbias vss rppd w=1u l=19u                          $ about 5 kohm, recovers with about 10 ns
 xr_fv vdio vbias vss rppd w=0.5u l=770u                       $ 400 kohm
 xc_fv vss vbias vss vss sg13_lv_nmos w=5u l=4u                $ brings vbias to about 250 ns and dilutes the release charge
 xc_fvm vbias vss cap_cmim w=32u l=32u                         $ 1.5 pF, keeps the release glitch on vbias under 3 %; a MOS cap this size leaks mV across xr_fv

@@ -9,11 +9,16 @@ module logic_tb;
     logic       en;
     logic       band;
     logic [4:0] q;
+    logic       qmode = 1'b0;
+    logic       search = 1'b0;
+    logic       kick = 1'b0;
+    logic       deten = 1'b0;
 
     // drive outputs
     logic       bandsel;
     logic [4:0] dq;
     logic       enb;
+    logic       qres, baseon, kickp, kickn, deton;
 
     // model inputs and outputs
     real  vtune = 0.6;
@@ -38,9 +43,18 @@ module logic_tb;
         .en     (en),
         .band   (band),
         .q      (q),
+        .qmode  (qmode),
+        .search (search),
+        .kick   (kick),
+        .deten  (deten),
         .bandsel(bandsel),
         .dq     (dq),
-        .enb    (enb)
+        .enb    (enb),
+        .qres   (qres),
+        .baseon (baseon),
+        .kickp  (kickp),
+        .kickn  (kickn),
+        .deton  (deton)
     );
 
     sakvel_model model (
@@ -64,8 +78,9 @@ module logic_tb;
         for (int bit_index = 0; bit_index < width; bit_index++) begin
             if (got[bit_index] !== want[bit_index]) begin
                 failures++;
-                $display("FAIL %s[%0d] = %b, expected %b (en %b band %b q %b)",
-                         name, bit_index, got[bit_index], want[bit_index], en, band, q);
+                $display("FAIL %s[%0d] = %b, expected %b (en %b band %b q %b qmode %b search %b kick %b deten %b)",
+                         name, bit_index, got[bit_index], want[bit_index], en, band, q, qmode, search,
+                         kick, deten);
             end
         end
     endtask
@@ -84,12 +99,22 @@ module logic_tb;
         check("dq", 32'(dq), en ? 32'(q) : 32'd0, 5);
         check("bandsel", 32'(bandsel), 32'(!band), 1);
         check("enb", 32'(enb), 32'(!en), 1);
+        check("baseon", 32'(baseon), 32'(en && qmode), 1);
+        check("qres", 32'(qres), 32'(en && qmode && !search), 1);
+        check("deton", 32'(deton), 32'(en && deten), 1);
+        check("kickp", 32'(kickp), 32'(en && kick), 1);
+        check("kickn", 32'(kickn), 32'(!(en && kick)), 1);
     endtask
 
     task automatic count_unknown_drive();
         count_unknown("dq", 32'(dq), 5);
         count_unknown("bandsel", 32'(bandsel), 1);
         count_unknown("enb", 32'(enb), 1);
+        count_unknown("qres", 32'(qres), 1);
+        count_unknown("baseon", 32'(baseon), 1);
+        count_unknown("kickp", 32'(kickp), 1);
+        count_unknown("kickn", 32'(kickn), 1);
+        count_unknown("deton", 32'(deton), 1);
     endtask
 
     task automatic check_that(string what, bit holds);
@@ -239,11 +264,12 @@ module logic_tb;
             q_disabled[band_pin] = q_loaded;
         end
         idd_off_first = idd;
-        for (int vector = 0; vector < 64; vector++) begin
-            {band, q} = 6'(vector);
+        for (int vector = 0; vector < 1024; vector++) begin
+            {qmode, search, kick, deten, band, q} = 10'(vector);
             #SETTLE;
             count_unknown_blocks();
         end
+        {qmode, search, kick, deten} = 4'b0;
 
         // The code must stay gated even while the code pins are still unknown, because
         // a disabled core may draw no tail current whatever q holds.
@@ -262,6 +288,18 @@ module logic_tb;
                 check_blocks();
             end
         end
+
+        // every single-pin edge from every state of all eleven pins
+        for (int from = 0; from < 2048; from++) begin
+            for (int pin = 0; pin < 11; pin++) begin
+                {qmode, search, kick, deten, en, band, q} = 11'(from);
+                #SETTLE;
+                {qmode, search, kick, deten, en, band, q} = 11'(from ^ (1 << pin));
+                #SETTLE;
+                check_blocks();
+            end
+        end
+        {qmode, search, kick, deten} = 4'b0;
 
         model_sequences();
 

@@ -154,10 +154,11 @@ def write_powerdown_case(folder, currents, skip=None):
     for state in bench.POWERDOWN_STATES:
         if state == skip:
             continue
-        band, code, tune = state
+        cal, band, code, tune = state
         # the supply source reads negative while it delivers current
         supply = -currents.get(state, 1e-6) * numpy.ones_like(time)
-        numpy.savetxt(folder / f"powerdown_band{band}_code{code}_vtune{tune}.dat", numpy.column_stack([time, supply]))
+        numpy.savetxt(folder / f"powerdown_cal{cal}_band{band}_code{code}_vtune{tune}.dat",
+                      numpy.column_stack([time, supply]))
 
 
 def powerdown_figure(out):
@@ -166,11 +167,12 @@ def powerdown_figure(out):
 
 @pytest.mark.parametrize("first, second", [(2e-6, 4e-6), (4e-6, 2e-6)])
 def test_powerdown_post_takes_the_worst_state(tmp_path, capsys, first, second):
-    write_powerdown_case(tmp_path, {(0, 0, 0): first, (1, 31, 1): second})
+    write_powerdown_case(tmp_path, {(0, 0, 0, 0): first, (1, 1, 31, 1): second})
     bench.post_powerdown(tmp_path)
     out = capsys.readouterr().out
     assert powerdown_figure(out) == pytest.approx(4.0, abs=1e-6)
-    worst = "band 0, code 0, vtune 0 V" if first > second else "band 1, code 31, vtune VDD"
+    worst = ("calibration pins low, band 0, code 0, vtune 0 V" if first > second
+             else "calibration pins high, band 1, code 31, vtune VDD")
     assert f"worst state: {worst}" in out
 
 
@@ -180,20 +182,20 @@ def test_powerdown_post_averages_over_the_window(tmp_path, capsys):
     time = numpy.linspace(0, 1e-6, 201)
     # 10 uA before the window and 3 uA in it
     supply = numpy.where(time < bench.POWERDOWN_WINDOW_S[0], -10e-6, -3e-6)
-    numpy.savetxt(tmp_path / "powerdown_band1_code0_vtune1.dat", numpy.column_stack([time, supply]))
+    numpy.savetxt(tmp_path / "powerdown_cal1_band1_code0_vtune1.dat", numpy.column_stack([time, supply]))
     bench.post_powerdown(tmp_path)
     assert powerdown_figure(capsys.readouterr().out) == pytest.approx(3.0, rel=0.02)
 
 
 def test_powerdown_post_fails_on_a_missing_state(tmp_path):
-    write_powerdown_case(tmp_path, {}, skip=(1, 31, 0))
+    write_powerdown_case(tmp_path, {}, skip=(1, 1, 31, 0))
     with pytest.raises(MeasureError):
         bench.post_powerdown(tmp_path)
 
 
 def test_powerdown_post_fails_on_a_garbled_line(tmp_path):
     write_powerdown_case(tmp_path, {})
-    path = tmp_path / "powerdown_band0_code31_vtune1.dat"
+    path = tmp_path / "powerdown_cal0_band0_code31_vtune1.dat"
     lines = path.read_text().splitlines()
     assert "e-07" in lines[150]
     lines[150] = lines[150].replace("e-07", "e-0x")

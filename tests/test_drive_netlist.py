@@ -18,6 +18,12 @@ x_4_ dq2 en q2 vdd vss sg13g2_and2_1
 x_5_ gate_0_ en q3 vdd vss sg13g2_and2_1
 x_6_ dq3 gate_0_ vdd vss sg13g2_inv_1
 x_7_ dq4 en q4 vdd vss sg13g2_and2_1
+x_8_ baseon en qmode vdd vss sg13g2_and2_1
+x_9_ nsearch search vdd vss sg13g2_inv_1
+x_10_ qres baseon nsearch vdd vss sg13g2_and2_1
+x_11_ deton en deten vdd vss sg13g2_and2_1
+x_12_ kickp en kick vdd vss sg13g2_and2_1
+x_13_ kickn kickp vdd vss sg13g2_inv_1
 xDECAP_1 vdd vss sg13g2_decap_4
 """
 

@@ -74,6 +74,21 @@ def test_capacitor_instances_are_kept():
     assert "X1 a b cap_cmim l=17.5u w=17.5u" in merge(text)
 
 
+def test_resistor_and_small_capacitor_instances_are_kept():
+    # the Q-setting resistor's rppd halves and the kick capacitors, as Magic writes them
+    text = HEADER + (
+        "X0 a b c vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u\n"
+        "X1 a b vss rppd l=4.1u w=2u b=0\n"
+        "X2 c b vss rppd l=4.1u w=2u b=0\n"
+        "X3 a c cap_cmim l=2.2u w=2.2u\n"
+    ) + FOOTER
+    merged = merge(text)
+    for line in ("X1 a b vss rppd l=4.1u w=2u b=0", "X2 c b vss rppd l=4.1u w=2u b=0",
+                 "X3 a c cap_cmim l=2.2u w=2.2u"):
+        assert line in merged.splitlines()
+    assert len(devices(merged)) == 4
+
+
 @pytest.mark.parametrize("body", [
     "X0 a b c vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u\n",
     "X0 a b c vss sg13_lv_nmos ad=1x pd=4u as=1p ps=4u w=2u l=0.13u\n",

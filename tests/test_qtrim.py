@@ -203,3 +203,69 @@ def test_rf_varactor_on_a_core_without_varactor_devices_fails():
     text = "\n".join(line for line in EXTRACTED.splitlines() if "vtune tank" not in line)
     with pytest.raises(MeasureError, match="no varactor"):
         qtrim.rf_varactor(text)
+
+
+INDUCTOR = """* tankind
+.subckt tankind tankp tankn ctap
+l_p tankp mid_p 0.5n
+l_n tankn mid_n 0.5n
+r_p mid_p ctap 1.885
+r_n mid_n ctap 1.885
+c_p tankp 0 15f
+.ends tankind
+"""
+
+
+def test_metal_inductor_gives_both_resistors_the_coefficient():
+    lines = qtrim.metal_inductor(INDUCTOR).splitlines()
+    assert "r_p mid_p ctap 1.885 tc1=0.0039" in lines
+    assert "r_n mid_n ctap 1.885 tc1=0.0039" in lines
+    assert "l_p tankp mid_p 0.5n" in lines
+
+
+@pytest.mark.parametrize("text", [INDUCTOR.replace("r_n mid_n ctap 1.885\n", ""),
+                                  INDUCTOR.replace("r_p mid_p ctap 1.885", "r_p mid_p ctap 1.885 tc1=0.001"),
+                                  INDUCTOR.replace("tankind", "other")])
+def test_metal_inductor_refuses_an_unexpected_model(text):
+    with pytest.raises(MeasureError):
+        qtrim.metal_inductor(text)
+
+
+def test_metal_coefficient_in_ngspice(tmp_path):
+    """1.23 times the resistance at 85 C and 0.74 times at -40 C, as the margin case needs."""
+    (tmp_path / "tankind.sp").write_text(qtrim.metal_inductor(INDUCTOR))
+    deck = tmp_path / "metal.sp"
+    deck.write_text(f"""metal coefficient
+.include {tmp_path / 'tankind.sp'}
+xind a 0 c tankind
+vc c 0 0
+ia 0 a dc 1
+.control
+foreach temp -40 27 85
+  option temp = $temp
+  op
+  print v(a)
+end
+.endc
+.end
+""")
+    import subprocess
+    text = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
+    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("v(a)")]
+    assert values == pytest.approx([1.885 * 0.7387, 1.885, 1.885 * 1.2262], rel=2e-3)
+
+
+def test_inductor_header_copy(tmp_path, monkeypatch):
+    (tmp_path / "tankind.sp").write_text(INDUCTOR)
+    header = tmp_path / "header.spice"
+    header.write_text(f'* tt\n.temp 85\n.include "{tmp_path / "tankind.sp"}"\n')
+    monkeypatch.setenv(qtrim.INDUCTOR_MODE, "metal")
+    copy = qtrim.inductor_header(header, tmp_path)
+    assert copy != header
+    assert f".include {tmp_path / 'tankind_metal.sp'}" in copy.read_text()
+    assert "tc1=0.0039" in (tmp_path / "tankind_metal.sp").read_text()
+    monkeypatch.setenv(qtrim.INDUCTOR_MODE, "copper")
+    with pytest.raises(MeasureError):
+        qtrim.inductor_header(header, tmp_path)
+    monkeypatch.delenv(qtrim.INDUCTOR_MODE)
+    assert qtrim.inductor_header(header, tmp_path) == header

@@ -6,3 +6,5 @@
 .param band6g=1
 .param bandpin=band6g
 .param vtune0=0.67
+* qmode pin 0 is the manual mode: base current off, Q-setting resistor out
+.param qmodepin=0

@@ -26,6 +26,12 @@ rq4 q4 dq4 1k
 idbias vdd dbias 75u
 xm_dbias dbias dbias 0 0 sg13_lv_nmos w=4u l=0.5u m=3  $ three units of the bias block's DAC replica, 25 uA each
 
+* calibration controls in the manual mode: base off, Q-setting resistor out, kick at rest
+vqres qres 0 0
+vbaseon baseon 0 0
+vkickp kickp 0 0
+vkickn kickn 0 {vdd}
+
 xind indp indn vdd tankind
 xrails indp indn tankp tankn core_rails
-xdut vdd 0 tankp tankn vtune bandsel dq0 dq1 dq2 dq3 dq4 dbias core
+xdut vdd 0 tankp tankn vtune bandsel dq0 dq1 dq2 dq3 dq4 dbias qres baseon kickp kickn core

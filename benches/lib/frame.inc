@@ -22,6 +22,14 @@ vq2 q2 0 {vdd*(floor(qcode/4)-2*floor(qcode/8))}
 vq3 q3 0 {vdd*(floor(qcode/8)-2*floor(qcode/16))}
 vq4 q4 0 {vdd*(floor(qcode/16)-2*floor(qcode/32))}
 
+* calibration pins, idle in the manual mode unless a bench drives them
+vqmode qmode 0 {vdd*qmodepin}
+vsearch search 0 0
+vkick kick 0 0
+vdeten deten 0 0
+vclk clk 0 0
+cosc osc 0 10f
+
 * 100 ohm differential source; the deck drives vin between sp and sn
 * Its midpoint is grounded, as a transformer's grounded center tap holds an LNA output, so the input pins sit at 0 V DC.
 rsp sp inp 50
@@ -29,5 +37,5 @@ rsn sn inn 50
 rmid_p sp 0 1
 rmid_n sn 0 1
 
-xdut vdd 0 inp inn outp outn vtune iref en band q0 q1 q2 q3 q4 sakvel
+xdut vdd 0 inp inn outp outn vtune iref en band q0 q1 q2 q3 q4 qmode search kick deten clk osc sakvel
 xstub vstub 0 outp outn mixstub

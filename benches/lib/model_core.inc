@@ -26,9 +26,15 @@ rq4 q4 dq4 1k
 idrain_p tankp 0 dc {itank}
 idrain_n tankn 0 dc {itank}
 
+* calibration controls in the manual mode: base off, Q-setting resistor out, kick at rest
+vqres qres 0 0
+vbaseon baseon 0 0
+vkickp kickp 0 0
+vkickn kickn 0 {vdd}
+
 xind indp indn vdd tankind
 xrails indp indn tankp tankn core_rails
-xdut vdd 0 tankp tankn vtune bandsel dq0 dq1 dq2 dq3 dq4 dbias core
+xdut vdd 0 tankp tankn vtune bandsel dq0 dq1 dq2 dq3 dq4 dbias qres baseon kickp kickn core
 
 * current into tankp and out of tankn, so v(tankp, tankn) is the differential impedance
 itest tankn tankp dc 0 ac 1

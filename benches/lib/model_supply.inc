@@ -25,10 +25,17 @@ rsn sn inn 50
 rmid_p sp 0 1
 rmid_n sn 0 1
 
-xdrive vdd 0 en band q0 q1 q2 q3 q4 bandsel dq0 dq1 dq2 dq3 dq4 enb drive
+* calibration pins idle, the manual mode
+vqmode qmode 0 0
+vsearch search 0 0
+vkick kick 0 0
+vdeten deten 0 0
+
+xdrive vdd 0 en band q0 q1 q2 q3 q4 qmode search kick deten bandsel dq0 dq1 dq2 dq3 dq4 enb
++ qres baseon kickp kickn deton drive
 xbias vdd 0 iref en nbias vbias dbias sbias fast bias
 xgm vdd 0 inp inn tankp tankn nbias vbias fast gm
-xcore vdd 0 tankp tankn vtune bandsel dq0 dq1 dq2 dq3 dq4 dbias core
+xcore vdd 0 tankp tankn vtune bandsel dq0 dq1 dq2 dq3 dq4 dbias qres baseon kickp kickn core
 xfollower vdd 0 tankp tankn outp outn sbias follower
 xind indp indn vdd tankind
 xrails indp indn tankp tankn core_rails
