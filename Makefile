@@ -5,7 +5,7 @@ RUN ?= build/signoff/sakvel
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup demo codestep test unit signoff pending sim layout extract picture plots crossings margin flow logic law qsweep compression
+.PHONY: setup demo detector codestep test unit signoff pending sim layout extract picture plots crossings margin flow logic law qsweep compression
 
 # whole circuit at the typical corner: the response over vtune in both bands and three
 # tones after an enable edge, printed as a table and drawn in build/demo/response.png
@@ -19,6 +19,11 @@ setup:
 	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || \
 		$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy pytest matplotlib
 	@$(PYTHON) -c 'import numpy, pytest, matplotlib'
+
+# the calibration detector alone at the four corners, then at ten mismatch samples at tt
+detector: extract
+	signoff sim signoff/sakvel.toml det --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/detector
+	signoff sim signoff/sakvel.toml det --corner tt --samples 10 -j 2 --out build/detector_mismatch
 
 # tail DAC settling after a code step, at the corners where the review measured it
 codestep: extract

@@ -4,9 +4,6 @@ Sakvel wake-up: enable edge to settled gain and phase at 6 GHz
 ven en_src 0 dc {vdd} pwl(0 0 1n 0 1.05n {vdd})
 ren en_src en 50
 vin sp sn dc 0 ac 1 sin(0 10m 6g)
-* Newton from the zero state never converges on the whole circuit, so every operating
-* point goes straight to gmin stepping instead of spending 100 iterations first.
-.option noopiter
 .include benches/lib/center6g.inc
 
 .control

@@ -8,12 +8,14 @@ inductor (Q 10 at 6 GHz, off the core), inversion-mode MOS varactors on the vtun
 and a MIM bank switched by the band pin. A cross-coupled NMOS pair cancels most of the
 tank loss, and its 5-bit tail DAC sets the loaded Q. Two NMOS source followers buffer the
 tank into the mixer's input pair. The block powers down on the en pin and wakes in about
-20 ns.
+20 ns. In the calibrated mode it finds its own Q code at start-up from the tank's
+oscillation threshold, with a switched Q-setting resistor, a kick and a detector of its
+own.
 
 It is built in IHP SG13G2 with sg13_lv MOS devices only and runs from one supply of 1.08
-to 1.32 V at -40 to 85 C. The core (cross-coupled pair, tail DAC, varactors and band
-bank) is drawn, and every simulated figure below comes from its extracted netlist, with the
-other blocks as schematics.
+to 1.32 V at -40 to 85 C. The core (cross-coupled pair, tail DAC, varactors, band bank,
+Q-setting resistor and kick capacitors) is drawn, and every simulated figure below comes
+from its extracted netlist, with the other blocks as schematics.
 
 Pins
 ----
@@ -54,10 +56,33 @@ Pins
    * - q[4:0]
      - input
      - Q code of the tail DAC, q[0] is the LSB, forced to 0 while en is low
+   * - qmode
+     - input
+     - 1 selects the calibrated mode: the DAC's base current is on and the Q-setting
+       resistor is in unless search is high. 0 is the manual mode of every figure
+       outside the calibration section.
+   * - search
+     - input
+     - 1 holds the Q-setting resistor out during the search
+   * - kick
+     - input
+     - a rising edge kicks the tank differentially through the kick capacitors
+   * - deten
+     - input
+     - 1 enables the calibration detector, while en is high
+   * - clk
+     - input
+     - detector clock: the detector tracks while clk is low, compares while it is high
+       and holds its decision from the falling edge
+   * - osc
+     - output
+     - detector decision, 1 for a growing tank and 0 for a decaying one, 0 while the
+       detector is off
 
-The digital pins (en, band, q[4:0]) are CMOS inputs at the vdd level. They drive kit
-standard cells, which gate the Q code with enable and invert the band bit for the bank
-switch.
+The digital pins are CMOS inputs at the vdd level. They drive kit standard cells, which
+gate the Q code and the calibration controls with enable and invert the band bit for the
+bank switch. The calibration pins stand in for the state machine that will run the
+search on the chip, which is not built yet.
 
 The follower outputs sit at the DC levels below. They were read from the operating
 point of the ``noise`` bench (enabled, Q-of-10 code, vtune for a 6 GHz center, high
@@ -125,14 +150,15 @@ the trim code is the stable code whose Q at 6 GHz is nearest 31.6, found by scan
 codes upward from 0. The Q-of-10 code is code 2, chosen once at tt. All untrimmed figures
 (tuning, noise, wake-up, power, gain) use it at every corner.
 
-For example, at tt a 6 GHz center in the high band needs vtune = 0.674 V at code 2. The
-trim code there is 11, which gives Q 30.0, and the tank oscillates from code 18 up.
+For example, at tt a 6 GHz center in the high band needs vtune = 0.700 V at code 2. The
+trim code there is 12, which gives Q 32.4, and the tank oscillates from code 19 up. In the
+calibrated mode the block finds its code itself (section "Start-up Q calibration").
 
 Where the figures come from
 ---------------------------
 
-Every figure below comes from ``signoff run signoff/sakvel.toml`` on this commit, as
-``make test`` runs it on a clean clone, unless its section names another run (the corner runs, without the mismatch samples, which the README's
+Every figure below comes from ``signoff run signoff/sakvel.toml`` as ``make test`` ran it
+on a clean clone of this design, unless its section names another run (the corner runs, without the mismatch samples, which the README's
 results table gives). That run simulates the extracted core with the other blocks as
 schematics, and the model's figures come from its ``model`` bench. The plots are drawn
 from the same run's folder by ``make plots RUN=build/signoff/sakvel``, and each plot's
@@ -158,29 +184,29 @@ Tuning
      - Low band tuning (%)
      - High band tuning (%)
    * - tt
-     - 5.245 to 6.003
-     - 5.620 to 6.584
-     - 383
-     - 13.5
-     - 15.8
+     - 5.185 to 5.913
+     - 5.546 to 6.467
+     - 367
+     - 13.1
+     - 15.3
    * - ss_cold
-     - 5.207 to 5.909
-     - 5.632 to 6.551
-     - 277
-     - 12.6
-     - 15.1
-   * - ss_hot
-     - 5.236 to 5.926
-     - 5.667 to 6.574
-     - 259
-     - 12.4
-     - 14.8
-   * - ff_cold
-     - 5.246 to 6.070
-     - 5.566 to 6.582
-     - 504
+     - 5.146 to 5.820
+     - 5.555 to 6.432
+     - 265
+     - 12.3
      - 14.6
-     - 16.7
+   * - ss_hot
+     - 5.174 to 5.837
+     - 5.589 to 6.454
+     - 248
+     - 12.1
+     - 14.4
+   * - ff_cold
+     - 5.189 to 5.982
+     - 5.498 to 6.470
+     - 484
+     - 14.2
+     - 16.2
 
 The specification asks for every frequency from 5.4 to 6.4 GHz in at least one band and
 a tuning range of at least 10 % in each band. The tuning range is
@@ -217,41 +243,41 @@ the gm needed for Q 40.
      - Spare at full scale
      - Kick ratio
    * - tt
-     - 10.4
-     - 11
-     - 30.0
-     - 10 to 12
+     - 10.2
+     - 12
+     - 32.4
+     - 11 to 13
+     - 0.27
+     - 19
+     - 1.81 times
+     - 6.1e-5
+   * - ss_cold
+     - 10.5
+     - 12
+     - 33.8
+     - 11 and 12
      - 0.27
      - 18
-     - 1.86 times
-     - 2.6e-5
-   * - ss_cold
-     - 10.9
-     - 11
-     - 31.9
-     - 10 to 12
-     - 0.28
-     - 18
-     - 1.90 times
-     - 5.6e-5
+     - 1.83 times
+     - 1.0e-4
    * - ss_hot
-     - 10.2
+     - 9.9
      - 14
-     - 33.4
-     - 12 to 15
+     - 29.7
+     - 13 to 16
      - 0.22
-     - 22
-     - 1.62 times
-     - 6.1e-5
+     - 23
+     - 1.56 times
+     - 1.5e-5
    * - ff_cold
-     - 10.8
-     - 9
-     - 28.6
+     - 10.6
+     - 10
+     - 32.9
      - 9 and 10
-     - 0.36
+     - 0.34
      - 15
-     - 2.15 times
-     - 2.4e-5
+     - 2.11 times
+     - 1.2e-4
 
 Note that the extracted core, like every signed-off run, has the varactor in the kit's
 quasi-static MOS model, which leaves out its channel resistance. With the varactor in the
@@ -276,25 +302,25 @@ the mixer stub as the load.
      - Gain at 9 GHz (dB)
      - Selectivity (dB)
    * - tt
-     - 3.29
-     - -15.55
-     - -16.85
-     - 18.8
+     - 2.98
+     - -15.58
+     - -16.94
+     - 18.6
    * - ss_cold
-     - 4.09
-     - -15.08
-     - -16.58
-     - 19.2
+     - 3.64
+     - -15.11
+     - -16.66
+     - 18.8
    * - ss_hot
-     - 0.59
-     - -17.76
-     - -19.56
-     - 18.4
+     - 0.16
+     - -17.81
+     - -19.69
+     - 18.0
    * - ff_cold
-     - 5.99
-     - -13.44
-     - -14.38
-     - 19.4
+     - 5.77
+     - -13.45
+     - -14.46
+     - 19.2
 
 Selectivity is the center tone over the stronger of the two others. ``make demo`` runs
 this bench and the tuning bench at tt, prints the same gains with the center and Q of the
@@ -314,17 +340,17 @@ at the Q-of-10 code, referred to 290 K at every corner.
      - Input-referred noise (nV/rtHz)
      - Noise figure (dB)
    * - tt
-     - 3.32
-     - 8.37
+     - 3.35
+     - 8.44
    * - ss_cold
-     - 2.83
-     - 7.15
+     - 2.86
+     - 7.24
    * - ss_hot
-     - 4.28
-     - 10.50
+     - 4.34
+     - 10.62
    * - ff_cold
-     - 2.53
-     - 6.23
+     - 2.55
+     - 6.28
 
 Wake-up
 -------
@@ -359,7 +385,7 @@ the figure.
      - 18.07
    * - ss_cold
      - 21.55
-     - 21.64
+     - 21.61
      - 21.58
      - 20.51
    * - ss_hot
@@ -380,13 +406,14 @@ Power is the supply current averaged over the third microsecond after the enable
 at the Q-of-10 code, times VDD, with the 50 uA reference included and the mixer stub's own
 supply left out. The bench prints no figure unless the average is within 0.2 % of the
 second microsecond's. The specification states power at tt. Power-down current is the supply
-current with en low at 85 C, reference excluded, in the worst of the eight states of
-band, code (0 or 31) and vtune (0 or VDD). At every corner that is band 0, code 31 and
-vtune 0 V.
+current with en low at 85 C, reference excluded, in the worst of the sixteen states of
+band, code (0 or 31), vtune (0 or VDD) and the calibration pins (qmode, search, kick,
+deten and clk all low or all high). At every corner the worst has band 0, code 31 and
+vtune 0 V, and the calibration pins move it by at most 0.02 uA.
 
 The sign-off run judges power at tt only. The other corners' power comes from
-``signoff sim signoff/sakvel.toml power --corner tt,ss_cold,ss_hot,ff_cold --samples 0``
-on the same design, which gives the same tt figure.
+``signoff sim signoff/sakvel.toml power --corner ss_cold,ss_hot,ff_cold --samples 0``
+on the same design.
 
 .. list-table:: ``power`` and ``powerdown`` benches, extracted core
    :header-rows: 1
@@ -396,22 +423,22 @@ on the same design, which gives the same tt figure.
      - Power-down current at 85 C (uA)
    * - tt
      - 9.35
-     - 0.88
+     - 0.95
    * - ss_cold
      - 6.91
-     - 0.13
+     - 0.14
    * - ss_hot
      - 7.21
-     - 0.13
+     - 0.14
    * - ff_cold
-     - 11.35
-     - 4.22
+     - 11.36
+     - 4.62
 
 ss_cold and ss_hot give the same power-down current, because at 85 C both are the slow
 process at 1.08 V. More than half of the ff_cold figure flows through the followers,
 whose sinks are below threshold but not off. The design notes break it down by path in
 the section "Power-down current over pin states". The boosted vbias replica added
-0.14 uA at ff_cold.
+0.14 uA at ff_cold, and the calibration parts another 0.40 uA.
 
 Input level and device stress
 -----------------------------
@@ -430,16 +457,139 @@ above the bound must be kept out by the receiver's gain control.
 Core area and layout
 --------------------
 
-The drawn core measures 104.55 by 78.35 um (8191.5 um2). It holds the cross-coupled pair
-and the tail DAC in common-centroid placement with dummies, the varactors and the band
-bank placed symmetrically on the two tank rails, and the rails leaving on top metal
-toward the inductor's ports. The inductor, the gain stage, the followers, the bias and
-the control cells are outside it.
+The drawn core measures 140.30 by 111.78 um (15683 um2). It holds the cross-coupled pair
+and the tail DAC with its base current in common-centroid placement with dummies, the
+varactors, the band bank, the Q-setting resistor and the kick capacitors placed
+symmetrically on the two tank rails, and the rails leaving on top metal toward the
+inductor's ports. The inductor, the gain stage, the followers, the bias, the kick
+drivers, the detector and the control cells are outside it.
 
 .. figure:: core_layout.png
    :alt: Layout of the drawn core
 
    The drawn core, from ``make picture``.
+
+Start-up Q calibration
+----------------------
+
+A fixed code cannot hold the Q window over the corners, so in the calibrated mode the
+block finds its own code from the tank's oscillation threshold. With qmode and search
+high the DAC's base current of twelve LSBs is on and the Q-setting resistor is out. A
+successive approximation over the five code bits looks for c*, the first code at which
+the bare tank oscillates. Each trial sets the code with the resistor in, which quenches
+the previous trial's ringing, takes the resistor out after 50 ns, kicks the tank through
+the two kick capacitors 2 ns later, and reads the detector 100 ns after the kick. The
+block then keeps c* - 1 with search low, so the resistor's switched increment sets the
+loaded Q, and the bare tank adds between 0 and one DAC step to it.
+
+The detector compares the rectified follower output with its own value 10 ns after the
+kick, so it reads the sign of the envelope's change rather than its size. clk low lets
+it track, clk high holds the reference and compares, and the falling edge latches osc. It
+needs about 1 us after deten rises before its first decision.
+
+The search is not yet run by a state machine on the chip. The ``calq`` bench plays it on
+transistors at each corner: an AC scan in the search mode finds c*, and two transients
+with the block's own kick and detector must read growing at c* and decaying at c* - 1,
+each starting from the code of the trial before it in the search. At c* - 1 it then
+switches the resistor in and reads the loaded Q at a 6 GHz center, a 7 fC kick at that
+code and the next, and the Q with the temperature moved 25 K either way at the same code.
+
+.. list-table:: Calibration, ``calq`` bench, sign-off run, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - c*
+     - Tank at the decision, c* / c* - 1 (mV)
+     - Kept code
+     - Switched increment (mS)
+     - Step at c* - 1 (mS)
+     - Q
+     - Kick ratio
+   * - tt
+     - 7
+     - 93.2 / 3.7
+     - 6
+     - 1.53
+     - 0.27
+     - 32.2
+     - 5.8e-5
+   * - ss_cold
+     - 6
+     - 29.1 / 0.01
+     - 5
+     - 1.42
+     - 0.32
+     - 31.8
+     - 5.2e-5
+   * - ss_hot
+     - 11
+     - 70.1 / 0.55
+     - 10
+     - 1.38
+     - 0.20
+     - 35.2
+     - 1.1e-4
+   * - ff_cold
+     - 3
+     - 45.2 / 0.01
+     - 2
+     - 1.74
+     - 0.33
+     - 26.1
+     - 6.8e-6
+
+The switched increment is read on the whole circuit at the kept code, resistor in
+against resistor out. The resistor alone, as a schematic across an ideal tank, gives
+1.68 mS on and 0.055 mS off at tt, and 1.49 to 1.87 mS on and 0.052 to 0.061 mS off over
+the corners. The kick ratio is the worse of the kept code and the next code up, with the
+resistor in. The specification's window is Q 25 to 40 at the kept code.
+
+One calibration holds only over a limited span of temperature, because the bare tank's
+conductance at a fixed code drifts with temperature. ``calq`` keeps the code and reads
+the AC Q again with the temperature moved by 25 K either way:
+
+.. list-table:: Q at the kept code with the temperature moved, ``calq`` bench, sign-off run
+   :header-rows: 1
+
+   * - Corner
+     - 25 K colder
+     - At the corner
+     - 25 K warmer
+   * - tt
+     - 35.5
+     - 32.2
+     - 29.1
+   * - ss_cold
+     - 34.0
+     - 31.8
+     - 29.3
+   * - ss_hot
+     - 41.7
+     - 35.2
+     - 30.4
+   * - ff_cold
+     - 27.7
+     - 26.1
+     - 24.4
+
+Interpolated, the window is left about 18 K colder than a calibration at ss_hot and about
+15 K warmer than one at ff_cold, and it holds for 25 K either way at tt and ss_cold. A
+radio should therefore pulse ``cal`` again once the temperature has moved by 15 K since
+the last calibration. (The rows at -65 C and 110 C lie outside the specified range and
+only show the slope.)
+
+After an enable edge in the calibrated mode, at the kept code with the resistor in, the
+gain is within 1 dB and the center within 1 % after 17.8 ns at ss_cold and 22.9 ns at
+ss_hot (``calq``'s wake-up run, no row; the specification's 60 ns applies to the
+Q-of-10 code).
+
+The detector alone, on the follower and the mixer stub with a 6 GHz tone, reads a kick of
+20 mV whose envelope falls to 4.5 mV over 90 ns as decaying, one that rises to 90 mV as
+growing, and no tone at all as decaying, at the four corners and at ten mismatch samples
+at tt. It draws 62 to 120 uA while on, a few nA while off at 85 C, and loads each output
+by 7.3 to 7.5 fF. These figures come from ``make detector`` (the ``det`` bench, schematic
+detector and follower) on this design, because the sign-off runs only benches that a row
+uses.
 
 Real-number model
 -----------------
@@ -462,17 +612,17 @@ nodes in both bands and at the model's own trim code.
      - Worst center error (%)
      - Input P1dB on the model (dBm)
    * - tt
-     - 0.049
-     - -14.85
+     - 0.054
+     - -14.59
    * - ss_cold
-     - 0.068
-     - -16.42
+     - 0.073
+     - -16.10
    * - ss_hot
-     - 0.085
-     - -11.50
+     - 0.082
+     - -11.30
    * - ff_cold
-     - 0.052
-     - -18.97
+     - 0.062
+     - -18.69
 
 The specification's limit on the center error is 2 % at every corner. Input 1 dB
 compression is a stretch row of at least -20 dBm, taken as the available power of the
@@ -485,9 +635,11 @@ Control logic
 -------------
 
 ``drive`` is written in SystemVerilog (``rtl/drive.sv``) and put through the kit's stock
-OpenROAD flow by ``flow/run.sh``. The routed block is 40 by 40 um and holds ten kit
-cells. A virtual clock of 1 ns bounds the delay from the pins to the switch gates, with
-the switch gates' capacitance as the load. The transistor benches simulate the netlist
+OpenROAD flow by ``flow/run.sh``. The routed block is 40 by 40 um and holds eighteen kit
+cells. Besides the code gating and the band select it switches the base current, the
+Q-setting resistor, the kick edges and the detector's enable, each only while en is high.
+A virtual clock of 1 ns bounds the delay from the pins to the switch gates, with the
+switch gates' capacitance as the load. The transistor benches simulate the netlist
 that ``flow/spice.py`` writes from the flow's placed cells.
 
 .. list-table:: ``flow`` and ``logic`` benches, sign-off run
@@ -496,9 +648,9 @@ that ``flow/spice.py`` writes from the flow's placed cells.
    * - Figure
      - Value
    * - Worst setup slack, slow and fast Liberty, 5 % derate
-     - 0.410 ns
+     - 0.252 ns
    * - Worst hold slack, slow and fast Liberty, 5 % derate
-     - 0.082 ns
+     - 0.046 ns
    * - Routing, antenna and rule violations
      - 0
    * - Failed checks of the logic testbench

@@ -82,23 +82,56 @@ the 6 GHz point nearer threshold, into the varactor's loss peak: with the old va
 and a 9.8 um MIM, the RF-mode spare at ss_hot fell to 1.05 times.
 
 ``make margin`` runs the trim scan on the extracted core with every varactor finger in
-RF mode. Its result on this commit:
+RF mode, then again with the inductor's series resistance given a metal coefficient of
+0.0039 /K from 27 C (1.23 times at 85 C, 0.74 times at -40 C). In that second case it also
+scans the calibrated mode with the Q-setting resistor out, for the bare threshold that
+the calibration finds, the step there, and the pair's gm at full scale (base current and
+code 31) against the bare loss of the manual mode's code 0. Its result on this commit:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Case
      - Codes with Q 25 to 40
      - First oscillating code
      - gm at full scale against gm for Q 40
-   * - ss_hot
-     - 16, 17, 18 (Q 27.8, 31.3, 35.8)
-     - 26
-     - 8.05 against 5.70 mS (1.41 times)
-   * - ff_cold
-     - 12, 13 (Q 29.8, 36.7)
+   * - ss_hot, RF-mode varactor
+     - 16 to 19 (Q 25.6, 28.5, 32.2, 36.9)
+     - 27
+     - 8.04 against 5.87 mS (1.37 times)
+   * - ss_hot, RF-mode varactor and metal inductor
+     - 22 to 25 (Q 26.4, 29.3, 32.6, 37.2)
+     - none
+     - 8.11 against 7.09 mS (1.14 times)
+   * - ff_cold, RF-mode varactor
+     - 12, 13 (Q 28.9, 35.4)
      - 18
-     - 11.26 against 6.19 mS (1.82 times)
+     - 11.31 against 6.28 mS (1.80 times)
+   * - ff_cold, RF-mode varactor and metal inductor
+     - 8, 9 (Q 28.6, 35.5)
+     - 14
+     - 11.26 against 4.88 mS (2.31 times)
+
+.. list-table:: Calibrated mode, RF-mode varactor and metal inductor
+   :header-rows: 1
+
+   * - Corner
+     - Bare threshold code
+     - Step there
+     - gm at full scale against the bare loss
+   * - ss_hot
+     - 21
+     - 0.196 mS
+     - 10.15 against 8.39 mS (1.21 times)
+   * - ff_cold
+     - 2
+     - 0.336 mS
+     - 14.11 against 6.20 mS (2.28 times)
+
+In the manual mode nothing oscillates at ss_hot with the metal inductor, but the codes in
+the window are still reached. In the calibrated mode the bare tank oscillates at full
+scale with 21 % gm to spare at ss_hot, and the lowest threshold (ff_cold, cold inductor)
+is code 2, with a step of 0.336 mS against the plan's 0.35 mS.
 
 One extracted device per finger
 -------------------------------
@@ -171,7 +204,8 @@ Power-down current over pin states
 ----------------------------------
 
 The worst pin state at every corner is band 0, code 31, vtune 0, and ``powerdown`` now
-reports the worst of the eight states. A schematic run at ff_cold and 85 C in that state
+reports the worst of the eight states of band, code and vtune, each with the calibration
+pins all low and all high. A schematic run at ff_cold and 85 C in that state
 (4.02 uA), repeated as a one-off operating point with an ammeter in each block's
 supply (not kept), gave these paths:
 
@@ -195,7 +229,10 @@ supply (not kept), gave these paths:
      - 0.13 uA
 
 This is twice the plan's 2 uA share, though under the 5 uA limit. A series power-down
-switch in the follower sinks would remove most of it.
+switch in the follower sinks would remove most of it. With the calibration parts (a larger
+logic block, the kick drivers, the detector and the Q-setting resistor's weak inverter)
+the worst state at ff_cold reads 4.62 uA in the clean-clone sign-off run, 0.40 uA more,
+with the calibration pins all high. The new paths were not broken down one by one.
 
 Mixer stub bias
 ---------------
@@ -467,21 +504,128 @@ unless it is within 0.2 % of the second. With the old design that bench would ha
 a 2.3 % drift. The new bias raised the power-down current at ff_cold and 85 C from 4.08
 to 4.22 uA.
 
+Start-up calibration
+--------------------
+
+The calibrated mode adds four parts to the tank and one block beside it. The DAC has a
+base current of twelve LSBs that ``drive`` switches on with qmode, the core holds the
+switched Q-setting resistor (``qset``) and the two kick capacitors (``kick``), the kick
+capacitors are driven by ``kickdrive``, and ``det`` tells a growing tank from a decaying
+one. The ``calq`` bench plays the search on transistors, and its results are in the
+datasheet, section "Start-up Q calibration". The paragraphs below give what went wrong on
+the way, and the runs behind two choices.
+
+**Reach of the bare threshold.** The margin case of the review (RF-mode varactor and the
+inductor's series resistance with a metal coefficient of 0.0039 /K) left no oscillating
+code at ss_hot on the landed core. With a base of nine LSBs the calibrated-mode scan of
+``make margin`` found the threshold at code 24 there, with full scale giving 9.66 mS of
+gm against 8.39 mS of bare loss, 1.15 times. The base is now twelve LSBs, which the
+layout draws as six more switch and mirror columns in the DAC's common-centroid row. The
+lowest threshold, ff_cold with the cold inductor, stays above code 0 (see the margin
+table below).
+
+**Switch node of the Q-setting resistor.** The first drawing put 11.7 fF on each switch
+node (3.8 fF of wiring and coupling, 5.2 fF of the 8 um switch and 2.8 fF of its weak
+inverter), which loads the tank by 0.14 mS with the switch off. The switch is now 6 um and
+the weak devices 0.3 um, and the resistors are 3.9 um long so that the switched increment
+stays near 1.4 mS at ss_hot. The switch then has about 150 ohm at ss_hot, 12 % of the
+resistor against a plan of 5 %, which widens the increment's spread over the corners
+(1.38 to 1.74 mS in the ``calq`` runs below).
+
+**Kick from the logic cells.** Kick capacitors of 7 fF driven straight from ``drive``'s
+and2_1 and inv_1 cells put only 4.3 mV on the tank at tt. The cells' edges were about
+100 ps long against the 167 ps period, and the two sides switched about 40 ps apart, so
+the tank saw about a third of the charge. The cells' output resistance of 1 to 3 kohm in
+series with the capacitors also loaded the tank by about 0.15 mS. ``kickdrive`` now
+takes the edges through a small inverter into a 6/12 um inverter per side, and the
+capacitors are 3.6 um square. A one-stage driver of the same size gave 20 mV at tt but
+only 5 mV at the slow corners, where the logic cells could not drive its gates fast
+enough.
+
+**Detector.** A square-law detector on the follower outputs sees only a few mV at the
+kick's level, and its output current moves by well under 1 % of its bias, less than the
+mismatch of any comparator. Three designs were tried:
+
+- An auto-zeroed chain of three resistor-loaded stages with a StrongARM latch, released
+  stage by stage in each clock cycle, decided correctly only at tt nominal. The release
+  residue of each stage moved the threshold with the corner and the mismatch sample by
+  more than the signal, and only three of ten mismatch samples were right.
+- An RF preamplifier ahead of the rectifier gave a gain of about 1.3 per stage at 6 GHz
+  for 100 uA (a one-off deck at tt, not kept), so the gain of about 8 that the rectifier
+  needed would have cost several hundred uA.
+- The design that is kept compares the rectified current with its own value at the start
+  of the window. A PMOS current memory tracks the cascoded rectifier's current while clk
+  is low and holds it while clk is high, so the integrating node moves only with the
+  change of the envelope. A first version with a StrongARM latch on the two nodes lost
+  the decision to its own kick-back, which moved the small integrating node by 90 mV
+  and the large memory node by 10 mV. The comparison is now a continuous NMOS pair whose
+  integrating-node device is 8 % wider, so a steady envelope reads decaying, and a
+  latch holds the result from the falling edge.
+
+With the decision on the change of the envelope, a small kick gives a small signal, so
+the kick is now about 20 mV at tt and 12 to 14 mV at the slow corners instead of 10 mV.
+That is still below the limit cycle of a tank just past its threshold (about 30 mV at
+ss_cold, about 100 mV at tt), which the review's R3 case showed must not be exceeded.
+
+**DAC settling.** Every code step kicked dbias through the mirror units' drains, and its
+400 kohm filter recovered with about 440 ns, so a step from 16 to 15 left 2.3 % of the
+tail current (56 % of an LSB) at 75 ns at tt. A large step also moved the tank's DC by
+about 1.6 mV through the inductor's resistance, which kicked sbias through the follower
+sinks. The dbias filter is now about 5 kohm and the sbias filter about 20 kohm. The
+``codestep`` bench steps 16 to 15, 15 to 16 and 31 to 0 in the calibrated mode and reads
+the supply current against runs that start settled at the final code. On the final
+design (``signoff sim signoff/sakvel.toml codestep`` at the four corners, extracted core)
+the worst step at every corner is within 0.084 % of the tail current 75 ns after the step
+and within 0.075 % at 150 ns, and stays within 0.3 % from 48 to 52 ns after the step.
+One-LSB steps were within 0.3 % after about 21 ns in the first runs of the bench. The
+noise figure at ss_hot did not move with the new filters (10.613 dB with both, ``noise``
+bench, before the other calibration parts were added) and wake-up stayed at 20.7 ns
+there. After an enable edge
+in the calibrated mode dbias is within 0.3 % of its final value after 29 to 37 ns over the
+four corners (a one-off transient of the ``codestep`` frame, not kept).
+
+**Entry trial of a decision.** A decision transient that runs the previous trial in full
+(its kick and its 100 ns wait) cost about as much again as the decision itself. The
+``calq`` transients start instead from the operating point at the previous trial's code
+in the state that trial ends in (resistor out, kick high), so the DAC steps from that
+code. The previous trial's ringing is left out: the resistor goes in with the code step
+and takes the envelope down with a time constant of about 2 ns, and an early run that
+did simulate the previous trial at tt (code 12, limit cycle 158 mV) showed the ringing
+under 0.01 mV 40 ns after the step.
+
+**Step of the decision transients.** The decision at code 7 at tt was run once more with a
+2 ps maximum step in place of 8 ps (a copy of the ``calq`` deck, not kept). The kick read
+19.86 against 19.55 mV, the envelope 30 ns later 83.3 against 81.8 mV and at the clock
+edge 92.7 against 93.0 mV, and both runs read growing. The 2 ps run took four times the
+points.
+
+**A disagreement that the sign-off could not count.** ``calq`` first stopped with an
+error at the first decision that disagreed with the AC scan, and printed no Q. The
+planted fault (comparator inputs swapped) then made the row give no value at all four
+corners, which the sign-off counts as an error of the bench and not as a failed row, so
+the fault was not caught (``signoff run`` in the first clean-clone CI run). The bench now
+ends at a disagreement with no code kept and gives the Q as 0, so the row fails.
+
+**Cost of the whole circuit.** The new logic cells, ``kickdrive`` and ``det`` roughly
+doubled the devices that every whole-circuit simulation evaluates. Plain Newton never
+converges on the whole circuit's operating point, which then falls back to gmin stepping,
+so the bench frame now skips the 100 wasted iterations (``.option noopiter``), as the
+``model`` bench's decks already did. On the ``qtrim`` scan at tt that took 14 % off the
+CPU time (190 against 164 s, the same vtune at every code), and on a ``calq`` decision run
+6 %. ``calq``'s transients also use KLU, which took 15 % off a decision run. Both figures
+come from one-off runs side by side on a loaded machine, which are not kept. KLU is not
+used in AC runs, where it breaks the noise analysis.
+
 Bench run times
 ---------------
 
-CPU time of one run of each bench with ``signoff sim --samples 0`` on the extracted core,
-in seconds. The ``wake``, ``power`` and ``model`` rows were taken with the held input
-source and the boosted vbias replica, ``wake`` two runs at a time (it takes 129 s at tt
-run alone). The other rows were taken one run at a time before those changes. The held source alone
-made the old ``wake`` deck about 19 % slower, so those rows may read low by as much. ``qtrim`` also runs ten mismatch samples at tt, and the
-planted faults rerun ``wake`` and ``model`` at every corner and ``logic`` once. ``flow``
-and ``logic`` run once, with no corner, and ``make flow`` runs the stock flow once more
-ahead of sign-off (45 CPU-seconds) to write ``drive``'s netlist. A whole CI run on a clean
-clone with an empty HOME (unit tests, the drawn core, the flow and both sign-off runs)
-took 51.2 CPU-minutes, or 11 minutes 9 seconds on 8 cores, against the 120 CPU-minutes
-that a 2-core machine has in CI. The three planted faults of ``signoff/sakvel.toml``
-took 305 s of that run's wall time.
+The run time of one run of each bench in the clean-clone CI run of the calibration's
+analog half, in seconds, read from the times of the files in each run's folder. Up to
+eight runs shared the 8-core machine, and a decision transient of ``calq`` took about the
+same CPU time run alone (209 s) as with the machine loaded (179 s), so these times are
+close to each run's CPU time. ``qtrim`` also runs ten mismatch samples at tt (364 to 435 s
+each), ``flow`` and ``logic`` run once with no corner, and ``det`` and ``codestep`` are not
+run by the sign-off because no row uses them.
 
 .. list-table::
    :header-rows: 1
@@ -491,59 +635,84 @@ took 305 s of that run's wall time.
      - ss_cold
      - ss_hot
      - ff_cold
-
    * - tuning
-     - 9
-     - 11
-     - 9
-     - 8
+     - 51
+     - 40
+     - 29
+     - 37
    * - qtrim
-     - 72
-     - 77
-     - 79
-     - 68
+     - 459
+     - 433
+     - 423
+     - 397
    * - noise
-     - 5
-     - 6
-     - 6
-     - 5
+     - 22
+     - 19
+     - 15
+     - 17
    * - wake
-     - 137
-     - 137
-     - 148
-     - 147
+     - 505
+     - 507
+     - 538
+     - 544
    * - powerdown (85 C)
-     - 5
-     - 5
-     - 6
-     - 6
-   * - power
-     - 9
-     - 9
-     - 9
-     - 9
-   * - function
-     - 40
-     - 42
-     - 40
-     - 40
-   * - coretrim
-     - 9
-     - 11
-     - 9
-     - 10
-   * - model
-     - 34
+     - 49
+     - 43
      - 39
-     - 33
+     - 36
+   * - power
      - 32
+     -
+     -
+     -
+   * - function
+     - 235
+     - 243
+     - 222
+     - 229
+   * - calq
+     - 559
+     - 817
+     - 837
+     - 462
+   * - model
+     - 95
+     - 84
+     - 78
+     - 88
+   * - coretrim
+     - 23
+     - 27
+     - 28
+     - 23
    * - flow
-     - 53
+     - 115
      -
      -
      -
    * - logic
-     - 2
+     - 22
      -
      -
      -
+
+The whole CI run (``.ci/run`` on a clean clone with an empty HOME: set-up, ``make demo``,
+the unit tests, the drawn core, the flow, both sign-off runs and their planted faults)
+took 57 minutes 27 seconds on 8 cores and 15,478 CPU-seconds of user time (258
+CPU-minutes), of which the planted faults of ``signoff/sakvel.toml`` took 1,079 s of wall
+time. That is more than twice the 120 CPU-minutes that CI may take on a 2-core machine,
+where this run would not finish in CI's 120 minutes. It passes on this 8-core machine.
+
+The budget is not met. Against the landed tree (88.5 CPU-minutes in a clean-clone run of
+the same kind) three things cost the most:
+
+- Every whole-circuit simulation now evaluates about 1.5 times as many devices: the logic
+  block grew from ten to eighteen cells, and ``kickdrive``, ``det`` and the new core parts
+  were added. ``qtrim`` (14 runs) and ``wake`` (four runs and four more for the one-shot
+  fault) now take about 95 and 70 minutes.
+- ``calq`` takes about 45 minutes at the four corners, and its planted fault about 17 more.
+- ``qtrim``'s kick transients at their 2 ps step are about half of each ``qtrim`` run.
+
+The ways out that were not tried here are a trim scan that finds the threshold by
+bisection instead of code by code, a coarser step for ``qtrim``'s kick with a recorded
+check against 2 ps, and a one-shot fault aimed at a shorter bench than ``wake``.

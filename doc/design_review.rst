@@ -6,8 +6,10 @@ existed, and each fault below was shown with a concrete failing case. A second s
 cases was worked through by reading the plan after the first review. The first circuit
 was then rerun with decks written apart from the project's benches (C1 to C4), and the
 plan for the drawn core was read again (R7 to R11). C5 was found later, by a one-off
-6 us run of the whole circuit while the model's supply bench was built. Every case keeps
-the test or the run that covers it in this repository.
+6 us run of the whole circuit while the model's supply bench was built. C6 came from a
+rerun of the landed tree with the inductor's metal coefficient, and K1 to K5 from a
+reading of the plan for the start-up calibration. Every case keeps the test or the run
+that covers it in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +209,66 @@ the test or the run that covers it in this repository.
        are merged, because Magic's one device per finger made the transients about
        twenty times slower.
      - The CPU table in the design notes, taken from this commit's runs.
+   * - C6
+     - high
+     - The inductor's series resistance was fixed over temperature. With a metal
+       coefficient (1.23 times at 85 C) and the kit's RF-mode varactor together, the trim
+       scan at ss_hot found code 31 still stable at Q 385, so a calibration that looks for
+       the oscillation threshold could not run there.
+     - The signed-off inductor stays the specification's. The DAC has a base current of
+       twelve LSBs, on only in the calibrated mode, so the bare tank oscillates at full
+       scale in that case, while the lowest threshold (ff_cold with the cold inductor)
+       stays above code 0.
+     - ``make margin`` runs both margin cases at ss_hot and ff_cold and, in the metal
+       case, the calibrated-mode scan with the threshold code, the step there and the gm
+       at full scale against the bare loss. Results in the design notes, under "Varactor
+       loss in the kit's RF mode". ``calq`` at every corner.
+   * - K1
+     - high
+     - An rppd across the tank passes its DC, so an NMOS switch beside it sits at the
+       supply and never turns on, and a PMOS switch leaves enough capacitance behind the
+       resistor to load the tank by 0.49 mS when off.
+     - MIM DC blocks put the NMOS switch at vss, as in the bank. The switch is 6 um with
+       0.3 um weak pull devices, so each switch node stays under 10 fF with its wiring.
+       G_q is counted as the switched increment.
+     - ``calq`` prints the switched increment on the whole circuit (``gq_ms``) and G_on
+       and G_off of the schematic resistor alone (``g_on_ms``, ``g_off_ms``) at every
+       corner. The switch node's capacitance from the extracted core is in the design
+       notes.
+   * - K2
+     - high
+     - At a fixed code the bare tank drifts by about 7 uS/K, so one calibration does not
+       hold the window over the whole temperature range.
+     - The span that one calibration holds is measured and stated.
+     - ``calq`` reruns the AC Q at the kept code at the corner's temperature minus and
+       plus 25 K (``q_minus25``, ``q_plus25``). The model's temperature sweep is not built
+       yet and is on the pending list.
+   * - K3
+     - high
+     - Each code step kicked dbias, which recovered through 400 kohm with about 440 ns,
+       so a trial 300 ns after a step saw the tail current off by a fifth of an LSB.
+     - The dbias filter is about 5 kohm and the sbias filter about 20 kohm, so the tail is
+       within 0.3 % within about 50 ns of any step. Each trial waits 50 ns with the
+       resistor in before the kick and samples 150 ns after the step.
+     - The ``codestep`` bench at every corner (16 to 15, 15 to 16 and 31 to 0, against runs
+       that start settled). ``calq`` enters each decision from the previous search code.
+   * - K4
+     - medium
+     - Near the threshold the pair's gain follows the tail current closely, so a slow
+       dbias after enable would leave the calibrated mode more than 1 dB off for
+       hundreds of ns.
+     - With the 5 kohm filter dbias settles to 0.3 % within about 37 ns of the enable
+       edge.
+     - ``calq`` runs the wake-up at qmode = 1 and the kept code at ss_cold and ss_hot
+       (``wake_cal_ns``, no row).
+   * - K5
+     - medium
+     - An open-ended walk with an inverted detector would simulate every code above the
+       threshold at every corner, and swapping the detector's differential inputs does
+       not change an envelope.
+     - Two decisions a corner, no walk: the first disagreement ends the bench with no
+       code kept, and the Q is given as 0 so that the row fails. The decision transients
+       run at an 8 ps step, checked once against 2 ps. The planted fault swaps the
+       comparator's inputs instead.
+     - ``tests/faults/det_swapped_inputs.patch`` fails ``q_calibrated`` at its first
+       decision. The step check and the CPU table are in the design notes.

@@ -24,10 +24,9 @@ EDGE_NS = 0.1
 SOURCE_OHM = 100.0
 # maximum step of the decision transients, trapezoidal so the ringing is not damped
 KICK_STEP = "8p"
-# The operating point of the whole circuit fails plain Newton and falls back to gmin
-# stepping anyway, so noopiter skips the wasted iterations. KLU is kept out of AC runs,
-# where it breaks the noise analysis, and used only in the transients.
-TRANSIENT_OPTIONS = "option noopiter klu"
+# KLU is kept out of AC runs, where it breaks the noise analysis, and used only in the
+# transients.
+TRANSIENT_OPTIONS = "option klu"
 TEMPERATURE_SPAN_K = 25.0
 GROWING, DECAYING = 1, 0
 
@@ -406,12 +405,18 @@ def run():
     trials = successive_approximation(threshold)
     print("search trials: " + ", ".join(f"{code} {word(decision)}" for code, decision in trials))
 
-    # the first disagreement ends the bench: no walk to the detector's own boundary
+    # The first disagreement ends the bench, with no walk to the detector's own boundary.
+    # No code is kept then, so there is no loaded Q to measure. The bench prints a Q of 0
+    # rather than none, because the sign-off counts a missing figure as an error of the
+    # bench, not as a failed row.
     for target, expected in ((threshold, GROWING), (kept, DECAYING)):
         got = decide(header, netlist, folder, entry_code(trials, target), target, vtune, vmax)
         if got != expected:
             print(f"disagreement: code {target} reads {word(got)} where the AC scan says {word(expected)}")
-            raise MeasureError("the detector disagrees with the AC threshold, so no code is kept")
+            print("no code is kept, so the loaded Q is given as 0")
+            print_figure("q_loaded", 0.0)
+            print_figure("threshold_code", threshold)
+            return
 
     kept_results = kept_scan(header, netlist, folder, kept, vtune)
     bare = trim.net_conductance_ms(scan[-2]["re_z"])

@@ -151,14 +151,19 @@ def rf_varactor(text):
     return "\n".join(lines) + "\n"
 
 
+def margin_mode(name, known):
+    """True when the environment variable `name` asks for its margin case, which is `known`."""
+    mode = os.environ.get(name, "")
+    if mode not in ("", known):
+        raise MeasureError(f"{name}={mode!r}: only {known!r} is known")
+    return mode == known
+
+
 def varactor_netlist(netlist, folder):
     """The netlist to simulate: the sign-off's own, or a copy with the RF-mode varactor."""
-    mode = os.environ.get(VARACTOR_MODE, "")
-    if mode == "":
+    if not margin_mode(VARACTOR_MODE, "rf"):
         print("varactor: quasi-static model")
         return netlist
-    if mode != "rf":
-        raise MeasureError(f"{VARACTOR_MODE}={mode!r}: only 'rf' is known")
     copy = folder / "cells_rf_varactor.spice"
     copy.write_text(rf_varactor(netlist.read_text()))
     print("varactor: RF mode finger by finger")
@@ -186,12 +191,9 @@ def metal_inductor(text):
 
 def inductor_header(header, folder):
     """The header to simulate: the sign-off's own, or a copy whose inductor has the metal coefficient."""
-    mode = os.environ.get(INDUCTOR_MODE, "")
-    if mode == "":
+    if not margin_mode(INDUCTOR_MODE, "metal"):
         print("inductor: fixed series resistance")
         return header
-    if mode != "metal":
-        raise MeasureError(f"{INDUCTOR_MODE}={mode!r}: only 'metal' is known")
     lines = []
     replaced = 0
     for line in header.read_text().splitlines():
@@ -494,7 +496,7 @@ def run(bench):
     scan, full = analyse_codes(folder, settings)
     choice = trim.choose(scan)
     report_margin(scan, choice, full)
-    if os.environ.get(INDUCTOR_MODE, ""):
+    if margin_mode(INDUCTOR_MODE, "metal"):
         report_reach(bench, header, netlist, folder, scan)
     if choice["step_ms"] is None:
         raise MeasureError("no code above the chosen one was scanned")

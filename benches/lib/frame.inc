@@ -1,4 +1,7 @@
 * bench frame: supplies, reference, control pins, 100 ohm source network and stub load
+* Plain Newton from the zero state never converges on the whole circuit, so every operating
+* point goes straight to gmin stepping instead of spending 100 iterations first.
+.option noopiter
 .include spice/core.sp
 .include spice/sakvel.sp
 .include benches/mixer_stub.sp

@@ -6,66 +6,92 @@ switched bands, reaches a loaded Q of 25 to 40 after trim without oscillating, a
 wakes from power-down in well under 60 ns. It is built in IHP SG13G2 with sg13_lv MOS
 devices only, for 1.08 to 1.32 V and -40 to 85 C, as hand-written ngspice netlists.
 
+In the calibrated mode (qmode high) the block finds its own Q code at start-up. It looks
+for the code at which the bare tank starts to oscillate, with its own kick and detector,
+and keeps the code below it with a switched Q-setting resistor in, so the loaded Q is set
+by a resistor and one DAC step rather than by the pair's spread over corners. The
+calibration's analog half is built and judged on transistors. Its state machine is not
+built yet, so for now the search is played by the `calq` bench through pins of the block.
+
 ```
              vdd ──┬──────────── ctap
                    │     ┌── tankind: 1 nH, Q 10, off the core ──┐  drawn rails, 0.23 ohm per side
- inp ─┤├─┬─ gm ────┼─────┤ tankp                           tankn ├──── follower ── outp ──┐
+ inp ─┤├─┬─ gm ────┼─────┤ tankp                           tankn ├──── follower ── outp ──┬── det ── osc
  inn ─┤├─┘ pair ───┼─────┤  varactor (vtune)   bank (band)       ├──── follower ── outn ──┤ mixer
-                   │     │  xcp pair + 5-bit tail dac (q[4:0])    │                        │ (stub in
-                   │     └──────────────── core (drawn) ──────────┘                        │  benches)
+                   │     │  xcp pair + tail dac (q[4:0], base)   │                        │ (stub in
+                   │     │  qset (Q-setting resistor), kick caps │── kickdrive            │  benches)
+                   │     └──────────────── core (drawn) ──────────┘                        │
  iref ── bias: mirrors, filtered gate lines, power-down, fast-settle one-shot ── en
- band, q[4:0], en ── drive: code gating, band select
+ band, q[4:0], en, qmode, search, kick, deten ── drive: code gating, band select, calibration controls
 ```
 
-The core (cross-coupled pair, tail DAC, varactors and band bank) is drawn by
-`layout/core.py` from the kit's PCells and takes 104.6 by 78.4 um (8191.5 um2). It is
-clean in the kit's DRC, matches its schematic in LVS, and every whole-circuit bench
-simulates its extracted netlist.
+The core (cross-coupled pair, tail DAC with its base current, varactors, band bank,
+Q-setting resistor and kick capacitors) is drawn by `layout/core.py` from the kit's
+PCells and takes 140.3 by 111.8 um (15683 um2). It is clean in the kit's DRC, matches its
+schematic in LVS, and every whole-circuit bench simulates its extracted netlist.
 
 ![Drawn core](doc/core_layout.png)
 
 ## Results
 
 The figures below come from `signoff run signoff/sakvel.toml` and
-`signoff run signoff/core.toml` on this commit. Whole-circuit figures are on the
-extracted core (capacitance only, with the rails' resistance from the drawing) with the
-other blocks as schematics. Q is after trim at each corner's chosen code; every other
-figure is untrimmed at the Q-of-10 code (code 2, chosen at tt). The benches' 100 ohm
-source holds the input pins at 0 V DC. The model rows compare the real-number model,
-built from block benches, with the whole circuit, and the logic rows come from the
-Icarus testbench and the stock flow. Limits are the specification's.
+`signoff run signoff/core.toml` in a clean-clone run of `.ci/run` on this design. Whole-circuit figures
+are on the extracted core (capacitance only, with the rails' resistance from the drawing)
+with the other blocks as schematics. Q is after trim at each corner's chosen code, or at
+the code that the calibration keeps; every other figure is untrimmed at the Q-of-10 code
+(code 2, chosen at tt) in the manual mode. The benches' 100 ohm source holds the input pins
+at 0 V DC. The model rows compare the real-number model, built from block benches, with
+the whole circuit, and the logic rows come from the Icarus testbench and the stock flow.
+Limits are the specification's.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
-| Lowest center (either band) | at most 5.4 GHz | 5.246 GHz | ff_cold | 5.207 to 5.246 GHz |
-| Highest center (either band) | at least 6.4 GHz | 6.551 GHz | ss_cold | 6.551 to 6.584 GHz |
-| Band overlap | at least 0 MHz | 259 MHz | ss_hot | 259 to 504 MHz |
-| Low band tuning range | at least 10 % | 12.4 % | ss_hot | 12.4 to 14.6 % |
-| High band tuning range | at least 10 % | 14.8 % | ss_hot | 14.8 to 16.7 % |
-| Loaded Q at 6 GHz after trim | 25 to 40 | 28.6 | ff_cold | 28.6 to 33.4 |
-| Kick envelope ratio, trim code and next | at most 0.9 | 6.1e-5 | ss_hot | 2.4e-5 to 6.1e-5 |
-| Loaded Q after trim, 10 mismatch samples | 25 to 40 | 29.8 | tt sample 2 | 29.8 to 33.1 |
-| Kick ratio, 10 mismatch samples | at most 0.9 | 9.6e-5 | tt sample 9 | 2.0e-5 to 9.6e-5 |
-| Noise figure at 6 GHz, Q-of-10 code | at most 15 dB | 10.5 dB | ss_hot | 6.2 to 10.5 dB |
+| Lowest center (either band) | at most 5.4 GHz | 5.189 GHz | ff_cold | 5.146 to 5.189 GHz |
+| Highest center (either band) | at least 6.4 GHz | 6.432 GHz | ss_cold | 6.432 to 6.470 GHz |
+| Band overlap | at least 0 MHz | 248 MHz | ss_hot | 248 to 484 MHz |
+| Low band tuning range | at least 10 % | 12.1 % | ss_hot | 12.1 to 14.2 % |
+| High band tuning range | at least 10 % | 14.4 % | ss_hot | 14.4 to 16.2 % |
+| Loaded Q at 6 GHz after trim | 25 to 40 | 29.7 | ss_hot | 29.7 to 33.8 |
+| Kick envelope ratio, trim code and next | at most 0.9 | 1.2e-4 | ff_cold | 1.5e-5 to 1.2e-4 |
+| Loaded Q after trim, 10 mismatch samples | 25 to 40 | 28.9 | tt sample 6 | 28.9 to 34.1 |
+| Kick ratio, 10 mismatch samples | at most 0.9 | 1.2e-4 | tt sample 4 | 2.0e-5 to 1.2e-4 |
+| Loaded Q at the calibrated code, found with the block's own kick and detector | 25 to 40 | 26.1 | ff_cold | 26.1 to 35.2 |
+| Kick envelope ratio at the calibrated code and next, Q-setting resistor in | at most 0.9 | 1.1e-4 | ss_hot | 6.8e-6 to 1.1e-4 |
+| Noise figure at 6 GHz, Q-of-10 code | at most 15 dB | 10.6 dB | ss_hot | 6.3 to 10.6 dB |
 | Wake-up to 1 dB and 1 % of center | at most 60 ns | 21.6 ns | ss_cold | 17.5 to 21.6 ns |
-| Power-down supply current at 85 C, worst pin state | at most 5 uA | 4.22 uA | ff_cold | 0.13 to 4.22 uA |
+| Power-down supply current at 85 C, worst pin state | at most 5 uA | 4.62 uA | ff_cold | 0.14 to 4.62 uA |
 | Power at tt, Q-of-10 code | at most 12 mW | 9.35 mW | tt | |
-| Whole-circuit gain at tt | at least 0 dB | 3.29 dB | tt | |
-| Whole-circuit selectivity | at least 10 dB | 18.4 dB | ss_hot | 18.4 to 19.4 dB |
-| Core alone, loaded Q after trim | 25 to 40 | 29.2 | tt | 29.2 to 34.4 |
-| Model center against transistors (model against extracted core) | at most 2 % | 0.085 % | ss_hot | 0.049 to 0.085 % |
-| Input 1 dB compression on the model (stretch) | at least -20 dBm | -18.97 dBm | ff_cold | -18.97 to -11.50 dBm |
+| Whole-circuit gain at tt | at least 0 dB | 2.98 dB | tt | |
+| Whole-circuit selectivity | at least 10 dB | 18.0 dB | ss_hot | 18.0 to 19.2 dB |
+| Core alone, loaded Q after trim | 25 to 40 | 29.7 | ss_cold | 29.7 to 32.5 |
+| Model center against transistors (model against extracted core) | at most 2 % | 0.082 % | ss_hot | 0.054 to 0.082 % |
+| Input 1 dB compression on the model (stretch) | at least -20 dBm | -18.69 dBm | ff_cold | -18.69 to -11.30 dBm |
 | Logic testbench failures, with the model | 0 | 0 | | |
 | Unknown outputs after reset | 0 | 0 | | |
-| Setup slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 0.410 ns | slow | |
-| Hold slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 0.082 ns | fast | |
+| Setup slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 0.252 ns | slow | |
+| Hold slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 0.046 ns | fast | |
 | Routing and rule violations of the routed logic | 0 | 0 | | |
 
-Both configurations end in `SIGNOFF PASS`. `signoff/pending`, which CI prints, holds
-nothing of the specification. The whole circuit's gain falls to 0.59 dB at ss_hot, which
-the specification does not judge (it quotes gain at tt). The kit's density rules, which a
-40 um logic block cannot meet before chip fill, are printed by the `flow` bench and not
-counted as violations.
+The calibration's own figures, from the same run's `calq` bench on transistors:
+
+| Corner | c* | Kept code | Switched increment (mS) | Step at c* - 1 (mS) | Q | Q at -25 K / +25 K | Wake-up at qmode = 1 (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 6 | 1.53 | 0.27 | 32.2 | 35.5 / 29.1 | |
+| ss_cold | 6 | 5 | 1.42 | 0.32 | 31.8 | 34.0 / 29.3 | 17.8 |
+| ss_hot | 11 | 10 | 1.38 | 0.20 | 35.2 | 41.7 / 30.4 | 22.9 |
+| ff_cold | 3 | 2 | 1.74 | 0.33 | 26.1 | 27.7 / 24.4 | |
+
+One calibration holds the window for 25 K either way at tt and ss_cold, but not 25 K
+colder at ss_hot (Q 41.7) or 25 K warmer at ff_cold (Q 24.4). The datasheet gives the span.
+
+Both configurations end in `SIGNOFF PASS`. `signoff/pending`, which CI prints, holds no
+row of the specification. It lists the calibration's state machine and the model's
+calibration, which are not built yet, and the CI time: a clean-clone run of `.ci/run`
+took 258 CPU-minutes (57 minutes on 8 cores), over the project's budget of 120, and the
+design notes say where the time goes. The whole circuit's gain falls to 0.16 dB at ss_hot,
+which the specification does not judge (it quotes gain at tt). The kit's density rules,
+which a 40 um logic block cannot meet before chip fill, are printed by the `flow` bench and
+not counted as violations.
 
 ## Getting started
 
@@ -78,7 +104,7 @@ the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is sign
 `SIGNOFF OPEN` means every failure is on the pending list.
 
 ```
-make demo    # the response at tt: center and Q in both bands, gain at three tones, build/demo/response.png
+make demo    # installs the Python packages if missing, then the response at tt: center and Q in both bands, gain at three tones, build/demo/response.png
 make test    # unit tests, then the drawn core, the flow and signoff run on every configuration
 ```
 
@@ -86,29 +112,36 @@ Both build the drawn core first. Other targets:
 
 | Target | What it does |
 |---|---|
+| `make setup` | installs NumPy, pytest and matplotlib with pip where an import fails |
 | `make layout` | draws the core into `build/layout/core.gds` and writes the rails' resistance |
 | `make extract` | extracts the core with Magic and merges its parallel fingers for simulation |
 | `make flow` | the stock flow on `rtl/drive.sv`, timing at slow and fast, and `build/flow/drive.sp` |
 | `make logic` | the self-checking Icarus testbench of `drive` and the real-number model |
 | `make sim BENCH=qtrim CORNER=ss_hot` | one bench at one corner, while designing |
+| `make codestep` | the DAC's settling after a code step at ss_hot and ff_cold |
+| `make detector` | the calibration detector alone at the four corners and at ten mismatch samples |
 | `make qsweep` | Q against code on the model at the four corners, into `doc/qsweep.rst` |
 | `make compression` | output against input level on the model at 6 GHz, into `doc/compression.rst` |
 | `make law` | fits the model's compression law to the whole circuit at tt (`model/compression.law`) |
-| `make margin` | the trim scan with the varactor in the kit's RF mode at ss_hot and ff_cold |
+| `make margin` | the trim scan at ss_hot and ff_cold with the varactor in the kit's RF mode, then also with a metal coefficient on the inductor's resistance, with the calibrated-mode threshold |
 | `make crossings` | the shortest benches at the corner crossings, table in `build/crossings` |
 | `make picture` | the picture of the drawn core in `doc/` |
 | `make plots RUN=build/signoff/sakvel` | the datasheet's plots from a sign-off run folder |
 
-The results of `make margin` and `make crossings` on this commit are recorded in
-`doc/design_notes.rst`, and those of `make qsweep` and `make compression` in `doc/`.
+The results of `make margin` on this design are recorded in `doc/design_notes.rst`.
+Those of `make qsweep` and `make compression` in `doc/` and the crossings table in the
+design notes come from the design before the calibration parts were added, and these
+three targets were not rerun on this design.
 
 ## Blocks
 
 | Block | File | Job |
 |---|---|---|
 | gm | `spice/gm.sp` | MIM-coupled, rsil-degenerated NMOS pair with a mirrored tail, gate bias with a fast-settle bypass |
-| core | `spice/core.sp`, `layout/core.py` | drawn; holds `xcp` (cross-coupled pair), `dac` (5-bit binary tail), `varactor` (inversion-mode NMOS), `bank` (switched MIM) |
-| drive | `rtl/drive.sv`, `spice/drive.sp` | gates the Q code with enable and drives the band switch; SystemVerilog through the stock flow, and its SPICE written from the flow's netlist of kit cells by `flow/spice.py` |
+| core | `spice/core.sp`, `layout/core.py` | drawn; holds `xcp` (cross-coupled pair), `dac` (5-bit binary tail and a twelve-LSB base current), `varactor` (inversion-mode NMOS), `bank` (switched MIM), `qset` (switched rppd Q-setting resistor behind MIM DC blocks), `kick` (two kick capacitors) |
+| drive | `rtl/drive.sv`, `spice/drive.sp` | gates the Q code with enable, drives the band switch, and switches the base current, the Q-setting resistor, the kick edges and the detector's enable; SystemVerilog through the stock flow, and its SPICE written from the flow's netlist of kit cells by `flow/spice.py` |
+| kickdrive | `spice/kickdrive.sp` | two-stage inverters that drive the kick capacitors with sharp, complementary edges |
+| det | `spice/det.sp` | calibration detector: a rectifier with a current memory and a continuous comparator, held by a latch on the clock's falling edge |
 | follower | `spice/follower.sp` | NMOS source followers with mirrored sinks |
 | bias | `spice/bias.sp` | reference mirror, filtered gate lines, power-down switches, RC one-shot for fast settling |
 | tankind | `spice/tankind.sp` | lumped 1 nH differential inductor, Q 10 at 6 GHz (the kit has no inductor model) |
@@ -148,6 +181,38 @@ quasi-static model; `make margin` shows the trim window with it.
 | q0 to q4 | input | Q code of the tail DAC, q0 is the LSB |
 | en | input | 1 = on; 0 = power-down |
 | iref | input | 50 uA bench reference current into the pin |
+| qmode | input | 1 = calibrated mode (base current on, Q-setting resistor in unless searching); 0 = manual mode |
+| search | input | 1 holds the Q-setting resistor out while the search runs |
+| kick | input | a rising edge kicks the tank differentially through the kick capacitors |
+| deten | input | 1 enables the detector (only while en is high) |
+| clk | input | detector clock: tracks while low, compares while high, holds its decision from the falling edge |
+| osc | output | detector decision: 1 for a growing tank, 0 for a decaying one, 0 while the detector is off |
+
+The calibration pins (qmode, search, kick, deten, clk, osc) stand in for the state
+machine that is not built yet. qmode stays a pin when the state machine lands.
+
+## Start-up Q calibration
+
+In the search mode (qmode and search high) the DAC's base current is on and the
+Q-setting resistor is out. A successive approximation over the five code bits finds c*,
+the first code at which the bare tank oscillates, and the block then keeps c* - 1 with
+the resistor switched in (search low). The net conductance is then the resistor's
+switched increment (1.38 to 1.74 mS per side over the corners) plus the bare tank's
+conductance at c* - 1, which lies between 0 and one DAC step.
+
+Each trial runs from the code step:
+
+| Time after the code step | Event |
+|---|---|
+| 0 ns | code set, search low (resistor in, which quenches the previous trial's ringing), kick low |
+| 50 ns | search high (resistor out) |
+| 52 ns | kick rises: about 20 mV across the tank at tt, 12 to 14 mV at the slow corners |
+| 62 ns | clk rises: the detector stops tracking and compares |
+| 152 ns | clk falls: osc holds 1 for a growing tank |
+
+The detector needs about 1 us after deten rises before its first decision, and the base
+current settles within the same time. The tail current is within 0.3 % of its settled
+value within about 50 ns of any code step (`codestep` bench).
 
 ## Measurements
 
@@ -160,9 +225,12 @@ Their post-processing and the trim search are in `meas/`, with tests in `tests/`
 | qtrim | codes 0 up, vtune for 6 GHz, Q and sign of Re(Z) of the tank; 7 fC kick at the chosen code and the next | q_loaded, kick_ratio, trim_code, step_ms, codes_in_window |
 | noise | `.noise` at 6 GHz, referred to 290 K | nf_db |
 | wake | enable edge, 6 GHz tone, sliding quadrature demodulation against a settled run; also after 10 ns and 50 ns off | wake_ns, pulse_ns |
-| powerdown | transient with enable low at 85 C, band 0 and 1, code 0 and 31, vtune 0 and VDD, worst state | idd_ua |
+| powerdown | transient with enable low at 85 C, band 0 and 1, code 0 and 31, vtune 0 and VDD, calibration pins all low and all high, worst state | idd_ua |
 | power | transient after an enable edge, reference included | power_mw |
 | function | enable edge, tones at f0, f0/1.5 and 1.5 f0 | gain_db, selectivity_db |
+| calq | the AC scan of the search mode for c*, then the block's own kick and detector at c* and c* - 1, each entered from the previous search code; at c* - 1 with the resistor in, the AC Q and a 7 fC kick at that code and the next; AC Q with the temperature moved 25 K either way; the wake-up into the kept code at ss_cold and ss_hot | q_loaded, kick_ratio, threshold_code, kept_code, gq_ms, g_on_ms, g_off_ms, step_ms, q_minus25, q_plus25, wake_cal_ns |
+| det | the detector alone on the follower and stub, with a 6 GHz tone whose envelope decays or grows, and with none | decide_none, decide_decay, decide_grow, idd_on_ua, idd_off_na, load_ff, kickback_mv |
+| codestep | code steps 16 to 15, 15 to 16 and 31 to 0 in the calibrated mode, supply current against runs that start settled | err_pct_75ns, err_pct_150ns, err_pct_300ns, settle_ns |
 | coretrim | in `signoff/core.toml`: the trim scan and kick of the core alone with the inductor model and the rails, low band | q_loaded, kick_ratio, trim_code, step_ms, codes_in_window |
 
 The center frequency is the peak of the gain from the source to the outputs in `tuning`,
