@@ -574,9 +574,9 @@ the AC Q again with the temperature moved by 25 K either way:
 
 Interpolated, the window is left about 18 K colder than a calibration at ss_hot and about
 15 K warmer than one at ff_cold, and it holds for 25 K either way at tt and ss_cold. A
-radio should therefore pulse ``cal`` again once the temperature has moved by 15 K since
-the last calibration. (The rows at -65 C and 110 C lie outside the specified range and
-only show the slope.)
+radio should therefore run the calibration again once the temperature has moved by 15 K
+since the last one. The runs at -65 C and 110 C lie outside the specified range and only
+show the slope.
 
 After an enable edge in the calibrated mode, at the kept code with the resistor in, the
 gain is within 1 dB and the center within 1 % after 17.8 ns at ss_cold and 22.9 ns at

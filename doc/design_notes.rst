@@ -696,15 +696,19 @@ run by the sign-off because no row uses them.
      -
      -
 
-The whole CI run (``.ci/run`` on a clean clone with an empty HOME: set-up, ``make demo``,
-the unit tests, the drawn core, the flow, both sign-off runs and their planted faults)
-took 57 minutes 27 seconds on 8 cores and 15,478 CPU-seconds of user time (258
-CPU-minutes), of which the planted faults of ``signoff/sakvel.toml`` took 1,079 s of wall
-time. That is more than twice the 120 CPU-minutes that CI may take on a 2-core machine,
-where this run would not finish in CI's 120 minutes. It passes on this 8-core machine.
+The table comes from the first clean-clone run of this design. The second one, after the
+bench frame took ``noopiter`` and ``calq`` its Q of 0 on a disagreement, gave the same
+figures and ended in SIGNOFF PASS for both configurations. That whole run (``.ci/run`` on a
+clean clone with an empty HOME: set-up, ``make demo``, the unit tests, the drawn core, the
+flow, both sign-off runs and their planted faults) took 57 minutes 41 seconds on 8 cores
+and 15,567 CPU-seconds of user time (259 CPU-minutes), of which the planted faults of
+``signoff/sakvel.toml`` took 1,060 s of wall time. That is more than twice the 120
+CPU-minutes that CI may take on a 2-core machine, where this run would not finish in
+CI's 120 minutes. It passes on this 8-core machine.
 
-The budget is not met. Against the landed tree (88.5 CPU-minutes in a clean-clone run of
-the same kind) three things cost the most:
+The budget is not met. The landed tree took 88.5 CPU-minutes in a clean-clone run of the
+same kind (a figure from the review of the calibration plan, not rerun here). Three things
+cost the most:
 
 - Every whole-circuit simulation now evaluates about 1.5 times as many devices: the logic
   block grew from ten to eighteen cells, and ``kickdrive``, ``det`` and the new core parts

@@ -19,7 +19,7 @@ built yet, so for now the search is played by the `calq` bench through pins of t
  inp ─┤├─┬─ gm ────┼─────┤ tankp                           tankn ├──── follower ── outp ──┬── det ── osc
  inn ─┤├─┘ pair ───┼─────┤  varactor (vtune)   bank (band)       ├──── follower ── outn ──┤ mixer
                    │     │  xcp pair + tail dac (q[4:0], base)   │                        │ (stub in
-                   │     │  qset (Q-setting resistor), kick caps │── kickdrive            │  benches)
+                   │     │  qset (Q-setting resistor), kick caps ├── kickdrive ── drive   │  benches)
                    │     └──────────────── core (drawn) ──────────┘                        │
  iref ── bias: mirrors, filtered gate lines, power-down, fast-settle one-shot ── en
  band, q[4:0], en, qmode, search, kick, deten ── drive: code gating, band select, calibration controls
@@ -35,9 +35,9 @@ schematic in LVS, and every whole-circuit bench simulates its extracted netlist.
 ## Results
 
 The figures below come from `signoff run signoff/sakvel.toml` and
-`signoff run signoff/core.toml` in a clean-clone run of `.ci/run` on this design. Whole-circuit figures
-are on the extracted core (capacitance only, with the rails' resistance from the drawing)
-with the other blocks as schematics. Q is after trim at each corner's chosen code, or at
+`signoff run signoff/core.toml` in a clean-clone run of `.ci/run` on this design.
+Whole-circuit figures are on the extracted core (capacitance only, with the rails'
+resistance from the drawing) with the other blocks as schematics. Q is after trim at each corner's chosen code, or at
 the code that the calibration keeps; every other figure is untrimmed at the Q-of-10 code
 (code 2, chosen at tt) in the manual mode. The benches' 100 ohm source holds the input pins
 at 0 V DC. The model rows compare the real-number model, built from block benches, with
@@ -87,7 +87,7 @@ colder at ss_hot (Q 41.7) or 25 K warmer at ff_cold (Q 24.4). The datasheet give
 Both configurations end in `SIGNOFF PASS`. `signoff/pending`, which CI prints, holds no
 row of the specification. It lists the calibration's state machine and the model's
 calibration, which are not built yet, and the CI time: a clean-clone run of `.ci/run`
-took 258 CPU-minutes (57 minutes on 8 cores), over the project's budget of 120, and the
+took 259 CPU-minutes (58 minutes on 8 cores), over the project's budget of 120, and the
 design notes say where the time goes. The whole circuit's gain falls to 0.16 dB at ss_hot,
 which the specification does not judge (it quotes gain at tt). The kit's density rules,
 which a 40 um logic block cannot meet before chip fill, are printed by the `flow` bench and
