@@ -43,8 +43,8 @@ CALQ = qtrim.Bench(
     "calq",
 )
 
-# calibrated mode: base current on; search high holds the Q-setting resistor out
-SEARCH_MODE = ["alter vqmode dc = $vmax", "alter vsearch dc = $vmax"]
+# calibrated mode: the search holds the Q-setting resistor out, the kept code has it in
+SEARCH_MODE = qtrim.SEARCH_MODE
 KEPT_MODE = ["alter vqmode dc = $vmax", "alter vsearch dc = 0"]
 
 
@@ -419,6 +419,8 @@ def run():
             return
 
     kept_results = kept_scan(header, netlist, folder, kept, vtune)
+    if kept_results[kept]["re_z"] <= 0:
+        raise MeasureError(f"code {kept} oscillates with the Q-setting resistor in, so its bandwidth is no Q")
     bare = trim.net_conductance_ms(scan[-2]["re_z"])
     loaded = trim.net_conductance_ms(kept_results[kept]["re_z"])
     print(f"kept code {kept}: bare {bare:.3f} mS, resistor in {loaded:.3f} mS, switched increment "

@@ -246,7 +246,7 @@ def probe(bench, at):
     ]
 
 
-def search_lines(bench, code):
+def search_lines(bench, code, data="z_code"):
     """vtune for a 6 GHz center, from a narrow bracket around the previous code's vtune.
 
     The bracket is widened toward the side that misses 6 GHz, doubling each time, at most
@@ -320,7 +320,7 @@ def search_lines(bench, code):
         "  alter vtune_set dc = $start",
         f'  echo "vtune code {code}: $start"',
         f"  {WIDE_SWEEP}",
-        f"  wrdata z_code{code}.dat v({bench.tankp},{bench.tankn})",
+        f"  wrdata {data}{code}.dat v({bench.tankp},{bench.tankn})",
         f"  let zreal = real(v({bench.tankp}) - v({bench.tankn}))",
         f"  let negative = zreal[{WIDE_CENTER_INDEX}] lt 0",
         '  set negative = "$&negative"',
@@ -336,19 +336,20 @@ def search_lines(bench, code):
     return lines
 
 
-def scan_deck(bench, header, netlist, codes=CODES, setup=(), full_scale=True, start=VTUNE_START):
+def scan_deck(bench, header, netlist, codes=CODES, setup=(), full_scale=True, start=VTUNE_START,
+              data="z_code"):
     """Codes upward to the first with a negative real part at 6 GHz, then full scale.
 
     Full scale is scanned even past oscillation because its small-signal conductance
     gives the spare gm. `setup` holds control lines run once before the scan, such as
-    the calibration pins' settings.
+    the calibration pins' settings, and `data` names the impedance files.
     """
     lines = circuit(bench, header, netlist) + control_start() + list(setup)
     lines += [f"set start = {start}", "let failed = 0", "let unstable = 0"]
     for code in codes:
         condition = "failed = 0" if full_scale and code == FULL_SCALE else "failed = 0 & unstable = 0"
         lines += [f"* code {code}", f"if {condition}"]
-        lines += ["  " + line for line in code_lines(code) + search_lines(bench, code)]
+        lines += ["  " + line for line in code_lines(code) + search_lines(bench, code, data)]
         lines.append("end")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -458,8 +459,7 @@ def report_reach(bench, header, netlist, folder, manual_scan):
     current, so its full scale is the most gm that a calibration can reach.
     """
     deck = folder / f"{bench.prefix}_search.sp"
-    text = scan_deck(bench, header, netlist, setup=SEARCH_MODE).replace("z_code", "z_search")
-    deck.write_text(text)
+    deck.write_text(scan_deck(bench, header, netlist, setup=SEARCH_MODE, data="z_search"))
     settings = vtunes(ngspice(deck, folder / f"{bench.prefix}_search.log"))
     scan = []
     for code in CODES:
