@@ -560,7 +560,14 @@ mismatch of any comparator. Three designs were tried:
   the decision to its own kick-back, which moved the small integrating node by 90 mV
   and the large memory node by 10 mV. The comparison is now a continuous NMOS pair whose
   integrating-node device is 8 % wider, so a steady envelope reads decaying, and a
-  latch holds the result from the falling edge.
+  latch holds the result from the falling edge. A PMOS pair in that place ran out of
+  headroom at ss_cold, whose 1.08 V supply leaves too little above the memory node, and
+  read every case there as growing in the ``det`` bench.
+
+The detector's memory takes up to about 0.8 us after deten rises to settle at ss_cold, and
+a first ``det`` bench that opened its no-tone window 200 ns after enable read growing
+there and at ss_hot. The bench now opens that window 1.2 us after enable, and the
+calibration must enable the detector about 1 us before its first decision.
 
 With the decision on the change of the envelope, a small kick gives a small signal, so
 the kick is now about 20 mV at tt and 12 to 14 mV at the slow corners instead of 10 mV.
