@@ -5,7 +5,7 @@ RUN ?= build/signoff/sakvel
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup demo detector codestep test unit signoff pending sim layout extract picture plots crossings margin flow logic law qsweep compression
+.PHONY: setup demo detector codestep calwake test unit signoff pending sim layout extract picture plots crossings margin flow logic law qsweep compression
 
 # whole circuit at the typical corner: the response over vtune in both bands and three
 # tones after an enable edge, printed as a table and drawn in build/demo/response.png
@@ -28,6 +28,15 @@ detector: extract
 # tail DAC settling after a code step, at the corners where the review measured it
 codestep: extract
 	signoff sim signoff/sakvel.toml codestep --corner ss_hot,ff_cold --samples 0 -j 2 --out build/codestep
+
+# wake-up in the calibrated mode into the code that calq keeps, at the corners where the
+# bias lines are slowest; no row judges it, so the sign-off's calq leaves it out
+calwake: extract
+	SAKVEL_CALQ_WAKE=yes signoff sim signoff/sakvel.toml calq --corner ss_cold,ss_hot --samples 0 -j 2 --out build/calwake
+	@for corner in ss_cold ss_hot; do \
+		line=$$(grep -h '^wake_cal_ns = ' build/calwake/spec/calq/$$corner/command.log) || exit 1; \
+		echo "$$corner, calibrated wake-up: $${line#wake_cal_ns = } ns"; \
+	done
 
 test: unit signoff
 

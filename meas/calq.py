@@ -30,8 +30,9 @@ TRANSIENT_OPTIONS = "option klu"
 TEMPERATURE_SPAN_K = 25.0
 GROWING, DECAYING = 1, 0
 
-# wake-up into the kept code, at the corners where the bias lines are slowest
-WAKE_CORNERS = ("ss_cold", "ss_hot")
+# wake-up into the kept code, run by `make calwake` at the corners where the bias lines
+# are slowest; no row judges it, so it stays out of the sign-off's runs
+WAKE_MODE = "SAKVEL_CALQ_WAKE"
 WAKE_EDGE_NS = 5.0
 WAKE_RUN_NS = 200.0
 
@@ -197,39 +198,26 @@ def word(decision):
 # transistor runs
 
 def scan_threshold(header, netlist, folder):
-    """AC scan in the search mode, upward from code 0 to the first oscillating code."""
-    deck = folder / "calq_scan.sp"
-    deck.write_text(qtrim.scan_deck(CALQ, header, netlist, setup=SEARCH_MODE, full_scale=False))
-    settings = qtrim.vtunes(qtrim.ngspice(deck, folder / "calq_scan.log"))
-    scan = []
-    for code in CODES:
-        if code not in settings:
-            raise MeasureError(f"code {code} was not scanned, and no code below it oscillates")
-        entry = qtrim.analyse_code(folder, code, settings[code], "search code")
-        scan.append(entry)
-        if entry["re_z"] <= 0:
-            break
+    """The search mode's threshold scan: the first oscillating code and the code below it."""
+    scan, _ = qtrim.run_scan(CALQ, header, netlist, folder, "calq_scan", setup=SEARCH_MODE, window_q=None,
+                             label="search code")
     if scan[0]["re_z"] <= 0:
         raise MeasureError("code 0 already oscillates in the search mode: calibration fails")
     if scan[-1]["re_z"] > 0:
         raise MeasureError("no code oscillates at full scale in the search mode: calibration fails")
-    return scan, settings
+    return scan
 
 
 def kept_scan(header, netlist, folder, kept, vtune):
     """AC at the kept code and the next one up with the Q-setting resistor in."""
     deck = folder / "calq_kept.sp"
-    deck.write_text(qtrim.scan_deck(CALQ, header, netlist, codes=[kept, kept + 1], setup=KEPT_MODE,
-                                    full_scale=False, start=vtune))
-    text = qtrim.ngspice(deck, folder / "calq_kept.log")
-    settings = qtrim.vtunes(text, first=kept)
-    results = {}
-    for code in (kept, kept + 1):
-        if code not in settings:
-            raise MeasureError(f"code {code} with the resistor in was not scanned")
-        results[code] = qtrim.analyse_code(folder, code, settings[code], "resistor in, code")
-        results[code]["vtune"] = settings[code]
-    return results
+    deck.write_text(qtrim.codes_deck(CALQ, header, netlist, [kept, kept + 1], setup=KEPT_MODE, start=vtune,
+                                     data="z_kept"))
+    settings = qtrim.vtunes(qtrim.ngspice(deck, folder / "calq_kept.log"))
+    if sorted(settings) != [kept, kept + 1]:
+        raise MeasureError(f"codes {kept} and {kept + 1} with the resistor in were not both read")
+    entries = qtrim.read_codes(folder, settings, data="z_kept", label="resistor in, code")
+    return {entry["code"]: entry for entry in entries}
 
 
 def decide(header, netlist, folder, entry, target, vtune, vmax):
@@ -253,11 +241,12 @@ def temperature_q(header, netlist, folder, kept, vtune, temp):
         moved = temp + sign * TEMPERATURE_SPAN_K
         setup = KEPT_MODE + [f"option temp = {moved:g}"]
         deck = folder / f"calq_temp{sign:+d}.sp"
-        deck.write_text(qtrim.scan_deck(CALQ, header, netlist, codes=[kept], setup=setup,
-                                        full_scale=False, start=vtune))
-        text = qtrim.ngspice(deck, folder / f"calq_temp{sign:+d}.log")
-        settings = qtrim.vtunes(text, first=kept)
-        result = tank.analyse(*read_complex(folder / f"z_code{kept}.dat"))
+        data = "z_cooler" if sign < 0 else "z_warmer"
+        deck.write_text(qtrim.codes_deck(CALQ, header, netlist, [kept], setup=setup, start=vtune, data=data))
+        settings = qtrim.vtunes(qtrim.ngspice(deck, folder / f"calq_temp{sign:+d}.log"))
+        if list(settings) != [kept]:
+            raise MeasureError(f"the run at {moved:g} C read codes {list(settings)}, not {kept}")
+        result = tank.analyse(*read_complex(folder / f"{data}{kept}.dat"))
         print(f"kept code {kept} at {moved:g} C: vtune {settings[kept]:.4f} V, Q {result['q']:.2f}, "
               f"Re(Z) {result['re_z']:.1f} ohm")
         results[sign] = result
@@ -397,10 +386,10 @@ def run():
     if not (vmax == vmax and temp == temp):
         raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not set")
 
-    scan, settings = scan_threshold(header, netlist, folder)
+    scan = scan_threshold(header, netlist, folder)
     threshold = scan[-1]["code"]
     kept = threshold - 1
-    vtune = settings[threshold]
+    vtune = scan[-1]["vtune"]
     step = trim.net_conductance_ms(scan[-2]["re_z"]) - trim.net_conductance_ms(scan[-1]["re_z"])
     trials = successive_approximation(threshold)
     print("search trials: " + ", ".join(f"{code} {word(decision)}" for code, decision in trials))
@@ -431,7 +420,7 @@ def run():
     print(f"Q-setting resistor alone (schematic): {switch['on']:.3f} mS on, {switch['off']:.3f} mS off")
 
     wake_ns = None
-    if os.environ.get("SIGNOFF_CORNER") in WAKE_CORNERS:
+    if qtrim.margin_mode(WAKE_MODE, "yes"):
         wake_ns = wake_calibrated(header, netlist, folder, kept)
 
     print_figure("q_loaded", kept_results[kept]["q"])

@@ -14,22 +14,33 @@ FULL_SCALE = CODES[-1]
 KICK_AT = 1e-9
 ROOT = Path(__file__).resolve().parent.parent
 
-# vtune search
+# Each code is read from one wide sweep around 6 GHz. vtune is moved by Newton steps on
+# the peak of |Z| until the peak is within CENTER_TOLERANCE of 6 GHz, starting from an
+# interpolation between the codes already read.
 VTUNE_START = 0.73
-HALF_BRACKET = 4e-3
-WIDENINGS = 8
-RESOLUTION = 1.2e-3
-BISECTIONS = 12
-
-# the three points straddle 6 GHz by 1 MHz, so |Z| falling across them puts the peak below 6 GHz
-PROBE_SWEEP = "ac lin 3 5.999g 6.001g"
+CENTER_TOLERANCE = 1e6
+PROBES = 12
+FIRST_SLOPE_STEP = 5e-3
+LARGEST_STEP = 0.3
 WIDE_SWEEP = "ac lin 401 5g 7g"
 WIDE_CENTER_INDEX = 200
+WIDE_SPACING = 5e6
+TARGET = 6e9
+
+# The window below the threshold is read downward until a code's Q falls under this. It
+# sits 4 % under the window's floor because the deck's estimate comes from three points
+# and the figures from the 3 dB bandwidth.
+WINDOW_STOP_Q = 24.0
 
 VARACTOR_MODE = "SAKVEL_VARACTOR"
 INDUCTOR_MODE = "SAKVEL_INDUCTOR"
 # a metal spiral's series resistance, per kelvin from 27 C
 METAL_TC = 0.0039
+
+# kick transients: trapezoidal so the ringing is not damped, at a step checked against 2 ps;
+# KLU only in transients, because it breaks the noise analysis
+KICK_STEP = "8p"
+TRANSIENT_OPTIONS = "option klu"
 
 # calibrated mode with the Q-setting resistor held out, for the reach of the bare threshold
 SEARCH_MODE = ["alter vqmode dc = $vmax", "alter vsearch dc = $vmax"]
@@ -233,133 +244,256 @@ def control_start():
     return [".control", "set num_threads=1", "let top = @vsupply[dc]", 'set vmax = "$&top"']
 
 
-def probe(bench, at):
-    """Set vtune to the vector `at`; leaves $below at 1 when the tank peaks below 6 GHz."""
+def table_lines():
+    """Per-code tables in the const plot: vtune, stability (1, 0, or -1 not read) and Q estimate."""
+    size = len(CODES) + 1
     return [
-        f'set at = "$&{at}"',
-        "alter vtune_set dc = $at",
-        PROBE_SWEEP,
-        f"let zmag = mag(v({bench.tankp}) - v({bench.tankn}))",
-        "let below = zmag[0] gt zmag[2]",
-        'set below = "$&below"',
-        "destroy all",
+        "let failed = 0",
+        "let slope = 0",
+        f"let vt = vector({size}) * 0 - 1",
+        f"let st = vector({size}) * 0 - 1",
+        f"let qe = vector({size}) * 0",
     ]
 
 
-def search_lines(bench, code, data="z_code"):
-    """vtune for a 6 GHz center, from a narrow bracket around the previous code's vtune.
-
-    The bracket is widened toward the side that misses 6 GHz, doubling each time, at most
-    WIDENINGS times, and then bisected to RESOLUTION. A code with no bracket echoes a
-    failure and sets `failed`, which stops the scan.
-    """
-    lines = [
-        f"let half = {HALF_BRACKET}",
-        "let lo = $start - half",
-        "if lo < 0",
-        "  let lo = 0",
-        "end",
-        "let hi = $start + half",
-        "if hi > top",
-        "  let hi = top",
-        "end",
-    ]
-    lines += probe(bench, "lo") + ["let lowok = $below"]
-    lines += probe(bench, "hi") + ["let highok = 1 - $below"]
-
-    # widening
-    lines += [
-        "let widen = 0",
-        f"while widen < {WIDENINGS} & (lowok = 0 | highok = 0)",
-        "  let half = half * 2",
-        "  if lowok = 0",
-        "    let hi = lo",
-        "    let highok = 1",
-        "    let lo = lo - half",
-        "    if lo < 0",
-        "      let lo = 0",
-        "    end",
-    ]
-    lines += ["    " + line for line in probe(bench, "lo")]
-    lines += [
-        "    let lowok = $below",
-        "  else",
-        "    let lo = hi",
-        "    let lowok = 1",
-        "    let hi = hi + half",
-        "    if hi > top",
-        "      let hi = top",
-        "    end",
-    ]
-    lines += ["    " + line for line in probe(bench, "hi")]
-    lines += [
-        "    let highok = 1 - $below",
+def guess_lines(start):
+    """vtune to try first for `code`: between the nearest codes read on either side, else
+    the nearest one, else `start`."""
+    top = len(CODES)
+    return [
+        "let below = -1",
+        "let look = code - 1",
+        "while look ge 0 & below lt 0",
+        "  if vt[look] ge 0",
+        "    let below = look",
         "  end",
-        "  let widen = widen + 1",
+        "  let look = look - 1",
         "end",
-    ]
-
-    # bisection
-    lines += [
-        "if lowok = 1 & highok = 1",
-        "  let count = 0",
-        f"  while hi - lo > {RESOLUTION} & count < {BISECTIONS}",
-        "    let mid = (lo + hi) / 2",
-    ]
-    lines += ["    " + line for line in probe(bench, "mid")]
-    lines += [
-        "    if $below = 1",
-        "      let lo = mid",
-        "    else",
-        "      let hi = mid",
-        "    end",
-        "    let count = count + 1",
+        "let above = -1",
+        "let look = code + 1",
+        f"while look lt {top} & above lt 0",
+        "  if vt[look] ge 0",
+        "    let above = look",
         "  end",
-        "  let final = (lo + hi) / 2",
-        '  set start = "$&final"',
-        "  alter vtune_set dc = $start",
-        f'  echo "vtune code {code}: $start"',
-        f"  {WIDE_SWEEP}",
-        f"  wrdata {data}{code}.dat v({bench.tankp},{bench.tankn})",
-        f"  let zreal = real(v({bench.tankp}) - v({bench.tankn}))",
-        f"  let negative = zreal[{WIDE_CENTER_INDEX}] lt 0",
-        '  set negative = "$&negative"',
-        "  destroy all",
-        "  if $negative = 1",
-        "    let unstable = 1",
-        "  end",
+        "  let look = look + 1",
+        "end",
+        f"let guess = {start}",
+        "if below ge 0 & above ge 0",
+        "  let guess = vt[below] + (vt[above] - vt[below]) * (code - below) / (above - below)",
         "else",
-        f'  echo "no bracket for code {code}"',
+        "  if below ge 0",
+        "    let guess = vt[below]",
+        "  end",
+        "  if above ge 0",
+        "    let guess = vt[above]",
+        "  end",
+        "end",
+    ]
+
+
+def evaluate_lines(bench, start, data):
+    """Read the vector `code`: set its bits, bring the peak of |Z| to 6 GHz, keep its sweep.
+
+    The peak comes from a parabola through 1/|Z|^2 at 6 GHz and its two neighbours, which is
+    exact for a tank whose conductance and susceptance are linear in frequency, so it holds
+    tens of MHz away. Each probe's sweep is kept only once the peak is within the tolerance.
+    A code that vtune cannot bring to 6 GHz echoes a failure and sets `failed`.
+    """
+    h = WIDE_SPACING
+    i = WIDE_CENTER_INDEX
+    lines = [f"let bit{bit} = floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})"
+             for bit in range(5)]
+    for bit in range(5):
+        lines += [f"let level = bit{bit} * top", 'set level = "$&level"', f"alter vq{bit} dc = $level"]
+    lines += ['set codename = "$&code"']
+    lines += guess_lines(start)
+    lines += [
+        "let at = guess",
+        "let before = -1",
+        "let missed = 0",
+        "let probes = 0",
+        "let done = 0",
+        f"while done = 0 & probes < {PROBES}",
+        "  let probes = probes + 1",
+        '  set atname = "$&at"',
+        "  alter vtune_set dc = $atname",
+        f"  {WIDE_SWEEP}",
+        f"  let zdiff = v({bench.tankp}) - v({bench.tankn})",
+        "  let inverse = 1 / (mag(zdiff) * mag(zdiff))",
+        f"  let wlow = inverse[{i - 1}]",
+        f"  let wmid = inverse[{i}]",
+        f"  let whigh = inverse[{i + 1}]",
+        f"  let curve = (whigh - 2 * wmid + wlow) / {2 * h * h:g}",
+        f"  let tilt = (whigh - wlow) / {2 * h:g}",
+        "  let offset = 0",
+        "  let quality = 1e6",
+        "  if curve > 0",
+        "    let offset = -tilt / (2 * curve)",
+        "    let floor_w = wmid - tilt * tilt / (4 * curve)",
+        "    if floor_w > 0",
+        f"      let quality = ({TARGET:g} + offset) / (2 * sqrt(floor_w / curve))",
+        "    end",
+        "  else",
+        "    let missed = 1",
+        "  end",
+        "  let zreal = real(zdiff)",
+        f"  let stable = zreal[{i}] gt 0",
+        "  let near = abs(offset) le " + f"{CENTER_TOLERANCE:g}",
+        '  set offsetname = "$&offset"',
+        '  set qualityname = "$&quality"',
+        '  set stablename = "$&stable"',
+        '  set nearname = "$&near"',
+        '  set missedname = "$&missed"',
+        "  if near = 1 & missed = 0",
+        f"    wrdata {data}{{$codename}}.dat v({bench.tankp},{bench.tankn})",
+        "  end",
+        "  destroy all",
+        "  let offset = $offsetname",
+        "  let missed = $missedname",
+        "  if missed = 1",
+        "    let done = -1",
+        "  end",
+        "  if done = 0 & $nearname = 1",
+        "    let done = 1",
+        "    let vt[code] = at",
+        "    let st[code] = $stablename",
+        "    let qe[code] = $qualityname",
+        '    echo "vtune code $codename: $atname"',
+        "  end",
+        "  if done = 0",
+        # secant once two probes exist, else a fixed first step that measures the slope
+        "    if before ge 0 & abs(at - before) gt 1e-9",
+        "      let turn = (offset - offset_before) / (at - before)",
+        "      if turn gt 0",
+        "        let slope = turn",
+        "      end",
+        "    end",
+        "    let before = at",
+        "    let offset_before = offset",
+        "    if slope gt 0",
+        "      let move = -offset / slope",
+        "    else",
+        f"      let move = {FIRST_SLOPE_STEP:g}",
+        "      if offset gt 0",
+        f"        let move = -{FIRST_SLOPE_STEP:g}",
+        "      end",
+        "    end",
+        f"    if abs(move) gt {LARGEST_STEP:g}",
+        f"      let move = {LARGEST_STEP:g} * move / abs(move)",
+        "    end",
+        "    let next = at + move",
+        "    if next lt 0",
+        "      let next = 0",
+        "    end",
+        "    if next gt top",
+        "      let next = top",
+        "    end",
+        "    if abs(next - at) lt 1e-9",
+        "      let done = -1",
+        "    end",
+        "    let at = next",
+        "  end",
+        "end",
+        "if done ne 1",
+        '  echo "no vtune puts code $codename at 6 GHz"',
         "  let failed = 1",
         "end",
     ]
     return lines
 
 
-def scan_deck(bench, header, netlist, codes=CODES, setup=(), full_scale=True, start=VTUNE_START,
-              data="z_code"):
-    """Codes upward to the first with a negative real part at 6 GHz, then full scale.
+def indent(lines, depth=1):
+    return ["  " * depth + line for line in lines]
 
-    Full scale is scanned even past oscillation because its small-signal conductance
-    gives the spare gm. `setup` holds control lines run once before the scan, such as
+
+def scan_deck(bench, header, netlist, setup=(), extra_codes=(), window_q=WINDOW_STOP_Q,
+              start=VTUNE_START, data="z_code"):
+    """Code 0, any extra codes, full scale, then the threshold by bisection and the codes
+    below it.
+
+    The threshold is the first code whose tank has a negative real part at 6 GHz, found by
+    bisection between code 0 and full scale, which assumes that the net conductance falls
+    with every code; the analysis checks that on the codes read. Below the threshold the
+    codes are read downward while their Q is at least `window_q`, so every code in the Q
+    window and the first one under it are read. With `window_q` None only the code below
+    the threshold is read. `setup` holds control lines run once before the scan, such as
     the calibration pins' settings, and `data` names the impedance files.
     """
-    lines = circuit(bench, header, netlist) + control_start() + list(setup)
-    lines += [f"set start = {start}", "let failed = 0", "let unstable = 0"]
+    full = FULL_SCALE
+    evaluate = evaluate_lines(bench, start, data)
+    lines = circuit(bench, header, netlist) + control_start() + list(setup) + table_lines()
+    lines += ["* code 0", "let code = 0"] + evaluate
+    for code in [code for code in extra_codes if code not in (0, full)]:
+        lines += [f"* code {code}", f"let code = {code}", "if failed = 0"] + indent(evaluate) + ["end"]
+    lines += ["* full scale", f"let code = {full}", "if failed = 0"] + indent(evaluate) + ["end"]
+
+    # bisection between a stable and an oscillating code
+    lines += [
+        "* threshold",
+        "let low = 0",
+        f"let high = {full + 1}",
+        f"if st[{full}] = 0",
+        f"  let high = {full}",
+        "end",
+        "while failed = 0 & st[0] = 1 & high - low gt 1",
+        "  let code = floor((low + high) / 2)",
+        "  if st[code] lt 0",
+    ] + indent(evaluate, 2) + [
+        "  end",
+        "  if st[code] = 1",
+        "    let low = code",
+        "  else",
+        "    let high = code",
+        "  end",
+        "end",
+    ]
+
+    # codes under the threshold
+    stop = "1e9" if window_q is None else f"{window_q:g}"
+    lines += [
+        "* window",
+        "let code = high - 1",
+        "let more = 1",
+        "while failed = 0 & st[0] = 1 & more = 1 & code ge 0",
+        "  if st[code] lt 0",
+    ] + indent(evaluate, 2) + [
+        "  end",
+        f"  if code = 0 | qe[code] lt {stop} | st[code] ne 1",
+        "    let more = 0",
+        "  end",
+        "  let code = code - 1",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def codes_deck(bench, header, netlist, codes, setup=(), start=VTUNE_START, data="z_code",
+               until_unstable=False):
+    """The listed codes only, each brought to 6 GHz, in the order given. With
+    `until_unstable` the codes after the first oscillating one are skipped, except full
+    scale."""
+    evaluate = evaluate_lines(bench, start, data)
+    lines = circuit(bench, header, netlist) + control_start() + list(setup) + table_lines()
+    lines.append("let halted = 0")
     for code in codes:
-        condition = "failed = 0" if full_scale and code == FULL_SCALE else "failed = 0 & unstable = 0"
-        lines += [f"* code {code}", f"if {condition}"]
-        lines += ["  " + line for line in code_lines(code) + search_lines(bench, code, data)]
-        lines.append("end")
+        condition = "failed = 0" if code == FULL_SCALE or not until_unstable else "failed = 0 & halted = 0"
+        lines += [f"* code {code}", f"let code = {code}", f"if {condition}"] + indent(evaluate) + [
+            "  if st[code] = 0",
+            "    let halted = 1",
+            "  end",
+            "end",
+        ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def kick_deck(bench, header, netlist, runs, setup=(), step="2p"):
+def kick_deck(bench, header, netlist, runs, setup=(), step=KICK_STEP):
     lines = circuit(bench, header, netlist)
     # 70 uA for 100 ps puts 7 fC across the tank, about 10 mV differential
     lines.append(f"ikick {bench.tankp} {bench.tankn} pulse(0 70u 1n 10p 10p 90p 1)")
-    lines += control_start() + list(setup) + ["option method=trap"]
+    lines += control_start() + list(setup) + ["option method=trap", TRANSIENT_OPTIONS]
     for code, vtune in runs:
         lines += code_lines(code)
         lines += [
@@ -386,11 +520,11 @@ def ngspice(deck_path, log_path):
     return text
 
 
-def vtunes(log_text, first=0):
-    """vtune of each scanned code. Code `first` and an unbroken run of codes upward are required."""
-    failed = re.search(r"^no bracket for code (\d+)$", log_text, re.MULTILINE)
+def vtunes(log_text):
+    """vtune of each code read, in the order read."""
+    failed = re.search(r"^no vtune puts code (\d+) at 6 GHz$", log_text, re.MULTILINE)
     if failed:
-        raise MeasureError(f"no vtune brackets 6 GHz at code {failed.group(1)}")
+        raise MeasureError(f"no vtune puts the peak of code {failed.group(1)} at 6 GHz")
     found = {}
     for line in log_text.splitlines():
         if not line.startswith("vtune code"):
@@ -401,39 +535,120 @@ def vtunes(log_text, first=0):
         code = int(match.group(1))
         if code in found:
             raise MeasureError(f"code {code} appears twice in the scan log")
+        if code > FULL_SCALE:
+            raise MeasureError(f"the scan log holds code {code}, outside the DAC")
         found[code] = float(match.group(2))
-    codes = sorted(found)
-    upward = [code for code in codes if code != FULL_SCALE]
-    if first not in found or upward != list(range(first, first + len(upward))):
-        raise MeasureError(f"the scan log holds codes {codes}, not a run upward from code {first}")
-    if codes[-1] > FULL_SCALE:
-        raise MeasureError(f"the scan log holds code {codes[-1]}, outside the DAC")
+    if not found:
+        raise MeasureError("the scan log holds no code")
     return found
 
 
-def analyse_codes(folder, settings):
-    """Tank results upward from code 0 to the first unstable code, and at full scale."""
+def read_codes(folder, settings, data="z_code", label="code", echo=True):
+    """Tank results of every code read, in code order."""
+    return [analyse_code(folder, code, settings[code], label, data, echo) for code in sorted(settings)]
+
+
+def threshold_scan(entries, window=True):
+    """The codes read, checked as a threshold scan.
+
+    Returns the codes up to the first oscillating one, and full scale. Code 0 and full
+    scale must be there, every code read above the first oscillating one must oscillate
+    too, and the net conductance must fall from code to code among the stable ones, which
+    is what the bisection relies on. Below the first oscillating code every code must be
+    read down to the first whose Q is under the window (or code 0), so that no code of
+    the window is missed; without `window` only the code below it is needed.
+    """
+    by_code = {entry["code"]: entry for entry in entries}
+    for needed in (0, FULL_SCALE):
+        if needed not in by_code:
+            raise MeasureError(f"code {needed} was not read")
+    codes = sorted(by_code)
+    unstable = [code for code in codes if by_code[code]["re_z"] <= 0]
+    first = unstable[0] if unstable else None
+    if first is not None:
+        stable_above = [code for code in codes if code > first and by_code[code]["re_z"] > 0]
+        if stable_above:
+            raise NotMonotonic(f"code {stable_above[0]} is stable above the oscillating code {first}")
+    stable = [by_code[code] for code in codes if by_code[code]["re_z"] > 0]
+    for lower, upper in zip(stable, stable[1:]):
+        if upper["re_z"] <= lower["re_z"]:
+            raise NotMonotonic(f"the net conductance does not fall from code {lower['code']} "
+                               f"to code {upper['code']}")
+    top = FULL_SCALE if first is None else first - 1
+    if top < 0:
+        return [by_code[code] for code in codes if code <= first], by_code[FULL_SCALE]
+    if top not in by_code:
+        raise MeasureError(f"code {top}, below the threshold, was not read")
+    if window:
+        floor = trim.Q_WINDOW[0]
+        foot = top
+        while foot > 0 and foot - 1 in by_code and by_code[foot]["q"] >= floor:
+            foot -= 1
+        if foot > 0 and by_code[foot]["q"] >= floor:
+            raise MeasureError(f"the scan stops at code {foot} with Q {by_code[foot]['q']:.2f}, "
+                               f"inside the window")
+    last = FULL_SCALE if first is None else first
+    return [by_code[code] for code in codes if code <= last], by_code[FULL_SCALE]
+
+
+class NotMonotonic(MeasureError):
+    """The codes read do not fall in net conductance code by code."""
+
+
+def analyse_code(folder, code, vtune, label=None, data="z_code", echo=True):
+    result = tank.analyse(*read_complex(folder / f"{data}{code}.dat"))
+    verdict = "stable" if result["stable"] else "oscillates"
+    if echo:
+        print(f"{label or 'code'} {code}: vtune {vtune:.4f} V, center {result['f0'] / 1e9:.4f} GHz, "
+              f"Q {result['q']:.2f}, Re(Z) {result['re_z']:.1f} ohm, "
+              f"G {trim.net_conductance_ms(result['re_z']):.3f} mS, {verdict}")
+    return {"code": code, "vtune": vtune, **result}
+
+
+def upward_scan(entries):
+    """Codes read upward from 0: the run to the first oscillating code, and full scale."""
+    codes = [entry["code"] for entry in entries]
+    upward = [code for code in codes if code != FULL_SCALE]
+    if upward != list(range(len(upward))) or FULL_SCALE not in codes:
+        raise MeasureError(f"the upward scan holds codes {codes}")
     scan = []
-    for code in CODES:
-        if code not in settings:
-            raise MeasureError(f"code {code} was not scanned, and no code below it oscillates")
-        entry = analyse_code(folder, code, settings[code])
+    for entry in entries:
         scan.append(entry)
         if entry["re_z"] <= 0:
             break
-    full = scan[-1] if scan[-1]["code"] == FULL_SCALE else None
-    if full is None and FULL_SCALE in settings:
-        full = analyse_code(folder, FULL_SCALE, settings[FULL_SCALE], "full scale")
-    return scan, full
+    return scan, entries[-1]
 
 
-def analyse_code(folder, code, vtune, label=None):
-    result = tank.analyse(*read_complex(folder / f"z_code{code}.dat"))
-    verdict = "stable" if result["stable"] else "oscillates"
-    print(f"{label or 'code'} {code}: vtune {vtune:.4f} V, center {result['f0'] / 1e9:.4f} GHz, "
-          f"Q {result['q']:.2f}, Re(Z) {result['re_z']:.1f} ohm, "
-          f"G {trim.net_conductance_ms(result['re_z']):.3f} mS, {verdict}")
-    return {"code": code, "q": result["q"], "re_z": result["re_z"], "f0": result["f0"]}
+def run_scan(bench, header, netlist, folder, name, setup=(), extra_codes=(), window_q=WINDOW_STOP_Q,
+             data="z_code", label="code"):
+    """The threshold scan, read back and checked. If the codes read do not fall in net
+    conductance code by code, every code is read upward to the first oscillating one and
+    full scale, as a bisection could then miss the first oscillating code."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(scan_deck(bench, header, netlist, setup=setup, extra_codes=extra_codes,
+                              window_q=window_q, data=data))
+    settings = vtunes(ngspice(deck, folder / f"{name}.log"))
+    print(f"{name}: codes read in the order {', '.join(map(str, settings))}")
+    try:
+        return threshold_scan(read_codes(folder, settings, data, label), window_q is not None)
+    except NotMonotonic as error:
+        print(f"{name}: {error}, so every code is read upward")
+    deck = folder / f"{name}_upward.sp"
+    deck.write_text(codes_deck(bench, header, netlist, list(CODES), setup=setup, data=data,
+                               until_unstable=True))
+    settings = vtunes(ngspice(deck, folder / f"{name}_upward.log"))
+    return upward_scan(read_codes(folder, settings, data, label))
+
+
+def read_scan(folder, name, data="z_code", window_q=WINDOW_STOP_Q):
+    """A finished scan read back from its run folder, quietly, as run_scan left it."""
+    folder = Path(folder)
+    upward = folder / f"{name}_upward.log"
+    log = upward if upward.is_file() else folder / f"{name}.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such scan log")
+    entries = read_codes(folder, vtunes(log.read_text()), data, echo=False)
+    return upward_scan(entries) if upward.is_file() else threshold_scan(entries, window_q is not None)
 
 
 def report_margin(scan, choice, full):
@@ -458,42 +673,34 @@ def report_reach(bench, header, netlist, folder, manual_scan):
     The bare loss is the manual mode's code 0 (pair off). The search mode adds the base
     current, so its full scale is the most gm that a calibration can reach.
     """
-    deck = folder / f"{bench.prefix}_search.sp"
-    deck.write_text(scan_deck(bench, header, netlist, setup=SEARCH_MODE, data="z_search"))
-    settings = vtunes(ngspice(deck, folder / f"{bench.prefix}_search.log"))
-    scan = []
-    for code in CODES:
-        if code not in settings:
-            break
-        result = tank.analyse(*read_complex(folder / f"z_search{code}.dat"))
-        scan.append({"code": code, **result})
-        if result["re_z"] <= 0:
-            break
-    full = scan[-1] if scan[-1]["code"] == FULL_SCALE else \
-        {"code": FULL_SCALE, **tank.analyse(*read_complex(folder / f"z_search{FULL_SCALE}.dat"))}
+    scan, full = run_scan(bench, header, netlist, folder, f"{bench.prefix}_search", setup=SEARCH_MODE,
+                          window_q=None, data="z_search", label="search code")
     loss = trim.net_conductance_ms(manual_scan[0]["re_z"])
     gm_full = loss - trim.net_conductance_ms(full["re_z"])
-    unstable = [entry["code"] for entry in scan if entry["re_z"] <= 0]
     words = [f"bare loss {loss:.2f} mS", f"gm at full scale {gm_full:.2f} mS ({gm_full / loss:.2f} times)"]
-    if unstable:
-        threshold = unstable[0]
-        step = trim.net_conductance_ms(scan[threshold - 1]["re_z"]) - trim.net_conductance_ms(
-            scan[threshold]["re_z"]) if threshold > 0 else float("nan")
+    if scan[-1]["re_z"] <= 0:
+        threshold = scan[-1]["code"]
+        step = trim.net_conductance_ms(scan[-2]["re_z"]) - trim.net_conductance_ms(
+            scan[-1]["re_z"]) if threshold > 0 else float("nan")
         words.insert(0, f"threshold code {threshold}, step there {step:.3f} mS")
     else:
         words.insert(0, "no code oscillates")
     print("reach: " + "; ".join(words))
 
 
+def qcode10(path=ROOT / "benches" / "lib" / "codes.inc"):
+    """The Q-of-10 code of the benches, read so that the scan also reports its Q."""
+    found = re.findall(r"^\.param\s+qcode10\s*=\s*(\d+)\s*$", Path(path).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: expected one .param qcode10, found {len(found)}")
+    return int(found[0])
+
+
 def run(bench):
     header, netlist, folder = environment()
     netlist = varactor_netlist(netlist, folder)
     header = inductor_header(header, folder)
-    deck = folder / f"{bench.prefix}_scan.sp"
-    deck.write_text(scan_deck(bench, header, netlist))
-    settings = vtunes(ngspice(deck, folder / f"{bench.prefix}_scan.log"))
-
-    scan, full = analyse_codes(folder, settings)
+    scan, full = run_scan(bench, header, netlist, folder, f"{bench.prefix}_scan", extra_codes=(qcode10(),))
     choice = trim.choose(scan)
     report_margin(scan, choice, full)
     if margin_mode(INDUCTOR_MODE, "metal"):
@@ -502,15 +709,15 @@ def run(bench):
         raise MeasureError("no code above the chosen one was scanned")
     code = choice["code"]
     kicked = [code, code + 1]
+    by_code = {entry["code"]: entry for entry in scan}
 
     deck = folder / f"{bench.prefix}_kick.sp"
-    deck.write_text(kick_deck(bench, header, netlist, [(c, settings[c]) for c in kicked]))
+    deck.write_text(kick_deck(bench, header, netlist, [(c, by_code[c]["vtune"]) for c in kicked]))
     ngspice(deck, folder / f"{bench.prefix}_kick.log")
     ratios = []
     for kicked_code in kicked:
         time, voltage = read_columns(folder / f"kick_code{kicked_code}.dat", 2, min_rows=100)
-        center = next(entry["f0"] for entry in scan if entry["code"] == kicked_code)
-        value, first = kick.ratio(time, voltage, KICK_AT, center)
+        value, first = kick.ratio(time, voltage, KICK_AT, by_code[kicked_code]["f0"])
         print(f"kick at code {kicked_code}: {first * 1e3:.3f} mV at 5 ns, ratio {value:.3g}")
         ratios.append(value)
 

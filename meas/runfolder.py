@@ -4,7 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import bench, qtrim, tank, trim
+from . import bench, qtrim, trim
 from .data import MeasureError, read_complex
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,22 +110,11 @@ def tuning_gains(folder, band):
 
 
 def q_scan(folder):
-    """Tank Q of a qtrim run upward from code 0, to the first oscillating code.
+    """Tank Q of a qtrim run at each code it read, up to the first oscillating code.
 
     Returns the scan (code, vtune, q, re_z, f0, stable), the first oscillating code or
     None, and the trim code that the scan gives.
     """
-    log = folder / "qtrim_scan.log"
-    if not log.is_file():
-        raise MeasureError(f"{log}: no such scan log")
-    settings = qtrim.vtunes(log.read_text())
-    scan = []
-    for code in qtrim.CODES:
-        if code not in settings:
-            raise MeasureError(f"{folder}: code {code} was not scanned, and no code below it oscillates")
-        result = tank.analyse(*read_complex(folder / f"z_code{code}.dat"))
-        scan.append({"code": code, "vtune": settings[code], **result})
-        if not result["stable"]:
-            break
+    scan, _ = qtrim.read_scan(folder, "qtrim_scan")
     choice = trim.choose(scan)
     return scan, choice["first_unstable"], choice["code"]

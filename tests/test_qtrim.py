@@ -1,9 +1,10 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from meas import qtrim
+from meas import qtrim, trim
 from meas.data import MeasureError
 
 
@@ -11,39 +12,28 @@ def scan_log(values):
     return "\n".join(f"vtune code {code}: {value}" for code, value in values.items()) + "\n"
 
 
-def test_vtunes_read_every_code():
-    values = {code: 0.7 + code * 1e-3 for code in qtrim.CODES}
-    assert qtrim.vtunes(scan_log(values)) == pytest.approx(values)
+def test_vtunes_keep_the_order_read():
+    values = {0: 0.70, 31: 0.72, 15: 0.71, 23: 0.715}
+    found = qtrim.vtunes(scan_log(values))
+    assert list(found) == [0, 31, 15, 23]
+    assert found == pytest.approx(values)
 
 
 def test_vtunes_refuse_a_line_split_by_a_note():
-    values = {code: 0.7 for code in qtrim.CODES}
-    text = scan_log(values).replace("vtune code 27: 0.7", "vtune code 27: 0.7Note: Starting dynamic gmin stepping")
+    text = scan_log({0: 0.7, 27: 0.7}).replace("vtune code 27: 0.7", "vtune code 27: 0.7Note: Starting dynamic gmin stepping")
     with pytest.raises(MeasureError):
         qtrim.vtunes(text)
 
 
-def test_vtunes_accept_a_scan_cut_short_with_full_scale():
-    values = {code: 0.7 for code in range(25)}
-    values[31] = 0.71
-    assert qtrim.vtunes(scan_log(values)) == pytest.approx(values)
-
-
-@pytest.mark.parametrize("codes", [[0, 1, 3], [1, 2, 3], [31], [0, 1, 32]])
-def test_vtunes_refuse_a_gap(codes):
+@pytest.mark.parametrize("text", ["", "vtune code 32: 0.7\n", scan_log({0: 0.7, 1: 0.7}) + "vtune code 1: 0.8\n"])
+def test_vtunes_refuse_an_empty_log_a_code_outside_the_dac_and_a_repeat(text):
     with pytest.raises(MeasureError):
-        qtrim.vtunes(scan_log({code: 0.7 for code in codes}))
+        qtrim.vtunes(text)
 
 
-def test_vtunes_refuse_a_missing_bracket():
-    text = scan_log({0: 0.7, 1: 0.7}) + "no bracket for code 2\n"
+def test_vtunes_refuse_a_code_that_missed_6ghz():
+    text = scan_log({0: 0.7, 1: 0.7}) + "no vtune puts code 2 at 6 GHz\n"
     with pytest.raises(MeasureError, match="code 2"):
-        qtrim.vtunes(text)
-
-
-def test_vtunes_refuse_a_repeated_code():
-    text = scan_log({0: 0.7, 1: 0.7}) + "vtune code 1: 0.8\n"
-    with pytest.raises(MeasureError):
         qtrim.vtunes(text)
 
 
@@ -52,9 +42,9 @@ def test_code_lines_set_each_bit():
     assert lines == [f"alter vq{bit} dc = {value} * $vmax" for bit, value in enumerate([0, 1, 1, 0, 1])]
 
 
-def test_scan_deck_has_every_code_and_no_nested_include():
+def test_scan_deck_probes_the_tank_and_brings_no_include_of_its_own():
     deck = qtrim.scan_deck(qtrim.QTRIM, Path("/h.spice"), Path("/n.spice"))
-    assert all(f"wrdata z_code{code}.dat" in deck for code in qtrim.CODES)
+    assert "wrdata z_code{$codename}.dat v(xdut.tankp,xdut.tankn)" in deck
     includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
     assert includes == [".include /h.spice", ".include /n.spice"]
     assert "itest xdut.tankn xdut.tankp" in deck
@@ -67,14 +57,94 @@ def test_environment_must_be_set(monkeypatch):
         qtrim.environment()
 
 
-# vtune search on a junction-tuned tank
+# the threshold scan's checks, on tables of codes read
+
+def entry(code, g_ms, q=None):
+    re_z = 2e3 / g_ms
+    return {"code": code, "vtune": 0.7, "q": q if q is not None else 2.0 * 31.6 / max(abs(g_ms), 1e-3),
+            "re_z": re_z, "f0": 6e9}
+
+
+def table(conductances):
+    return [entry(code, g_ms) for code, g_ms in conductances.items()]
+
+
+# net conductance falling by 0.28 mS a code from 6.5 mS, so code 24 is the first below zero
+# and code 14 (Q 24.5) the last under the window
+FALLING = {code: 6.5 - 0.28 * code for code in range(32)}
+
+
+def test_threshold_scan_returns_the_codes_to_the_first_oscillating_one():
+    read = {code: FALLING[code] for code in (0, 2, 31, 15, 23, 27, 25, 24) + tuple(range(22, 14, -1))}
+    read.update({14: FALLING[14]})
+    scan, full = qtrim.threshold_scan(table(read))
+    assert [item["code"] for item in scan] == [0, 2] + list(range(14, 25))
+    assert scan[-1]["re_z"] < 0 and full["code"] == 31
+    assert trim.choose(scan)["first_unstable"] == 24
+
+
+def test_threshold_scan_with_nothing_oscillating_keeps_full_scale():
+    read = {code: 9.0 - 0.27 * code for code in range(32)}
+    scan, full = qtrim.threshold_scan(table(read))
+    assert scan[-1]["code"] == 31 and full["code"] == 31
+    assert trim.choose(scan)["first_unstable"] is None
+
+
+@pytest.mark.parametrize("missing", [0, 31, 23])
+def test_threshold_scan_needs_code_0_full_scale_and_the_code_below_the_threshold(missing):
+    read = {code: FALLING[code] for code in range(32) if code != missing}
+    with pytest.raises(MeasureError, match=f"code {missing}"):
+        qtrim.threshold_scan(table(read))
+
+
+def test_threshold_scan_refuses_a_stable_code_above_the_threshold():
+    read = dict(FALLING)
+    read[27] = 0.3
+    with pytest.raises(qtrim.NotMonotonic, match="code 27"):
+        qtrim.threshold_scan(table(read))
+
+
+@pytest.mark.parametrize("first, second", [(10, 11), (11, 10)])
+def test_threshold_scan_refuses_a_conductance_that_rises(first, second):
+    read = dict(FALLING)
+    read[first], read[second] = FALLING[10], FALLING[11]
+    read[11] = FALLING[9]
+    with pytest.raises(qtrim.NotMonotonic, match="from code 10 to code 11"):
+        qtrim.threshold_scan(table(read))
+
+
+def test_threshold_scan_needs_the_window_read_to_a_code_under_q_25():
+    read = {code: FALLING[code] for code in (0, 31, 15, 23, 24, 22, 21, 20)}
+    scan_q = {item["code"]: item for item in table(read)}
+    scan_q[20]["q"] = 26.0
+    with pytest.raises(MeasureError, match="stops at code 20 with Q 26.00"):
+        qtrim.threshold_scan(list(scan_q.values()))
+    scan_q[20]["q"] = 24.9
+    scan, _ = qtrim.threshold_scan(list(scan_q.values()))
+    assert [item["code"] for item in scan] == [0, 15, 20, 21, 22, 23, 24]
+    # without the window only the code below the threshold is needed
+    del scan_q[20], scan_q[21], scan_q[22]
+    scan, _ = qtrim.threshold_scan(list(scan_q.values()), window=False)
+    assert [item["code"] for item in scan] == [0, 15, 23, 24]
+
+
+def test_upward_scan_needs_an_unbroken_run_and_full_scale():
+    scan, full = qtrim.upward_scan(table({code: FALLING[code] for code in list(range(25)) + [31]}))
+    assert scan[-1]["code"] == 24 and full["code"] == 31
+    with pytest.raises(MeasureError):
+        qtrim.upward_scan(table({code: FALLING[code] for code in [0, 1, 3, 31]}))
+    with pytest.raises(MeasureError):
+        qtrim.upward_scan(table({code: FALLING[code] for code in range(25)}))
+
+
+# the scan deck in ngspice, on a junction-tuned tank whose conductance falls with the code
 
 def junction(cjo, volts):
     return cjo / math.sqrt(1 + volts / 0.7)
 
 
 def vtune_for_6ghz(c_fixed, cjo, bit4):
-    """vtune that puts the tank of tests/cases/tuned_tank.inc at 6 GHz, by bisection."""
+    """vtune that puts the tank of tests/cases/threshold_tank.inc at 6 GHz, by bisection."""
     needed = 1 / ((2 * math.pi * 6e9) ** 2 * 1e-9)
     low, high = 0.0, 1.2
     for _ in range(60):
@@ -84,32 +154,80 @@ def vtune_for_6ghz(c_fixed, cjo, bit4):
     return (low + high) / 2
 
 
-def search(tmp_path, c_fixed, cjo):
-    frame = tmp_path / "tuned_tank.inc"
-    text = (Path(__file__).parent / "cases" / "tuned_tank.inc").read_text()
-    frame.write_text(text.replace("C_FIXED", str(c_fixed)).replace("CJO_TUNE", str(cjo)))
+def toy_bench(tmp_path, c_fixed, cjo, g_step, weights=(1, 2, 4, 8, 16)):
+    frame = tmp_path / "threshold_tank.inc"
+    text = (Path(__file__).parent / "cases" / "threshold_tank.inc").read_text()
+    text = text.replace("C_FIXED", str(c_fixed)).replace("CJO_TUNE", str(cjo)).replace("G_STEP", str(g_step))
+    terms = " + ".join(f"{weight} * v(q{bit})" for bit, weight in enumerate(weights))
+    text = text.replace("v(q0) + 2 * v(q1) + 4 * v(q2) + 8 * v(q3) + 16 * v(q4)", terms)
+    frame.write_text(text)
     header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
     header.write_text("* no models\n")
     netlist.write_text("* no cells\n")
-    bench = qtrim.Bench("tuned tank", [str(frame)], [], ("a", "b"), "tank")
-    deck = tmp_path / "scan.sp"
-    deck.write_text(qtrim.scan_deck(bench, header, netlist))
-    return qtrim.vtunes(qtrim.ngspice(deck, tmp_path / "scan.log"))
+    return qtrim.Bench("threshold tank", [str(frame)], [], ("a", "b"), "tank"), header, netlist
 
 
-def test_search_follows_the_tank_across_codes(tmp_path):
-    found = search(tmp_path, 0.25e-12, 0.5e-12)
-    assert sorted(found) == list(qtrim.CODES)
-    # code 16 moves the answer by about 0.27 V, far outside the first bracket
-    for code in (0, 15, 16, 31):
-        expected = vtune_for_6ghz(0.25e-12, 0.5e-12, code >> 4)
-        assert found[code] == pytest.approx(expected, abs=qtrim.RESOLUTION)
-    assert found[15] - found[16] > 0.2
+# 2 kohm is 0.5 mS, so a step of 0.5 mS / 16.5 puts the threshold between codes 16 and 17
+STEP_17 = 0.5e-3 / 16.5
 
 
-def test_search_fails_when_6ghz_is_out_of_reach(tmp_path):
+def test_scan_finds_the_threshold_and_follows_the_tank_across_codes(tmp_path):
+    bench, header, netlist = toy_bench(tmp_path, 0.25e-12, 0.5e-12, STEP_17)
+    scan, full = qtrim.run_scan(bench, header, netlist, tmp_path, "scan", extra_codes=(2,))
+    codes = [item["code"] for item in scan]
+    assert codes[-1] == 17 and scan[-1]["re_z"] < 0 and scan[-2]["re_z"] > 0
+    assert full["code"] == 31 and full["re_z"] < 0
+    assert 2 in codes
+    # code 16 moves the answer by about 0.27 V, far from the interpolated start
+    for item in scan + [full]:
+        expected = vtune_for_6ghz(0.25e-12, 0.5e-12, item["code"] >> 4)
+        assert item["vtune"] == pytest.approx(expected, abs=2e-3)
+        assert item["f0"] == pytest.approx(6e9, abs=qtrim.CENTER_TOLERANCE + 0.5e6)
+    # every code under 16 has Q of 53 or more here, so the window is read down to code 0
+    assert codes == sorted(set(range(18)) | {2})
+    assert len(qtrim.vtunes((tmp_path / "scan.log").read_text())) == 21
+
+
+def test_scan_stops_the_window_under_q_24(tmp_path):
+    # 0.8 mS more loss: code 0 reads Q 20 and the threshold sits between codes 26 and 27
+    bench, header, netlist = toy_bench(tmp_path, 0.25e-12, 0.5e-12, 1.3e-3 / 26.5)
+    text = (tmp_path / "threshold_tank.inc").read_text().replace("r1 a b 2k", "r1 a b 769.2")
+    (tmp_path / "threshold_tank.inc").write_text(text)
+    scan, _ = qtrim.run_scan(bench, header, netlist, tmp_path, "scan")
+    codes = [item["code"] for item in scan]
+    assert codes[-1] == 27
+    below = [item for item in scan if item["code"] < 27]
+    foot = min(item["code"] for item in below if item["code"] > 0 and item["q"] < 25)
+    assert all(code in codes for code in range(foot, 27))
+    assert 1 not in codes
+
+
+def test_scan_reads_every_code_upward_when_the_conductance_does_not_fall(tmp_path):
+    # Bit 4 weighs 14 LSB, so code 16 has more loss than code 15. With the threshold at
+    # 15.5 LSB the window reads codes 17 down to 15 and finds the rise.
+    bench, header, netlist = toy_bench(tmp_path, 0.25e-12, 0.5e-12, 0.5e-3 / 15.5, weights=(1, 2, 4, 8, 14))
+    scan, full = qtrim.run_scan(bench, header, netlist, tmp_path, "scan")
+    assert (tmp_path / "scan_upward.log").is_file()
+    assert [item["code"] for item in scan] == list(range(len(scan)))
+    assert scan[-1]["code"] == 18 and full["code"] == 31
+    again, _ = qtrim.read_scan(tmp_path, "scan")
+    assert [item["code"] for item in again] == [item["code"] for item in scan]
+
+
+def test_scan_fails_when_6ghz_is_out_of_reach(tmp_path):
+    bench, header, netlist = toy_bench(tmp_path, 0.6e-12, 0.5e-12, STEP_17)
     with pytest.raises(MeasureError, match="code 0"):
-        search(tmp_path, 0.6e-12, 0.5e-12)
+        qtrim.run_scan(bench, header, netlist, tmp_path, "scan")
+
+
+def test_codes_deck_reads_the_listed_codes_from_the_given_start(tmp_path):
+    bench, header, netlist = toy_bench(tmp_path, 0.25e-12, 0.5e-12, STEP_17)
+    deck = tmp_path / "codes.sp"
+    deck.write_text(qtrim.codes_deck(bench, header, netlist, [12, 13], start=0.69, data="z_kept"))
+    found = qtrim.vtunes(qtrim.ngspice(deck, tmp_path / "codes.log"))
+    assert list(found) == [12, 13]
+    assert found[12] == pytest.approx(vtune_for_6ghz(0.25e-12, 0.5e-12, 0), abs=2e-3)
+    assert (tmp_path / "z_kept13.dat").is_file()
 
 
 # RF-mode varactor
@@ -172,7 +290,7 @@ def test_core_deck_probes_the_core_rails_and_brings_no_cell_of_its_own():
 
     deck = qtrim.scan_deck(coretrim.CORETRIM, Path("/h.spice"), Path("/n.spice"))
     assert "itest tankn tankp dc 0 ac 1" in deck
-    assert "wrdata z_code0.dat v(tankp,tankn)" in deck
+    assert "wrdata z_code{$codename}.dat v(tankp,tankn)" in deck
     assert "xdut." not in deck
     assert not [line for line in deck.splitlines() if line.lower().startswith(".include spice")]
     for pin in ["vtune_set", "vsupply", "idbias"] + [f"vq{bit}" for bit in range(5)]:
@@ -269,3 +387,10 @@ def test_inductor_header_copy(tmp_path, monkeypatch):
         qtrim.inductor_header(header, tmp_path)
     monkeypatch.delenv(qtrim.INDUCTOR_MODE)
     assert qtrim.inductor_header(header, tmp_path) == header
+
+
+def test_wide_sweep_puts_its_center_point_at_6ghz():
+    count, low, high = re.fullmatch(r"ac lin (\d+) (\d+)g (\d+)g", qtrim.WIDE_SWEEP).groups()
+    spacing = (float(high) - float(low)) * 1e9 / (int(count) - 1)
+    assert spacing == pytest.approx(qtrim.WIDE_SPACING)
+    assert float(low) * 1e9 + qtrim.WIDE_CENTER_INDEX * spacing == pytest.approx(qtrim.TARGET)

@@ -103,10 +103,20 @@ def test_q_scan_stops_at_the_first_oscillating_code(tmp_path):
     assert scan[1]["vtune"] == pytest.approx(0.671)
 
 
-def test_q_scan_needs_every_code_up_to_oscillation(tmp_path):
+def test_q_scan_needs_the_code_below_the_threshold(tmp_path):
     write_scan(tmp_path, [6.4, 4.0, 2.0])
-    with pytest.raises(MeasureError, match="code 3 was not scanned"):
+    with pytest.raises(MeasureError, match="code 30, below the threshold, was not read"):
         runfolder.q_scan(tmp_path)
+
+
+def test_q_scan_takes_the_upward_scan_when_there_is_one(tmp_path):
+    write_scan(tmp_path, [6.4, 4.0, 1.75, 1.2, -0.5])
+    (tmp_path / "qtrim_scan.log").write_text("vtune code 0: 0.67\nvtune code 31: 0.69\n")
+    text = "\n".join(f"vtune code {code}: 0.67" for code in (0, 1, 2, 3, 4, 31)) + "\n"
+    (tmp_path / "qtrim_scan_upward.log").write_text(text)
+    scan, first, chosen = runfolder.q_scan(tmp_path)
+    assert [entry["code"] for entry in scan] == [0, 1, 2, 3, 4]
+    assert (first, chosen) == (4, 2)
 
 
 def test_q_scan_fails_on_a_missing_or_garbled_file(tmp_path):
