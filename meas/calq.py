@@ -213,7 +213,7 @@ def kept_scan(header, netlist, folder, kept, vtune):
     deck = folder / "calq_kept.sp"
     deck.write_text(qtrim.codes_deck(CALQ, header, netlist, [kept, kept + 1], setup=KEPT_MODE, start=vtune,
                                      data="z_kept"))
-    settings = qtrim.vtunes(qtrim.ngspice(deck, folder / "calq_kept.log"))
+    settings = qtrim.vtunes(qtrim.scan_ngspice(deck, folder / "calq_kept.log"))
     if sorted(settings) != [kept, kept + 1]:
         raise MeasureError(f"codes {kept} and {kept + 1} with the resistor in were not both read")
     entries = qtrim.read_codes(folder, settings, data="z_kept", label="resistor in, code")
@@ -243,7 +243,7 @@ def temperature_q(header, netlist, folder, kept, vtune, temp):
         deck = folder / f"calq_temp{sign:+d}.sp"
         data = "z_cooler" if sign < 0 else "z_warmer"
         deck.write_text(qtrim.codes_deck(CALQ, header, netlist, [kept], setup=setup, start=vtune, data=data))
-        settings = qtrim.vtunes(qtrim.ngspice(deck, folder / f"calq_temp{sign:+d}.log"))
+        settings = qtrim.vtunes(qtrim.scan_ngspice(deck, folder / f"calq_temp{sign:+d}.log"))
         if list(settings) != [kept]:
             raise MeasureError(f"the run at {moved:g} C read codes {list(settings)}, not {kept}")
         result = tank.analyse(*read_complex(folder / f"{data}{kept}.dat"))

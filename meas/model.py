@@ -22,8 +22,15 @@ PARAMS = "sakvel_model.params"
 # frequency tables, inside every sweep below
 FREQ_NODES = [4.75e9 + 0.25e9 * k for k in range(11)]
 PORT_SWEEP = "ac lin 11 4.75g 7.25g"
-CORE_SWEEP = "ac lin 401 4.5g 8.5g"
-CIRCUIT_SWEEP = "ac lin 301 4.5g 7.5g"
+
+# AC sweeps as (points, start, stop) in Hz. A run that needs only the peak takes a window of
+# its sweep's own points, so its center is the one the whole sweep would give.
+CORE_SWEEP = (401, 4.5e9, 8.5e9)
+CIRCUIT_SWEEP = (301, 4.5e9, 7.5e9)
+MIN_WINDOW = 11
+MIDPOINT_MARGIN = 0.01
+CODE_MARGIN = 0.02
+CIRCUIT_MARGIN = 0.03
 
 # C(vtune) table: a uniform start, then halved where the center moves more than 0.4 %
 BASE_STEPS = 24
@@ -40,7 +47,7 @@ CURRENT_CODES = (0, 8)
 LINE_TOLERANCE = 0.03
 CURRENT_LINES = ("nbias", "sbias", "dbias")
 EDGE_S = 2.025e-9
-WAKE_STOP_S = 72e-9
+WAKE_STOP_S = 48e-9
 OFF_WINDOW_S = (0.5e-6, 1e-6)
 
 # model runs
@@ -86,15 +93,32 @@ def bandsel_level(band, vdd):
 
 # decks
 
-def deck(title, header, netlist, frames, extra=(), control=()):
+NOOPITER = re.compile(r"\s*\.options?\s+noopiter\s*$", re.IGNORECASE)
+NODESETS_PER_LINE = 8
+
+
+def deck(title, header, netlist, frames, extra=(), control=(), nodesets=None):
     """A deck with the corner's models and cells first, so their subcircuits win."""
     lines = [title, f".include {header}", f".include {netlist}", *extra]
     for frame in frames:
-        lines += expand(frame)
-    # Newton from the zero state fails on every deck here and falls back to gmin stepping
-    # after 100 iterations, so each operating point starts with gmin stepping
-    lines += [".control", "set num_threads=1", "option noopiter", *control, ".endc", ".end"]
+        lines += [line for line in expand(frame) if not (nodesets and NOOPITER.match(line))]
+    if nodesets:
+        # Newton from the node voltages of a nearby bias converges in 5 to 40 iterations,
+        # where gmin stepping from zero takes about 350 on the whole circuit
+        lines += nodeset_lines(nodesets)
+        lines += [".control", "set num_threads=1"]
+    else:
+        # Newton from the zero state fails on every deck here and falls back to gmin stepping
+        # after 100 iterations, so each operating point starts with gmin stepping
+        lines += [".control", "set num_threads=1", "option noopiter"]
+    lines += [*control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def nodeset_lines(voltages):
+    names = sorted(voltages)
+    return [".nodeset " + " ".join(f"v({name})={voltages[name]:.10g}" for name in names[k:k + NODESETS_PER_LINE])
+            for k in range(0, len(names), NODESETS_PER_LINE)]
 
 
 def run_deck(folder, name, text):
@@ -105,6 +129,87 @@ def run_deck(folder, name, text):
 
 def control_start():
     return ["let top = @vsupply[dc]", 'set vmax = "$&top"']
+
+
+# operating point to start from
+
+def operating_point_control(name):
+    return ["op", f"print all > {name}.txt"]
+
+
+def read_node_voltages(path):
+    """Node voltages of an op printed with `print all`, without branch currents and the
+    models' internal nodes, whose names hold a #."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no operating point")
+    voltages = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*([^\s=#]+)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if match:
+            voltages[match.group(1)] = float(match.group(2))
+    if not voltages or not all(math.isfinite(v) for v in voltages.values()):
+        raise MeasureError(f"{path}: no node voltages")
+    return voltages
+
+
+# AC windows
+
+def ac_line(sweep, low=None, high=None):
+    """An ac line over the points of `sweep` from `low` to `high` Hz, at least MIN_WINDOW of
+    them, or over all of them."""
+    count, start, stop = sweep
+    step = (stop - start) / (count - 1)
+    first = 0 if low is None else math.floor((low - start) / step + 1e-6)
+    last = count - 1 if high is None else math.ceil((high - start) / step - 1e-6)
+    if last - first + 1 < MIN_WINDOW:
+        middle = (first + last) // 2
+        first, last = middle - MIN_WINDOW // 2, middle + MIN_WINDOW // 2
+    first = min(max(first, 0), count - MIN_WINDOW)
+    last = max(min(last, count - 1), first + MIN_WINDOW - 1)
+    return f"ac lin {last - first + 1} {start + first * step:.12g} {start + last * step:.12g}"
+
+
+def window_beyond(path, sweep):
+    """The rest of `sweep` past the edge of a window on which the response peaks, overlapping
+    the window by two points so that edge point becomes an inner one. None for a peak inside
+    the window, or on an end of the sweep itself, which the center then refuses."""
+    freq, values = read_complex(path, min_rows=MIN_WINDOW)
+    magnitude = [abs(value) for value in values]
+    index = max(range(len(magnitude)), key=magnitude.__getitem__)
+    count, start, stop = sweep
+    step = (stop - start) / (count - 1)
+    if index == 0 and freq[0] > start + step / 2:
+        return None, freq[0] + 2 * step
+    if index == len(magnitude) - 1 and freq[-1] < stop - step / 2:
+        return freq[-1] - 2 * step, None
+    return None
+
+
+def windowed_runs(run, folder, label, sweep, probe, runs, before=()):
+    """AC runs (setup lines, data name, lowest and highest frequency wanted) in one deck,
+    after the control lines `before`.
+
+    A window whose response peaks on its edge has missed the resonance. That run is repeated
+    in a second deck from the edge on to the end of the sweep, where the whole sweep would
+    have found its peak.
+    """
+    def control(items):
+        lines = []
+        for setup, name, low, high in items:
+            lines += [*setup, ac_line(sweep, low, high), f"wrdata {name}.dat {probe}", "destroy all"]
+        return lines
+
+    run(label, [*before, *control(runs)])
+    again = []
+    for setup, name, low, high in runs:
+        if ac_line(sweep, low, high) != ac_line(sweep):
+            beyond = window_beyond(folder / f"{name}.dat", sweep)
+            if beyond:
+                again.append((setup, name, *beyond))
+    if again:
+        print(f"{label}: {len(again)} of {len(runs)} windows peak on their edge, swept again beyond it")
+        run(f"{label}_again", control(again))
 
 
 # port bench: gm and follower seen from the tank
@@ -157,19 +262,24 @@ def read_ports(folder, log):
 
 # core alone: C(vtune), G(code), dC(code)
 
-def vtune_runs(vdd, band, code, nodes, prefix):
-    lines = [f"alter vbandsel dc = {bandsel_level(band, vdd)}"] + code_lines(code)
-    for index, level in enumerate(nodes):
-        lines += [f"alter vtune_set dc = {level:.9g}", CORE_SWEEP,
-                  f"wrdata {prefix}_{index}.dat v(tankp, tankn)", "destroy all"]
-    return lines
+def band_setup(vdd, band, code):
+    return [f"alter vbandsel dc = {bandsel_level(band, vdd)}"] + code_lines(code)
 
 
-def code_runs(vdd, band, vtune, codes, prefix):
-    lines = [f"alter vbandsel dc = {bandsel_level(band, vdd)}", f"alter vtune_set dc = {vtune}"]
-    for code in codes:
-        lines += code_lines(code) + [CORE_SWEEP, f"wrdata {prefix}_{code}.dat v(tankp, tankn)", "destroy all"]
-    return lines
+def midpoint_window(centers, level):
+    """Frequencies the center at a new vtune node can take: between its neighbours' centers,
+    with a margin, or the whole sweep where it has no neighbours yet."""
+    below = [v for v in centers if v < level]
+    above = [v for v in centers if v > level]
+    if not below or not above:
+        return None, None
+    low, high = sorted((centers[max(below)], centers[min(above)]))
+    return low * (1 - MIDPOINT_MARGIN), high * (1 + MIDPOINT_MARGIN)
+
+
+def code_runs(vdd, band, vtune, codes, prefix, window, setup=()):
+    fixed = [*setup, f"alter vbandsel dc = {bandsel_level(band, vdd)}", f"alter vtune_set dc = {vtune}"]
+    return [(fixed + code_lines(code), f"{prefix}_{code}", *window) for code in codes]
 
 
 def core_center(path):
@@ -183,39 +293,51 @@ def core_conductance(path, at):
     return modelparams.interpolate(freq, [modelparams.side_admittance(z).real for z in z_diff], at)
 
 
-def vtune_table(folder, run, vdd, band, code, l_half):
-    """C(vtune) of the core alone for one band, refined where the center moves fast."""
-    nodes = [vdd * k / BASE_STEPS for k in range(BASE_STEPS + 1)]
-    centers = {}
-    pending = nodes
+def vtune_tables(folder, run, vdd, code, l_half):
+    """C(vtune) of the core alone in both bands, refined where the center moves fast. Each
+    pass of the refinement runs both bands in one deck."""
+    centers = {0: {}, 1: {}}
+    pending = {band: [vdd * k / BASE_STEPS for k in range(BASE_STEPS + 1)] for band in centers}
     for attempt in range(REFINE_PASSES + 1):
-        prefix = f"band{band}_pass{attempt}"
-        run(f"core_{prefix}", vtune_runs(vdd, band, code, pending, prefix))
-        for index, level in enumerate(pending):
-            centers[level] = core_center(folder / f"{prefix}_{index}.dat")
-        ordered = sorted(centers)
-        pending = modelparams.refinement(ordered, [centers[v] for v in ordered], MAX_STEP, vdd / MIN_GAP_STEPS)
+        runs = []
+        for band, levels in pending.items():
+            for index, level in enumerate(levels):
+                runs.append((band_setup(vdd, band, code) + [f"alter vtune_set dc = {level:.9g}"],
+                             f"band{band}_pass{attempt}_{index}", *midpoint_window(centers[band], level)))
+        windowed_runs(run, folder, f"core_pass{attempt}", CORE_SWEEP, "v(tankp, tankn)", runs)
+        for band, levels in pending.items():
+            for index, level in enumerate(levels):
+                centers[band][level] = core_center(folder / f"band{band}_pass{attempt}_{index}.dat")
+            ordered = sorted(centers[band])
+            pending[band] = modelparams.refinement(ordered, [centers[band][v] for v in ordered], MAX_STEP,
+                                                   vdd / MIN_GAP_STEPS)
+        pending = {band: levels for band, levels in pending.items() if levels}
         if not pending:
             break
-    ordered = sorted(centers)
-    steps = [abs(centers[b] / centers[a] - 1) for a, b in zip(ordered, ordered[1:])]
-    print(f"band {band}: {len(ordered)} vtune nodes, core alone {centers[ordered[0]] / 1e9:.4f} to "
-          f"{centers[ordered[-1]] / 1e9:.4f} GHz, largest step {100 * max(steps):.2f} %")
-    return [(v, modelparams.capacitance(centers[v], l_half)) for v in ordered], centers
+
+    tables = {}
+    for band, found in centers.items():
+        ordered = sorted(found)
+        steps = [abs(found[b] / found[a] - 1) for a, b in zip(ordered, ordered[1:])]
+        print(f"band {band}: {len(ordered)} vtune nodes, core alone {found[ordered[0]] / 1e9:.4f} to "
+              f"{found[ordered[-1]] / 1e9:.4f} GHz, largest step {100 * max(steps):.2f} %")
+        tables[band] = [(v, modelparams.capacitance(found[v], l_half)) for v in ordered]
+    return tables, centers
 
 
 # supply and wake
 
 def supply_control(vdd, qcode10):
-    lines = control_start() + ["option reltol=1e-4 method=gear"]
+    # The deck runs transients only, so it can use KLU, which took about a quarter off it.
+    lines = control_start() + ["option reltol=1e-4 method=gear", "option klu"]
     lines.append(f"alter @ven[pwl] = [ 0 {vdd} 1 {vdd} ]")
     for code in sorted(set(CURRENT_CODES + (qcode10,))):
-        lines += code_lines(code) + ["tran 0.1n 20n 0 0.1n",
+        lines += code_lines(code) + ["tran 0.25n 20n 0 0.25n",
                                    f"wrdata settled_{code}.dat v(nbias) v(sbias) v(dbias) i(vsupply)",
                                    "destroy all"]
     lines += code_lines(qcode10)
     lines += [f"alter @ven[pwl] = [ 0 0 2n 0 2.05n {vdd} ]",
-              f"tran 0.05n {WAKE_STOP_S * 1e9:g}n 0 0.05n",
+              f"tran 0.1n {WAKE_STOP_S * 1e9:g}n 0 0.1n",
               "wrdata wake.dat v(nbias) v(sbias) v(dbias) v(fast)",
               "destroy all",
               "alter @ven[pwl] = [ 0 0 1 0 ]",
@@ -401,13 +523,15 @@ def circuit_points(table, vdd, band, centers):
     return sorted(set(round(v, 9) for v in chosen))
 
 
-def circuit_control(points):
-    lines = control_start()
-    for index, (band, code, vtune) in enumerate(points):
-        lines += [f"alter vband dc = {band} * $vmax"] + code_lines(code)
-        lines += [f"alter vtune_set dc = {vtune:.9g}", CIRCUIT_SWEEP,
-                  f"wrdata circuit_{index}.dat v(outp, outn)", "destroy all"]
-    return lines
+def circuit_runs(points, expected):
+    """AC runs of the whole circuit at (band, code, vtune), each in a window about the model's
+    center there."""
+    runs = []
+    for index, ((band, code, vtune), f0) in enumerate(zip(points, expected)):
+        setup = [f"alter vband dc = {band} * $vmax"] + code_lines(code) + [f"alter vtune_set dc = {vtune:.9g}"]
+        window = (f0 * (1 - CIRCUIT_MARGIN), f0 * (1 + CIRCUIT_MARGIN)) if f0 > 0 else (None, None)
+        runs.append((setup, f"circuit_{index}", *window))
+    return runs
 
 
 def circuit_center(path):
@@ -444,18 +568,33 @@ def run():
     core_extra = [f".param itank={drain:.9g}"]
     core_frames = ["benches/lib/codes.inc", "benches/lib/model_bias.inc", "benches/lib/model_core.inc"]
 
-    def run_core(label, control):
-        return run_deck(folder, label, deck("Sakvel model: core alone", header, netlist, core_frames,
-                                            core_extra, control_start() + control))
+    def core_runner(nodesets=None):
+        return lambda label, control: run_deck(folder, label, deck(
+            "Sakvel model: core alone", header, netlist, core_frames, core_extra, control_start() + control,
+            nodesets=nodesets))
 
-    centers = {}
-    for band, key in ((0, "c_core_low"), (1, "c_core_high")):
-        tables[key], centers[band] = vtune_table(folder, run_core, vdd, band, qcode10, l_half)
+    # The vtune table starts every point from the core's own operating point at the Q-of-10
+    # code. The pair's tail node converges only to within reltol, and a start at code 0 moved
+    # the centers by 6 ppm.
+    core_runner()("core_op", band_setup(vdd, band6g, qcode10) + operating_point_control("core_op"))
+    by_band, centers = vtune_tables(folder, core_runner(read_node_voltages(folder / "core_op.txt")), vdd,
+                                    qcode10, l_half)
+    tables["c_core_low"], tables["c_core_high"] = by_band[0], by_band[1]
 
+    # The code runs keep gmin stepping from zero. Started from the op at the Q-of-10 code
+    # instead, the net conductance at code 16 moved by 14 uS at tt and the temperature
+    # exponent by a sixth.
     codes = list(range(modelparams.CODES))
     warm = temp + WARM_DELTA
-    run_core("core_codes", code_runs(vdd, band6g, vtune0, codes, "code")
-             + [f"option temp={warm}"] + code_runs(vdd, band6g, vtune0, [0, WARM_CODE], "warm"))
+    ordered = sorted(centers[band6g])
+    expected = modelparams.interpolate(ordered, [centers[band6g][v] for v in ordered], vtune0)
+    window = (min(expected, SIX_GHZ) * (1 - CODE_MARGIN), max(expected, SIX_GHZ) * (1 + CODE_MARGIN))
+    # Code 0 also gives the core's own loss at every frequency node. The warm runs come last,
+    # so a second deck also keeps them after the runs at the corner's temperature.
+    runs = code_runs(vdd, band6g, vtune0, codes, "code", window)
+    runs[0] = runs[0][:2] + (min(window[0], FREQ_NODES[0]), max(window[1], FREQ_NODES[-1]))
+    runs += code_runs(vdd, band6g, vtune0, [0, WARM_CODE], "warm", window, setup=[f"option temp={warm}"])
+    windowed_runs(core_runner(), folder, "core_codes", CORE_SWEEP, "v(tankp, tankn)", runs)
     g_code = [core_conductance(folder / f"code_{code}.dat", SIX_GHZ) for code in codes]
     c_code = [modelparams.capacitance(core_center(folder / f"code_{code}.dat"), l_half) for code in codes]
     freq, z_diff = read_complex(folder / "code_0.dat", min_rows=10)
@@ -501,14 +640,26 @@ def run():
     for band, key in ((0, "c_core_low"), (1, "c_core_high")):
         points += [(band, qcode10, v) for v in circuit_points(tables[key], vdd, band, centers[band])]
     points.append((band6g, trim_code, vtune6[trim_code]))
-    run_deck(folder, "circuit", deck("Sakvel model: whole-circuit centers", header, netlist,
-                                     ["benches/lib/frame.inc", "benches/lib/enable_high.inc"],
-                                     extra=["vin sp sn dc 0 ac 1"], control=circuit_control(points)))
+    rows = run_model(binary, params, [(1, band, code, vtune, temp, 0.0) for band, code, vtune in points],
+                     folder, "model_points")
+
+    def circuit_runner(nodesets=None):
+        return lambda label, control: run_deck(folder, label, deck(
+            "Sakvel model: whole-circuit centers", header, netlist,
+            ["benches/lib/frame.inc", "benches/lib/enable_high.inc"], extra=["vin sp sn dc 0 ac 1"],
+            control=control_start() + control, nodesets=nodesets))
+
+    # The points at the Q-of-10 code start from the circuit's operating point at the benches'
+    # 6 GHz settings. The trim code's point keeps gmin stepping from zero, because a start at
+    # another code can move the center by tens of ppm.
+    runs = circuit_runs(points, [row["f0"] for row in rows])
+    windowed_runs(circuit_runner(), folder, "circuit_op", CIRCUIT_SWEEP, "v(outp, outn)", runs[-1:],
+                  before=operating_point_control("circuit_op"))
+    windowed_runs(circuit_runner(read_node_voltages(folder / "circuit_op.txt")), folder, "circuit",
+                  CIRCUIT_SWEEP, "v(outp, outn)", runs[:-1])
     circuit = [circuit_center(folder / f"circuit_{index}.dat") for index in range(len(points))]
 
     # the model at the same points, and its compression at 6 GHz and the Q-of-10 code
-    rows = run_model(binary, params, [(1, band, code, vtune, temp, 0.0) for band, code, vtune in points],
-                     folder, "model_points")
     pairs = []
     for (band, code, vtune), row, measured in zip(points, rows, circuit):
         if row["ready"] < 0.5:

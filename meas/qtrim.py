@@ -520,6 +520,14 @@ def ngspice(deck_path, log_path):
     return text
 
 
+def scan_ngspice(deck_path, log_path):
+    """ngspice on a scan deck, refusing an operating point that only a transient found."""
+    text = ngspice(deck_path, log_path)
+    if re.search(r"transient op", text + log_path.with_suffix(".err").read_text(), re.IGNORECASE):
+        raise MeasureError(f"an operating point of the scan fell back to a transient one, see {log_path}")
+    return text
+
+
 def vtunes(log_text):
     """vtune of each code read, in the order read."""
     failed = re.search(r"^no vtune puts code (\d+) at 6 GHz$", log_text, re.MULTILINE)
@@ -627,7 +635,7 @@ def run_scan(bench, header, netlist, folder, name, setup=(), extra_codes=(), win
     deck = folder / f"{name}.sp"
     deck.write_text(scan_deck(bench, header, netlist, setup=setup, extra_codes=extra_codes,
                               window_q=window_q, data=data))
-    settings = vtunes(ngspice(deck, folder / f"{name}.log"))
+    settings = vtunes(scan_ngspice(deck, folder / f"{name}.log"))
     print(f"{name}: codes read in the order {', '.join(map(str, settings))}")
     try:
         return threshold_scan(read_codes(folder, settings, data, label), window_q is not None)
@@ -636,7 +644,7 @@ def run_scan(bench, header, netlist, folder, name, setup=(), extra_codes=(), win
     deck = folder / f"{name}_upward.sp"
     deck.write_text(codes_deck(bench, header, netlist, list(CODES), setup=setup, data=data,
                                until_unstable=True))
-    settings = vtunes(ngspice(deck, folder / f"{name}_upward.log"))
+    settings = vtunes(scan_ngspice(deck, folder / f"{name}_upward.log"))
     return upward_scan(read_codes(folder, settings, data, label))
 
 

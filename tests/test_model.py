@@ -264,3 +264,101 @@ def test_bench_settings_fail_without_qcode10(tmp_path):
     path.write_text(".param band6g=1\n.param vtune0=0.67\n")
     with pytest.raises(MeasureError):
         model.bench_settings(path)
+
+
+# operating points and AC windows
+
+def test_node_voltages_leave_out_branches_and_model_nodes(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("en = 1.1999999962e+00\n"
+                    "l.xdut.xind.l_n#branch = -1.589893699e-03\n"
+                    "n.xdut.xgm.xm1.nsg13_lv_nmos#gp = 8.1496344310e-01\n"
+                    "xdut.tankp = 1.1966352502e+00\n")
+    assert model.read_node_voltages(path) == {"en": pytest.approx(1.2), "xdut.tankp": pytest.approx(1.19663525)}
+    path.write_text("vsupply#branch = -7.6e-03\n")
+    with pytest.raises(MeasureError):
+        model.read_node_voltages(path)
+
+
+def test_deck_with_nodesets_leaves_gmin_stepping_out():
+    nodesets = {f"n{k}": 0.1 * k for k in range(10)}
+    cold = model.deck("cold", "header.spice", "cells.spice", ["benches/lib/frame.inc"], control=["op"])
+    warm = model.deck("warm", "header.spice", "cells.spice", ["benches/lib/frame.inc"], control=["op"],
+                      nodesets=nodesets)
+    assert "noopiter" in cold and ".nodeset" not in cold
+    assert "noopiter" not in warm
+    lines = [line for line in warm.splitlines() if line.startswith(".nodeset")]
+    assert len(lines) == 2
+    assert "v(n3)=0.3" in lines[0] and "v(n9)=0.9" in lines[1]
+    assert warm.index(".nodeset") < warm.index(".control")
+
+
+@pytest.mark.parametrize("low, high, line", [
+    (None, None, "ac lin 401 4500000000 8500000000"),
+    # a window on the whole sweep's own 10 MHz points, rounded outwards
+    (5.234e9, 5.456e9, "ac lin 24 5230000000 5460000000"),
+    # widened to 11 points about its middle
+    (6.0e9, 6.01e9, "ac lin 11 5950000000 6050000000"),
+    # held inside the sweep
+    (4.0e9, 4.52e9, "ac lin 11 4500000000 4600000000"),
+    (9.0e9, 9.5e9, "ac lin 11 8400000000 8500000000"),
+])
+def test_ac_line_windows(low, high, line):
+    assert model.ac_line((401, 4.5e9, 8.5e9), low, high) == line
+
+
+def test_midpoint_window_spans_the_neighbours():
+    centers = {0.0: 5.5e9, 0.1: 5.6e9, 0.3: 5.8e9}
+    low, high = model.midpoint_window(centers, 0.2)
+    assert low == pytest.approx(5.6e9 * (1 - model.MIDPOINT_MARGIN))
+    assert high == pytest.approx(5.8e9 * (1 + model.MIDPOINT_MARGIN))
+    assert model.midpoint_window({}, 0.2) == (None, None)
+
+
+def write_resonance(path, line, f0):
+    """wrdata rows of a parallel LC's impedance over the points of an ac line."""
+    count, start, stop = (float(field) for field in line.split()[2:])
+    rows = []
+    for k in range(int(count)):
+        f = start + k * (stop - start) / (count - 1)
+        z = 1 / (1e-3 + 1j * 20e-3 * (f / f0 - f0 / f))
+        rows.append(f"{f:.10e} {z.real:.10e} {z.imag:.10e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_windowed_runs_sweep_again_in_full_when_a_window_misses(tmp_path):
+    actual = {"near": 6.0e9, "far": 7.9e9}
+    decks = {}
+
+    def run(label, control):
+        decks[label] = control
+        for line, name in zip(control, control[1:]):
+            if line.startswith("ac lin"):
+                write_resonance(tmp_path / name.split()[1], line, actual[name.split()[1][:-4]])
+
+    runs = [(["alter vtune_set dc = 0.5"], "near", 5.9e9, 6.1e9), (["alter vtune_set dc = 1.1"], "far", 5.9e9, 6.1e9)]
+    model.windowed_runs(run, tmp_path, "core", (401, 4.5e9, 8.5e9), "v(tankp, tankn)", runs, before=["op"])
+    assert list(decks) == ["core", "core_again"]
+    assert decks["core"][0] == "op"
+    assert "ac lin 21 5900000000 6100000000" in decks["core"]
+    # from two points inside the window to the top of the sweep
+    assert decks["core_again"] == ["alter vtune_set dc = 1.1", "ac lin 243 6080000000 8500000000",
+                                   "wrdata far.dat v(tankp, tankn)", "destroy all"]
+    assert model.core_center(tmp_path / "near.dat") == pytest.approx(6.0e9, rel=1e-4)
+    assert model.core_center(tmp_path / "far.dat") == pytest.approx(7.9e9, rel=1e-4)
+
+
+def test_window_beyond_a_low_edge_keeps_the_edge_inside(tmp_path):
+    path = tmp_path / "low.dat"
+    write_resonance(path, "ac lin 21 5900000000 6100000000", 5.2e9)
+    assert model.window_beyond(path, (401, 4.5e9, 8.5e9)) == (None, pytest.approx(5.92e9))
+    write_resonance(path, "ac lin 21 5900000000 6100000000", 6.0e9)
+    assert model.window_beyond(path, (401, 4.5e9, 8.5e9)) is None
+
+
+def test_window_beyond_stops_at_the_end_of_the_sweep(tmp_path):
+    path = tmp_path / "top.dat"
+    write_resonance(path, "ac lin 11 8400000000 8500000000", 9.0e9)
+    assert model.window_beyond(path, (401, 4.5e9, 8.5e9)) is None
+    with pytest.raises(MeasureError):
+        model.core_center(path)

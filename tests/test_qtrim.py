@@ -394,3 +394,11 @@ def test_wide_sweep_puts_its_center_point_at_6ghz():
     spacing = (float(high) - float(low)) * 1e9 / (int(count) - 1)
     assert spacing == pytest.approx(qtrim.WIDE_SPACING)
     assert float(low) * 1e9 + qtrim.WIDE_CENTER_INDEX * spacing == pytest.approx(qtrim.TARGET)
+
+
+def test_scan_refuses_an_operating_point_found_by_a_transient(tmp_path):
+    deck = tmp_path / "fallback.sp"
+    deck.write_text("fallback\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"Note: Transient op started\"\n.endc\n.end\n")
+    assert "Transient op" in qtrim.ngspice(deck, tmp_path / "plain.log")
+    with pytest.raises(MeasureError, match="transient one"):
+        qtrim.scan_ngspice(deck, tmp_path / "scan.log")
