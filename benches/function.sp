@@ -10,8 +10,13 @@ vhigh mid2 sn dc 0 sin(0 5m 9g)
 
 .control
 set num_threads=1
+save outp outn inp inn
 option method=trap
-tran 4p 80n 0 4p
+option klu
+* Against a 4 ps step at the four corners, the 8 ps step reads the gain at f0 0.02 to
+* 0.05 dB lower and the selectivity 0.08 to 0.1 dB lower. The 1.5 f0 tone reads 0.3 dB low
+* at 14 points a cycle, but f0/1.5 is the tone that sets the selectivity.
+tran 8p 80n 0 8p
 wrdata function.dat v(outp,outn) v(inp,inn)
 .endc
 .end

@@ -1,4 +1,4 @@
-Sakvel wake-up: enable edge to settled gain and phase at 6 GHz
+Sakvel wake-up: enable edge from a settled power-down to settled gain and phase at 6 GHz
 .include benches/lib/frame.inc
 * DC high for the center search; the transients set their own edges
 ven en_src 0 dc {vdd} pwl(0 0 1n 0 1.05n {vdd})
@@ -21,6 +21,7 @@ destroy all
 * for the others and trapezoidal integration shifts the tank's center with the step.
 set step = 8p
 option method=trap
+option klu
 
 * settled reference: enabled from the operating point
 alter @ven[pwl] = [ 0 $vmax 1 $vmax ]
@@ -37,26 +38,8 @@ tran $step 201.1n 0 $step
 meas tran fast_rise when v(xdut.fast)=$vmax/2 rise=1
 meas tran fast_fall when v(xdut.fast)=$vmax/2 fall=1
 let pulse = (fast_fall - fast_rise) * 1e9
-echo "pulse_ns = $&pulse"
+echo "pulse from power-down: $&pulse ns"
 wrdata wake_off.dat v(outp,outn)
 destroy all
-
-* short power-down pulses from the enabled state; the edge is at 1 ns plus the off time
-foreach off 10 50
-  let rising = (1.05 + $off) * 1e-9
-  let risen = rising + 50p
-  set rising = "$&rising"
-  set risen = "$&risen"
-  alter @ven[pwl] = [ 0 $vmax 1n $vmax 1.05n 0 $rising 0 $risen $vmax ]
-  let stop = rising + 70.1n
-  set stop = "$&stop"
-  tran $step $stop 0 $step
-  meas tran fast_rise when v(xdut.fast)=$vmax/2 rise=1
-  meas tran fast_fall when v(xdut.fast)=$vmax/2 fall=1
-  let pulse = (fast_fall - fast_rise) * 1e9
-  echo "pulse after $off ns off: $&pulse ns"
-  wrdata wake_off{$off}.dat v(outp,outn)
-  destroy all
-end
 .endc
 .end

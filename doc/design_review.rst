@@ -26,13 +26,19 @@ that covers it in this repository.
        ss_hot a code past oscillation (G = -1.75 mS) reads Q 30.3 and is nearer 31.6
        than the stable codes on either side (Q 27.2 and 33.2), so a nearest-Q choice
        picks an oscillating code.
-     - The trim scans codes upward from 0, reads the sign of the tank's real impedance
-       at the center with a small differential test current, stops at the first
-       negative one and chooses only among the stable codes below it.
+     - The trim reads the sign of the tank's real impedance at the center with a small
+       differential test current, finds the first negative code and chooses only among
+       the stable codes below it. The first negative code is found by bisection between
+       code 0 and full scale, and every code below it is read down to the first under
+       Q 25. If the codes read do not fall in net conductance from code to code, the
+       scan reads every code upward from 0 instead.
      - ``tests/test_tank.py``: a parallel RLC simulated with G = +1.68 mS and
        G = -1.68 mS reads the same Q and opposite verdicts, and the choice skips an
-       oscillating code with a better Q. The ``qtrim`` bench prints Q, Re(Z) and the
-       verdict for every code it scans, at every corner.
+       oscillating code with a better Q. ``tests/test_qtrim.py``: the scan deck on a
+       tank whose conductance falls with the code finds the known threshold, and one
+       whose conductance rises at the major carry falls back to the upward scan. The
+       ``qtrim`` bench prints Q, Re(Z) and the verdict for every code it reads, at
+       every corner.
    * - R2
      - high
      - With a full scale far past oscillation, one DAC step at ff_cold moved the net
@@ -49,8 +55,9 @@ that covers it in this repository.
        ratio of 0.77, which passes.
      - The kick is 7 fC differential (about 10 mV on the tank), the ratio is the
        envelope 25 ns after the kick over the envelope at 5 ns, a run whose 5 ns
-       envelope exceeds 20 mV is void, and the transient is trapezoidal with a 2 ps
-       maximum step.
+       envelope exceeds 20 mV is void, and the transient is trapezoidal with an 8 ps
+       maximum step, checked against 2 ps at tt and ff_cold (design notes, section
+       "Step of the kick transients").
      - ``tests/test_kick.py``: the saturating tank simulated with the 7 fC kick reads
        above 1, and the large kick is void. ``qtrim`` kicks the chosen code and the
        next one up.
@@ -92,7 +99,9 @@ that covers it in this repository.
        than the gate lines fall.
      - ``wake`` repeats the wake-up after 10 ns and 50 ns of power-down from the
        settled enabled state, prints the pulse after each, and reports the worst
-       ``wake_ns``.
+       ``wake_ns``. The two short power-downs are left out only when the wake from
+       power-down already reads longer than their 70 ns runs can, so the worst is the
+       same. ``tests/test_wake.py`` covers both cases.
    * - S2
      - high
      - Rails, vias and finger wiring of about 0.75 ohm per side add 2.1 mS of tank loss
@@ -153,7 +162,7 @@ that covers it in this repository.
        to the same voltage. ``wake`` judges 200 ns after the edge, and ``power`` prints
        only a settled figure.
      - ``wake``, ``power``, ``noise`` and ``function`` at every corner with the held
-       source. ``tests/test_bench_post.py``: a 2 dB sag starting at 80 ns fails the wake
+       source. ``tests/test_wake.py``: a 2 dB sag starting at 80 ns fails the wake
        measurement, a 0.5 dB one passes, and a 70 ns run is refused.
    * - R7
      - high
@@ -207,8 +216,8 @@ that covers it in this repository.
      - The trim search starts from the previous code's vtune, ``wake`` and ``function``
        run at 8 ps and 4 ps with shorter runs, and the extracted core's parallel fingers
        are merged, because Magic's one device per finger made the transients about
-       twenty times slower.
-     - The CPU table in the design notes, taken from this commit's runs.
+       twenty times slower. The budget was later cut to 100 CPU-minutes (D3).
+     - The CPU table in the design notes.
    * - C6
      - high
      - The inductor's series resistance was fixed over temperature. With a metal
@@ -259,8 +268,9 @@ that covers it in this repository.
        hundreds of ns.
      - With the 5 kohm filter dbias settles to 0.3 % within about 37 ns of the enable
        edge.
-     - ``calq`` runs the wake-up at qmode = 1 and the kept code at ss_cold and ss_hot
-       (``wake_cal_ns``, no row).
+     - ``make calwake`` runs ``calq`` with its wake-up at qmode = 1 and the kept code at
+       ss_cold and ss_hot (``wake_cal_ns``, no row), and the result is recorded in the
+       design notes.
    * - K5
      - medium
      - An open-ended walk with an inverted detector would simulate every code above the

@@ -14,7 +14,7 @@ from matplotlib import pyplot  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import bench, demod, runfolder, tank, trim  # noqa: E402
+from meas import bench, demod, runfolder, tank, trim, wake  # noqa: E402
 from meas.data import MeasureError, read_columns, read_complex  # noqa: E402
 
 DOC = ROOT / "doc"
@@ -68,7 +68,7 @@ def read_q(run, corners):
         scans[corner] = runfolder.q_scan(folder)
         views.append(runfolder.core_view(folder))
         scan, first, chosen = scans[corner]
-        print(f"read {folder}: codes 0 to {scan[-1]['code']}, trim code {chosen}, "
+        print(f"read {folder}: codes {', '.join(str(entry['code']) for entry in scan)}, trim code {chosen}, "
               f"first oscillating code {first}, {views[-1]}")
     return scans, runfolder.one_view(views)
 
@@ -107,18 +107,18 @@ def read_wake(run, corner):
     _, final_amplitude, final_phase = demod.sliding(*read_columns(folder / "wake_settled.dat", 2, 100), 6e9)
     ends, amplitude, phase = demod.sliding(*read_columns(folder / "wake_off.dat", 2, 100), 6e9)
     settle, settled = demod.settle_time(ends, amplitude, phase, final_amplitude[-1], final_phase[-1],
-                                        bench.WAKE_EDGE_S, 1.0, tolerance)
+                                        wake.WAKE_EDGE_S, 1.0, tolerance)
     if not settled:
         raise MeasureError(f"{folder}: wake_off.dat does not settle inside the run")
     print(f"read {folder}: wake_off.dat and wake_settled.dat, settled {settle * 1e9:.2f} ns after the edge, {view}")
 
-    after = ends >= bench.WAKE_EDGE_S
+    after = ends >= wake.WAKE_EDGE_S
     return {
         "corner": corner,
         "view": view,
         "settle": settle,
         "tolerance": tolerance,
-        "time": (ends[after] - bench.WAKE_EDGE_S) * 1e9,
+        "time": (ends[after] - wake.WAKE_EDGE_S) * 1e9,
         "gain_error": [20 * math.log10(max(value, 1e-12) / final_amplitude[-1]) for value in amplitude[after]],
         "phase_error": [math.degrees(math.remainder(value - final_phase[-1], 2 * math.pi))
                         for value in phase[after]],

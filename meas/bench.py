@@ -7,23 +7,16 @@ from pathlib import Path
 
 import numpy
 
-from . import demod, noise, tank, tones, tuning
+from . import noise, tank, tones, tuning
 from .data import MeasureError, print_figure, read_columns, read_complex
 
 SOURCE_OHM = 100.0
 TUNING_STEPS = 13
 TONES = (("f0/1.5", 4e9), ("f0", 6e9), ("1.5 f0", 9e9))
 TONE_WINDOW_S = (50e-9, 80e-9)
-WAKE_EDGE_S = 1.025e-9
-OFF_TIMES_NS = (10, 50)
 POWERDOWN_STATES = [(cal, band, code, tune) for cal in (0, 1) for band in (0, 1) for code in (0, 31)
                     for tune in (0, 1)]
 POWERDOWN_WINDOW_S = (0.5e-6, 1e-6)
-# an unsettled run reports its own length after the edge as a lower bound, so it must
-# reach past the specification's 60 ns; the run from power-down goes on to 200 ns, so a
-# drift that starts after the 60 ns point still fails
-MIN_WAKE_RUN_S = 65e-9
-MIN_WAKE_RUN_FROM_OFF_S = 195e-9
 
 
 def run_dir():
@@ -66,36 +59,6 @@ def post_noise(folder, temp):
     density = spectrum[len(spectrum) // 2] ** 2
     print(f"input noise at {freq[len(freq) // 2] / 1e9:.3f} GHz: {math.sqrt(density) * 1e9:.3f} nV/rtHz")
     print_figure("nf_db", noise.noise_figure_db(density, SOURCE_OHM, temp))
-
-
-def demodulated(path):
-    time, voltage = read_columns(path, 2, min_rows=100)
-    return demod.sliding(time, voltage, 6e9)
-
-
-def post_wake(folder):
-    response = tank.analyse(*read_complex(folder / "wake_ac.dat"))
-    tolerance = demod.phase_tolerance(response["q"])
-    print(f"settled response: center {response['f0'] / 1e9:.4f} GHz, Q {response['q']:.2f}, "
-          f"phase tolerance {math.degrees(tolerance):.1f} deg")
-    _, final_amplitude, final_phase = demodulated(folder / "wake_settled.dat")
-    final = (final_amplitude[-1], final_phase[-1])
-    runs = [("from power-down", folder / "wake_off.dat", WAKE_EDGE_S, MIN_WAKE_RUN_FROM_OFF_S)]
-    for off in OFF_TIMES_NS:
-        runs.append((f"after {off} ns off", folder / f"wake_off{off}.dat", WAKE_EDGE_S + 0.05e-9 + off * 1e-9,
-                     MIN_WAKE_RUN_S))
-    worst = 0.0
-    for label, path, edge, min_run in runs:
-        ends, amplitude, phase = demodulated(path)
-        if ends[-1] - edge < min_run:
-            raise MeasureError(f"{path.name}: the run ends {(ends[-1] - edge) * 1e9:.1f} ns after the edge")
-        settle, settled = demod.settle_time(ends, amplitude, phase, final[0], final[1], edge, 1.0, tolerance)
-        if settled:
-            print(f"wake {label}: {settle * 1e9:.2f} ns")
-        else:
-            print(f"wake {label}: not settled by the end of the run, at least {settle * 1e9:.2f} ns")
-        worst = max(worst, settle)
-    print_figure("wake_ns", worst * 1e9)
 
 
 def tone_gains(folder):
@@ -163,15 +126,13 @@ def post_powerdown(folder):
 
 def main(argv):
     if len(argv) != 2:
-        raise MeasureError("usage: python3 -m meas.bench tuning|noise|wake|powerdown|function")
+        raise MeasureError("usage: python3 -m meas.bench tuning|noise|powerdown|function")
     folder = run_dir()
     name = argv[1]
     if name == "tuning":
         post_tuning(folder)
     elif name == "noise":
         post_noise(folder, corner_temp())
-    elif name == "wake":
-        post_wake(folder)
     elif name == "powerdown":
         post_powerdown(folder)
     elif name == "function":

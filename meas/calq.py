@@ -2,13 +2,12 @@
 
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy
 
 from . import demod, kick, qtrim, tank, trim
-from .data import MeasureError, print_figure, read_columns, read_complex
+from .data import MeasureError, print_figure, read_columns, read_complex, run_command
 
 BITS = 5
 CODES = range(2 ** BITS)
@@ -437,13 +436,5 @@ def run():
         print_figure("wake_cal_ns", wake_ns)
 
 
-def main():
-    try:
-        run()
-    except MeasureError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    main()
+    run_command(run)

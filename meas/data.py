@@ -1,11 +1,21 @@
 """Reading ngspice wrdata tables."""
 
 import math
+import sys
 from pathlib import Path
 
 
 class MeasureError(Exception):
     """A measurement that cannot give a trustworthy figure."""
+
+
+def run_command(run, *args):
+    """A command bench's run, with a failed measurement reported on stderr and exit code 1."""
+    try:
+        run(*args)
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def read_table(path, columns, min_rows=2):

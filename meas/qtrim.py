@@ -3,11 +3,10 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 from . import kick, tank, trim
-from .data import MeasureError, print_figure, read_columns, read_complex
+from .data import MeasureError, print_figure, read_columns, read_complex, run_command
 
 CODES = range(32)
 FULL_SCALE = CODES[-1]
@@ -737,11 +736,7 @@ def run(bench):
 
 
 def main(bench=QTRIM):
-    try:
-        run(bench)
-    except MeasureError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(run, bench)
 
 
 if __name__ == "__main__":

@@ -4,14 +4,7 @@ import pytest
 
 from meas import bench
 from meas.data import MeasureError
-
-
-def write_gain(path, center, q=10.0):
-    with open(path, "w") as handle:
-        for k in range(301):
-            f = 4.5e9 + k * 10e6
-            h = 1 / complex(1, q * (f / center - center / f))
-            handle.write(f"{f:.6e} {h.real:.9e} {h.imag:.9e}\n")
+from signals import write_gain
 
 
 def test_tuning_post_prints_the_five_figures(tmp_path, capsys):
@@ -48,81 +41,6 @@ def test_unknown_bench_and_missing_folder_fail(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
     with pytest.raises(MeasureError):
         bench.main(["bench", "nothing"])
-
-
-def write_tone(path, envelope, end, step=4e-12, phase=0.3):
-    import numpy
-    time = numpy.arange(0, end, step)
-    voltage = envelope(time) * numpy.cos(2 * math.pi * 6e9 * time + phase)
-    numpy.savetxt(path, numpy.column_stack([time, voltage]))
-
-
-def write_wake_case(folder, tail_tau, end_after_edge=70e-9, step=4e-12, from_off_end=200e-9, sag=None):
-    import numpy
-    write_gain(folder / "wake_ac.dat", 6e9, q=10.0)
-    write_tone(folder / "wake_settled.dat", lambda t: 0.1 + 0 * t, 10e-9, step)
-
-    def rising(edge):
-        return lambda t: numpy.where(t < edge, 0.0, 0.1 * (1 - numpy.exp(-(t - edge) / tail_tau)))
-
-    from_off = rising(bench.WAKE_EDGE_S)
-    if sag is not None:
-        start, depth_db, tau = sag
-        settled = from_off
-        from_off = lambda t: settled(t) * 10 ** (-depth_db / 20 * numpy.clip(
-            1 - numpy.exp(-(t - bench.WAKE_EDGE_S - start) / tau), 0, None))
-    write_tone(folder / "wake_off.dat", from_off, bench.WAKE_EDGE_S + from_off_end, step)
-    for off in bench.OFF_TIMES_NS:
-        edge = bench.WAKE_EDGE_S + 0.05e-9 + off * 1e-9
-        write_tone(folder / f"wake_off{off}.dat", rising(edge), edge + end_after_edge, step)
-
-
-@pytest.mark.parametrize("step", [4e-12, 8e-12])
-def test_wake_post_reads_a_known_exponential(tmp_path, capsys, step):
-    # amplitude within 1 dB once exp(-t/tau) < 0.109, that is after 2.22 tau
-    write_wake_case(tmp_path, 5e-9, step=step)
-    bench.post_wake(tmp_path)
-    out = capsys.readouterr().out
-    value = float(out.split("wake_ns = ")[1])
-    assert value == pytest.approx(2.216 * 5, abs=1.0)
-
-
-def test_wake_post_reports_an_unsettled_run_as_a_lower_bound(tmp_path, capsys):
-    write_wake_case(tmp_path, 100e-9)
-    bench.post_wake(tmp_path)
-    out = capsys.readouterr().out
-    assert "not settled" in out
-    assert float(out.split("wake_ns = ")[1]) > 60
-
-
-@pytest.mark.parametrize("end_after_edge", [40e-9, 60e-9])
-def test_wake_post_refuses_a_short_run(tmp_path, end_after_edge):
-    write_wake_case(tmp_path, 5e-9, end_after_edge=end_after_edge)
-    with pytest.raises(MeasureError):
-        bench.post_wake(tmp_path)
-
-
-def test_wake_post_refuses_a_run_from_power_down_that_stops_at_70_ns(tmp_path):
-    write_wake_case(tmp_path, 5e-9, from_off_end=70e-9)
-    with pytest.raises(MeasureError):
-        bench.post_wake(tmp_path)
-
-
-def test_wake_post_fails_a_sag_that_starts_after_60_ns(tmp_path, capsys):
-    # settled in about 11 ns, then the gain falls 2 dB with a 100 ns time constant from 80 ns on,
-    # leaving 1 dB near 150 ns
-    write_wake_case(tmp_path, 5e-9, sag=(80e-9, 2.0, 100e-9))
-    bench.post_wake(tmp_path)
-    out = capsys.readouterr().out
-    assert "from power-down: not settled" in out
-    assert float(out.split("wake_ns = ")[1]) > 190
-
-
-def test_wake_post_passes_a_sag_that_stays_inside_1_db(tmp_path, capsys):
-    write_wake_case(tmp_path, 5e-9, sag=(80e-9, 0.5, 100e-9))
-    bench.post_wake(tmp_path)
-    value = float(capsys.readouterr().out.split("wake_ns = ")[1])
-    assert value == pytest.approx(2.216 * 5, abs=1.0)
 
 
 def write_function_case(path, gains):
