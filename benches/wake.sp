@@ -18,8 +18,9 @@ wrdata wake_ac.dat v(outp,outn)
 destroy all
 
 * Every transient uses the same maximum step, because the settled run is the reference
-* for the others and trapezoidal integration shifts the tank's center with the step.
-set step = 8p
+* for the others and trapezoidal integration shifts the tank's center with the step (about
+* 1.2 % at 10 ps).
+set step = 10p
 option method=trap
 option klu
 

@@ -9,7 +9,9 @@ set num_threads=1
 let top = @vsupply[dc]
 set vmax = "$&top"
 save outp outn xdut.fast
-set step = 8p
+
+* the same step as the settled reference
+set step = 10p
 option method=trap
 option klu
 

@@ -219,7 +219,8 @@ Q against code
    :alt: Loaded Q at 6 GHz against the Q code at four corners
 
    Loaded Q of the tank at 6 GHz against the Q code, with vtune set for a 6 GHz center at
-   each code. The circle is the trim code and the dotted line the first code at which
+   each code that the scan reads (the Q-of-10 code, the bisection's codes and every code
+   from the window's foot to the first oscillating one). The circle is the trim code and the dotted line the first code at which
    the tank's real impedance at the center turns negative. ``qtrim`` bench at the four
    corners of the sign-off run, extracted core.
 
@@ -602,8 +603,9 @@ amplitude through a compression law. Its tables come from block benches at each 
 the drawn core alone with the inductor model and the rails for C(vtune) and the pair's
 conductance against code, and the tank-port admittance of the gain stage and of the
 followers with the mixer stub. They are written by the ``model`` bench, which then
-compares the model's center with the whole circuit's at 25 points between the table's
-nodes in both bands and at the model's own trim code.
+compares the model's center with the whole circuit's at points between the table's nodes
+in both bands (twelve spread over vtune and the four steepest steps a band, 30 to 32 once
+repeats are dropped) and at the model's own trim code.
 
 .. list-table:: ``model`` bench, sign-off run, whole circuit on the extracted core
    :header-rows: 1

@@ -86,7 +86,8 @@ RF mode, then again with the inductor's series resistance given a metal coeffici
 0.0039 /K from 27 C (1.23 times at 85 C, 0.74 times at -40 C). In that second case it also
 scans the calibrated mode with the Q-setting resistor out, for the bare threshold that
 the calibration finds, the step there, and the pair's gm at full scale (base current and
-code 31) against the bare loss of the manual mode's code 0. Its result on this commit:
+code 31) against the bare loss of the manual mode's code 0. Its result on this design, with
+the trim scan by bisection:
 
 .. list-table::
    :header-rows: 1
@@ -96,21 +97,21 @@ code 31) against the bare loss of the manual mode's code 0. Its result on this c
      - First oscillating code
      - gm at full scale against gm for Q 40
    * - ss_hot, RF-mode varactor
-     - 16 to 19 (Q 25.6, 28.5, 32.2, 36.9)
+     - 16 to 19 (Q 25.6, 28.6, 32.2, 36.9)
      - 27
-     - 8.04 against 5.87 mS (1.37 times)
+     - 8.05 against 5.88 mS (1.37 times)
    * - ss_hot, RF-mode varactor and metal inductor
-     - 22 to 25 (Q 26.4, 29.3, 32.6, 37.2)
+     - 22 to 25 (Q 26.3, 29.2, 32.7, 37.2)
      - none
-     - 8.11 against 7.09 mS (1.14 times)
+     - 8.09 against 7.08 mS (1.14 times)
    * - ff_cold, RF-mode varactor
-     - 12, 13 (Q 28.9, 35.4)
+     - 12, 13 (Q 28.9, 35.3)
      - 18
-     - 11.31 against 6.28 mS (1.80 times)
+     - 11.31 against 6.27 mS (1.80 times)
    * - ff_cold, RF-mode varactor and metal inductor
-     - 8, 9 (Q 28.6, 35.5)
+     - 8, 9 (Q 28.5, 35.4)
      - 14
-     - 11.26 against 4.88 mS (2.31 times)
+     - 11.25 against 4.88 mS (2.30 times)
 
 .. list-table:: Calibrated mode, RF-mode varactor and metal inductor
    :header-rows: 1
@@ -121,17 +122,19 @@ code 31) against the bare loss of the manual mode's code 0. Its result on this c
      - gm at full scale against the bare loss
    * - ss_hot
      - 21
-     - 0.196 mS
-     - 10.15 against 8.39 mS (1.21 times)
+     - 0.181 mS
+     - 10.14 against 8.38 mS (1.21 times)
    * - ff_cold
      - 2
-     - 0.336 mS
+     - 0.325 mS
      - 14.11 against 6.20 mS (2.28 times)
 
 In the manual mode nothing oscillates at ss_hot with the metal inductor, but the codes in
 the window are still reached. In the calibrated mode the bare tank oscillates at full
 scale with 21 % gm to spare at ss_hot, and the lowest threshold (ff_cold, cold inductor)
-is code 2, with a step of 0.336 mS against the plan's 0.35 mS.
+is code 2, with a step of 0.325 mS against the plan's 0.35 mS. The upward scan before it
+read 0.196 and 0.336 mS for the two steps, because its peak could sit up to 2 MHz from
+the sweep point where Re(Z) is read (section "Simulation cost on two cores").
 
 One extracted device per finger
 -------------------------------
@@ -416,7 +419,7 @@ Real-number model
 
 ``model/sakvel_model.sv`` takes its tables from block benches at each corner, written by
 the ``model`` bench (``meas/model.py``), and its center is compared with the whole
-circuit's at 25 points. Six things went wrong while it was built.
+circuit's at 31 to 33 points. Six things went wrong while it was built.
 
 The first supply bench tied each input pin to ground through 50 ohm. vbias was then
 still 0.33 V at 70 ns, because the gain stage's 1.9 pF coupling capacitors charge
@@ -622,6 +625,135 @@ CPU time (190 against 164 s, the same vtune at every code), and on a ``calq`` de
 6 %. ``calq``'s transients also use KLU, which took 15 % off a decision run. Both figures
 come from one-off runs side by side on a loaded machine, which are not kept. KLU is not
 used in AC runs, where it breaks the noise analysis.
+
+Simulation cost on two cores
+----------------------------
+
+After the calibration's analog half a clean-clone CI run took 259 CPU-minutes, more than
+a 2-core machine can give in CI's 120 minutes. A profile of a whole-circuit transient
+(``perf`` on the ``function`` deck at tt) put 65 % of the time in the PSP model's
+evaluation and its maths library calls, and ``rusage`` put 87 % in the matrix load. KLU
+only speeds up the factor and solve, about 6 % of a run, so the time had to come from
+fewer operating points and fewer simulated nanoseconds. Every whole-circuit transient
+costs about 0.6 to 1 CPU-second per simulated ns at the 8 ps step that the 6 GHz tank
+needs, and every operating point about 0.6 s, because gmin stepping from the zero state
+takes about 340 Newton iterations. The same deck also runs about 1.5 times slower with six
+others beside it on the 8-core machine than alone (36 against 56 s), so CPU-minutes
+measured with every core busy read high for a 2-core machine.
+
+**Trim scan.** The scan used to read every code upward from 0 and find vtune for each by
+bracketing the peak of |Z| between 5.999 and 6.001 GHz, about six operating points a
+code (132 at tt). It now reads each code from one 401-point sweep. The peak comes from a
+parabola through 1/|Z|^2 at 6 GHz and its two neighbours, which is exact for a tank whose
+conductance and susceptance are linear in frequency, and vtune moves by secant steps
+until the peak is within 1 MHz of 6 GHz. The first oscillating code is found by
+bisection between code 0 and full scale, and the codes below it are read downward until
+one has Q under 24 (the estimate from three points, against the window's 25 from the
+3 dB bandwidth), plus the Q-of-10 code for the datasheet. At tt that is 15 codes and 29
+operating points, and the scan took 38 s instead of 135 s. Bisection assumes that the net
+conductance falls from code to code. The scan checks that on every code it read, and
+if it does not hold it reads every code upward as before (``tests/test_qtrim.py`` has a
+tank whose major carry is 14 LSB and falls back). At the four corners the new scan gave
+the same trim code, Q, codes in the window, first oscillating code and spare as the
+clean-clone sign-off run of the calibration's analog half, and the step within 0.003 mS.
+
+**The calibration bench keeps the bracketing search.** The new scan was first used in
+``calq`` too, and a clean-clone CI run on two cores failed ``q_calibrated`` at ss_cold.
+The bracketing search had left code 6 at vtune 0.5395 V with its peak at 6.0032 GHz,
+where it read -0.084 mS and the detector read it growing. The new search put the peak at
+6.0000 GHz (vtune 0.5390 V), where code 6 reads -0.015 mS, and the block's own detector
+read it decaying, so the bench gave Q 0 at its first decision. That is the detector's
+dead zone at the slow corners, which the review found at ss_hot (K8 in the design
+review of the calibration's analog half): the decision at c* holds only while the
+threshold falls well past the step's edge. The real loop would then keep code 6, whose
+loaded Q with the resistor in is about 37, inside the window, but the bench counts any
+disagreement as a failure. Until the detector's dead zone is closed, ``calq`` keeps the
+bracketing search of the landed design (``meas/bracket.py``) for its scan, its kept
+code and its temperature runs, so its operating points are the ones that were reviewed.
+The search costs about 25 CPU-seconds more a run.
+
+The bare conductance near the threshold also follows where the peak falls on the sweep's
+points. Re(Z) is read at the point nearest the peak, and at c* - 1 the tank's bandwidth
+is only about 11 MHz at tt, so a peak 1.6 MHz from that point reads the conductance about
+9 % high at Q 555. A ``calq`` run at tt with the new scan (``signoff sim``, not kept) read
+code 6 at 0.069 mS against 0.094 mS, which moved ``step_ms`` from 0.273 to 0.248 mS and
+``gq_ms`` from 1.534 to 1.566 mS, while the kept code and its Q stayed put.
+
+**Source stepping tried for the scans.** With ``option gminsteps=0`` the scan's operating
+points went straight to source stepping, in 126 iterations instead of 343, and the
+tank's impedance at tt agreed to nine digits. At ss_cold one operating point fell back to
+a transient one, so gmin stepping was kept. A scan now refuses any operating point that
+ngspice reports as found by a transient.
+
+**Step of the kick transients.** ``qtrim``'s kicks moved from a 2 ps to an 8 ps step. The
+chosen code, the next one up and the first oscillating code were kicked at both steps
+(a copy of the bench's kick deck, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Envelope at 5 ns, 2 ps / 8 ps (mV)
+     - Ratio, 2 ps
+     - Ratio, 8 ps
+   * - tt, 12 (trim)
+     - 0.290 / 0.317
+     - 9.2e-6
+     - 1.2e-5
+   * - tt, 13
+     - 0.466 / 0.502
+     - 6.1e-5
+     - 7.4e-5
+   * - tt, 19 (first oscillating)
+     - 6.98 / 6.88
+     - 3.47
+     - 3.42
+   * - ff_cold, 10 (trim)
+     - 0.303 / 0.331
+     - 1.1e-5
+     - 1.4e-5
+   * - ff_cold, 11
+     - 0.553 / 0.593
+     - 1.2e-4
+     - 1.5e-4
+   * - ff_cold, 15 (first oscillating)
+     - 5.61 / 5.60
+     - 1.49
+     - 1.48
+
+An oscillating code reads the same growth at both steps. The stable codes' late envelope
+is a few tens of nV, so their ratios sit near the integration's own floor at either step,
+four decades under the 0.9 limit.
+
+**Wake.** The wake-ups after 10 ns and 50 ns off run from a second deck
+(``benches/wake_short.sp``) at the vtune that the first deck found, and ``meas/wake.py``
+leaves them out when the wake from power-down already reads 70.08 ns or more. Their runs
+end 70.1 ns after their edges, so neither could then change the worst figure. That
+happens only in a failing block, such as the planted one-shot fault, whose run at tt
+now costs 211 instead of about 420 CPU-seconds. A run of all three wakes in one transient
+was tried first. It saved only two operating points and 2 ns of 413, so the short
+power-downs kept their start from the settled operating point. The figures at the four
+corners are the same as before to 0.01 ns.
+
+**Function.** The ``function`` transient moved from 4 ps to 8 ps. At the four corners the
+gain at 6 GHz read 0.02 to 0.05 dB lower and the selectivity 0.08 to 0.10 dB lower than at
+4 ps (tt 2.94 against 2.98 dB and 18.47 against 18.56 dB, ss_hot 0.11 against 0.16 dB).
+The 9 GHz tone reads 0.3 dB low at 14 samples a cycle, but the 4 GHz tone is the one that
+sets the selectivity.
+
+**Model bench.** The vtune-table and circuit decks now start Newton from the node voltages
+of one operating point at the benches' own settings (``.nodeset``), in 5 to 40 iterations
+instead of about 350. The code sweeps and the trim-code point still start from zero,
+because the tail node converges only to within reltol and its value then depends on the
+start: starting the code sweep from the Q-of-10 point moved the conductance at code 16 by
+14 uS at tt. Runs that need only a peak sweep a window of the full sweep's own points,
+and sweep again past the window's edge when the peak lands on it. The supply deck's
+wake-up transient runs at 0.1 ns to 48 ns instead of 0.05 ns to 72 ns (the wake moved by at
+most 4 ps). The bench's printed figures are the same at all four corners, and a run takes
+31 to 41 CPU-seconds instead of 77 to 95.
+
+**Calibrated wake-up.** ``wake_cal_ns`` has no row, so ``calq`` runs its wake-up only under
+``make calwake`` (``SAKVEL_CALQ_WAKE=yes``), at ss_cold and ss_hot.
 
 Bench run times
 ---------------

@@ -8,8 +8,9 @@ was then rerun with decks written apart from the project's benches (C1 to C4), a
 plan for the drawn core was read again (R7 to R11). C5 was found later, by a one-off
 6 us run of the whole circuit while the model's supply bench was built. C6 came from a
 rerun of the landed tree with the inductor's metal coefficient, and K1 to K5 from a
-reading of the plan for the start-up calibration. Every case keeps the test or the run
-that covers it in this repository.
+reading of the plan for the start-up calibration. D3 came from the CPU time of CI
+before the whole IP is drawn. Every case keeps the test or the run that covers it in
+this repository.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +283,20 @@ that covers it in this repository.
        comparator's inputs instead.
      - ``tests/faults/det_swapped_inputs.patch`` fails ``q_calibrated`` at its first
        decision. The step check and the CPU table are in the design notes.
+   * - D3
+     - high
+     - Every whole-circuit bench simulates every block in transistors, and a transient
+       of the whole circuit costs about 0.6 to 1 CPU-second per simulated ns at the 8 ps
+       step that the tank needs. After the calibration's analog half a clean-clone CI
+       run took 259 CPU-minutes, against the 240 that a 2-core machine has in CI's 120
+       minutes, and a state machine synthesised into ``drive`` would add about 1,600 MOS
+       to every bench.
+     - CI is held to 100 CPU-minutes, with a ceiling for each bench and fault in the
+       design notes. The trim and calibration scans read few codes (threshold by
+       bisection, vtune by secant steps from one sweep a probe), the kicks run at 8 ps,
+       ``function`` at 8 ps, the model bench starts its operating points warm, ``wake``
+       leaves out the short power-downs only when they cannot change its figure, and the
+       calibrated wake-up is a make target. The state machine is to be its own flow
+       block, simulated in transistors where it acts or leaks.
+     - The CPU table of a clean-clone run on two cores, with the whole run's
+       CPU-minutes and wall time, in the design notes, section "Bench run times".

@@ -2,11 +2,10 @@
 
 import os
 import re
-from pathlib import Path
 
 import numpy
 
-from . import demod, kick, qtrim, tank, trim
+from . import bracket, demod, kick, qtrim, tank, trim
 from .data import MeasureError, print_figure, read_columns, read_complex, run_command
 
 BITS = 5
@@ -21,8 +20,10 @@ TRACK_AFTER_KICK_NS = 10.0
 WAIT_NS = 100.0
 EDGE_NS = 0.1
 SOURCE_OHM = 100.0
-# maximum step of the decision transients, trapezoidal so the ringing is not damped
+# maximum steps of the kick and decision transients, trapezoidal so the ringing is not
+# damped; the decisions were checked against 2 ps and 8 ps
 KICK_STEP = "8p"
+DECISION_STEP = "10p"
 # KLU is kept out of AC runs, where it breaks the noise analysis, and used only in the
 # transients.
 TRANSIENT_OPTIONS = "option klu"
@@ -158,7 +159,7 @@ def decision_deck(header, netlist, entry, target, vtune, vmax):
         TRANSIENT_OPTIONS,
         f"alter vtune_set dc = {vtune}",
         f"save v(osc) v({CALQ.tankp}) v({CALQ.tankn})",
-        f"tran {KICK_STEP} {times['stop']:.4g}n 0 {KICK_STEP}",
+        f"tran {DECISION_STEP} {times['stop']:.4g}n 0 {DECISION_STEP}",
         f"wrdata decision_code{target}.dat v(osc) v({CALQ.tankp},{CALQ.tankn})",
         "destroy all",
         ".endc", ".end",
@@ -197,9 +198,17 @@ def word(decision):
 # transistor runs
 
 def scan_threshold(header, netlist, folder):
-    """The search mode's threshold scan: the first oscillating code and the code below it."""
-    scan, _ = qtrim.run_scan(CALQ, header, netlist, folder, "calq_scan", setup=SEARCH_MODE, window_q=None,
-                             label="search code")
+    """AC scan in the search mode, upward from code 0 to the first oscillating code."""
+    deck = folder / "calq_scan.sp"
+    deck.write_text(bracket.scan_deck(CALQ, header, netlist, setup=SEARCH_MODE, full_scale=False))
+    settings = bracket.vtunes(qtrim.scan_ngspice(deck, folder / "calq_scan.log"))
+    scan = []
+    for code in CODES:
+        if code not in settings:
+            raise MeasureError(f"code {code} was not scanned, and no code below it oscillates")
+        scan.append(qtrim.analyse_code(folder, code, settings[code], "search code"))
+        if scan[-1]["re_z"] <= 0:
+            break
     if scan[0]["re_z"] <= 0:
         raise MeasureError("code 0 already oscillates in the search mode: calibration fails")
     if scan[-1]["re_z"] > 0:
@@ -210,9 +219,9 @@ def scan_threshold(header, netlist, folder):
 def kept_scan(header, netlist, folder, kept, vtune):
     """AC at the kept code and the next one up with the Q-setting resistor in."""
     deck = folder / "calq_kept.sp"
-    deck.write_text(qtrim.codes_deck(CALQ, header, netlist, [kept, kept + 1], setup=KEPT_MODE, start=vtune,
-                                     data="z_kept"))
-    settings = qtrim.vtunes(qtrim.scan_ngspice(deck, folder / "calq_kept.log"))
+    deck.write_text(bracket.scan_deck(CALQ, header, netlist, codes=[kept, kept + 1], setup=KEPT_MODE,
+                                      full_scale=False, start=vtune, data="z_kept"))
+    settings = bracket.vtunes(qtrim.scan_ngspice(deck, folder / "calq_kept.log"), first=kept)
     if sorted(settings) != [kept, kept + 1]:
         raise MeasureError(f"codes {kept} and {kept + 1} with the resistor in were not both read")
     entries = qtrim.read_codes(folder, settings, data="z_kept", label="resistor in, code")
@@ -241,8 +250,9 @@ def temperature_q(header, netlist, folder, kept, vtune, temp):
         setup = KEPT_MODE + [f"option temp = {moved:g}"]
         deck = folder / f"calq_temp{sign:+d}.sp"
         data = "z_cooler" if sign < 0 else "z_warmer"
-        deck.write_text(qtrim.codes_deck(CALQ, header, netlist, [kept], setup=setup, start=vtune, data=data))
-        settings = qtrim.vtunes(qtrim.scan_ngspice(deck, folder / f"calq_temp{sign:+d}.log"))
+        deck.write_text(bracket.scan_deck(CALQ, header, netlist, codes=[kept], setup=setup, full_scale=False,
+                                          start=vtune, data=data))
+        settings = bracket.vtunes(qtrim.scan_ngspice(deck, folder / f"calq_temp{sign:+d}.log"), first=kept)
         if list(settings) != [kept]:
             raise MeasureError(f"the run at {moved:g} C read codes {list(settings)}, not {kept}")
         result = tank.analyse(*read_complex(folder / f"{data}{kept}.dat"))

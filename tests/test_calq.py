@@ -160,7 +160,7 @@ def test_decision_deck_includes_header_and_netlist_only_once():
     text, times = calq.decision_deck(Path("/h.spice"), Path("/n.spice"), 12, 10, 0.52, VMAX)
     includes = [line for line in text.splitlines() if line.lower().startswith(".include")]
     assert includes == [".include /h.spice", ".include /n.spice"]
-    assert f"tran {calq.KICK_STEP} {times['stop']:.4g}n 0 {calq.KICK_STEP}" in text
+    assert f"tran {calq.DECISION_STEP} {times['stop']:.4g}n 0 {calq.DECISION_STEP}" in text
     assert "alter vtune_set dc = 0.52" in text
 
 

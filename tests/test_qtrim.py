@@ -1,4 +1,3 @@
-import math
 import re
 from pathlib import Path
 
@@ -6,6 +5,7 @@ import pytest
 
 from meas import qtrim, trim
 from meas.data import MeasureError
+from signals import vtune_for_6ghz
 
 
 def scan_log(values):
@@ -138,21 +138,6 @@ def test_upward_scan_needs_an_unbroken_run_and_full_scale():
 
 
 # the scan deck in ngspice, on a junction-tuned tank whose conductance falls with the code
-
-def junction(cjo, volts):
-    return cjo / math.sqrt(1 + volts / 0.7)
-
-
-def vtune_for_6ghz(c_fixed, cjo, bit4):
-    """vtune that puts the tank of tests/cases/threshold_tank.inc at 6 GHz, by bisection."""
-    needed = 1 / ((2 * math.pi * 6e9) ** 2 * 1e-9)
-    low, high = 0.0, 1.2
-    for _ in range(60):
-        middle = (low + high) / 2
-        total = c_fixed + junction(cjo, middle) + junction(0.1e-12, 1.2 * bit4)
-        low, high = (middle, high) if total > needed else (low, middle)
-    return (low + high) / 2
-
 
 def toy_bench(tmp_path, c_fixed, cjo, g_step, weights=(1, 2, 4, 8, 16)):
     frame = tmp_path / "threshold_tank.inc"

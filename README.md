@@ -119,6 +119,7 @@ Both build the drawn core first. Other targets:
 | `make logic` | the self-checking Icarus testbench of `drive` and the real-number model |
 | `make sim BENCH=qtrim CORNER=ss_hot` | one bench at one corner, while designing |
 | `make codestep` | the DAC's settling after a code step at ss_hot and ff_cold |
+| `make calwake` | `calq` at ss_cold and ss_hot with the wake-up into the kept code at qmode = 1 (`wake_cal_ns`, no row) |
 | `make detector` | the calibration detector alone at the four corners and at ten mismatch samples |
 | `make qsweep` | Q against code on the model at the four corners, into `doc/qsweep.rst` |
 | `make compression` | output against input level on the model at 6 GHz, into `doc/compression.rst` |
@@ -222,13 +223,13 @@ Their post-processing and the trim search are in `meas/`, with tests in `tests/`
 | Bench | What it runs | Figures |
 |---|---|---|
 | tuning | AC, both bands, vtune in 13 steps | cover_low_ghz, cover_high_ghz, overlap_mhz, low_tuning_pct, high_tuning_pct |
-| qtrim | codes 0 up, vtune for 6 GHz, Q and sign of Re(Z) of the tank; 7 fC kick at the chosen code and the next | q_loaded, kick_ratio, trim_code, step_ms, codes_in_window |
+| qtrim | the first oscillating code by bisection and every code below it down to the first under Q 25, each at the vtune that puts the tank's peak at 6 GHz; Q and sign of Re(Z) of the tank; 7 fC kick at the chosen code and the next | q_loaded, kick_ratio, trim_code, step_ms, codes_in_window |
 | noise | `.noise` at 6 GHz, referred to 290 K | nf_db |
-| wake | enable edge, 6 GHz tone, sliding quadrature demodulation against a settled run; also after 10 ns and 50 ns off | wake_ns, pulse_ns |
+| wake | enable edge, 6 GHz tone, sliding quadrature demodulation against a settled run; also after 10 ns and 50 ns off, unless the wake from power-down already reads longer than those runs can | wake_ns, pulse_ns |
 | powerdown | transient with enable low at 85 C, band 0 and 1, code 0 and 31, vtune 0 and VDD, calibration pins all low and all high, worst state | idd_ua |
 | power | transient after an enable edge, reference included | power_mw |
 | function | enable edge, tones at f0, f0/1.5 and 1.5 f0 | gain_db, selectivity_db |
-| calq | the AC scan of the search mode for c*, then the block's own kick and detector at c* and c* - 1, each entered from the previous search code; at c* - 1 with the resistor in, the AC Q and a 7 fC kick at that code and the next; AC Q with the temperature moved 25 K either way; the wake-up into the kept code at ss_cold and ss_hot | q_loaded, kick_ratio, threshold_code, kept_code, gq_ms, g_on_ms, g_off_ms, step_ms, q_minus25, q_plus25, wake_cal_ns |
+| calq | the AC scan of the search mode for c*, then the block's own kick and detector at c* and c* - 1, each entered from the previous search code; at c* - 1 with the resistor in, the AC Q and a 7 fC kick at that code and the next; AC Q with the temperature moved 25 K either way | q_loaded, kick_ratio, threshold_code, kept_code, gq_ms, g_on_ms, g_off_ms, step_ms, q_minus25, q_plus25 (and wake_cal_ns under `make calwake`) |
 | det | the detector alone on the follower and stub, with a 6 GHz tone whose envelope decays or grows, and with none | decide_none, decide_decay, decide_grow, idd_on_ua, idd_off_na, load_ff, kickback_mv |
 | codestep | code steps 16 to 15, 15 to 16 and 31 to 0 in the calibrated mode, supply current against runs that start settled | err_pct_75ns, err_pct_150ns, err_pct_300ns, settle_ns |
 | coretrim | in `signoff/core.toml`: the trim scan and kick of the core alone with the inductor model and the rails, low band | q_loaded, kick_ratio, trim_code, step_ms, codes_in_window |
