@@ -146,8 +146,9 @@ Using the block
 The band pin picks the band and vtune moves the center within it. The tuning curves are
 steep near the middle of the vtune range, up to about 4 GHz/V around 6 GHz, where 4 mV on
 vtune moves the center by about 16 MHz. The Q code then sets the loaded Q. In the benches
-the trim code is the stable code whose Q at 6 GHz is nearest 31.6, found by scanning
-codes upward from 0. The Q-of-10 code is code 2, chosen once at tt. All untrimmed figures
+the trim code is the stable code whose Q at 6 GHz is nearest 31.6, among the codes below
+the first oscillating one, which the scan finds by bisection. The Q-of-10 code is code 2,
+chosen once at tt. All untrimmed figures
 (tuning, noise, wake-up, power, gain) use it at every corner.
 
 For example, at tt a 6 GHz center in the high band needs vtune = 0.700 V at code 2. The
@@ -251,7 +252,7 @@ the gm needed for Q 40.
      - 0.27
      - 19
      - 1.81 times
-     - 6.1e-5
+     - 7.4e-5
    * - ss_cold
      - 10.5
      - 12
@@ -260,7 +261,7 @@ the gm needed for Q 40.
      - 0.27
      - 18
      - 1.83 times
-     - 1.0e-4
+     - 1.2e-4
    * - ss_hot
      - 9.9
      - 14
@@ -269,7 +270,7 @@ the gm needed for Q 40.
      - 0.22
      - 23
      - 1.56 times
-     - 1.5e-5
+     - 1.9e-5
    * - ff_cold
      - 10.6
      - 10
@@ -278,7 +279,7 @@ the gm needed for Q 40.
      - 0.34
      - 15
      - 2.11 times
-     - 1.2e-4
+     - 1.5e-4
 
 Note that the extracted core, like every signed-off run, has the varactor in the kit's
 quasi-static MOS model, which leaves out its channel resistance. With the varactor in the
@@ -303,25 +304,25 @@ the mixer stub as the load.
      - Gain at 9 GHz (dB)
      - Selectivity (dB)
    * - tt
-     - 2.98
-     - -15.58
-     - -16.94
-     - 18.6
+     - 2.94
+     - -15.53
+     - -17.26
+     - 18.5
    * - ss_cold
-     - 3.64
-     - -15.11
-     - -16.66
-     - 18.8
+     - 3.60
+     - -15.06
+     - -16.99
+     - 18.7
    * - ss_hot
-     - 0.16
-     - -17.81
-     - -19.69
-     - 18.0
+     - 0.11
+     - -17.76
+     - -20.02
+     - 17.9
    * - ff_cold
-     - 5.77
-     - -13.45
-     - -14.46
-     - 19.2
+     - 5.75
+     - -13.40
+     - -14.77
+     - 19.1
 
 Selectivity is the center tone over the stronger of the two others. ``make demo`` runs
 this bench and the tuning bench at tt, prints the same gains with the center and Q of the
@@ -380,24 +381,24 @@ the figure.
      - After 50 ns off (ns)
      - Fast-settle pulse (ns)
    * - tt
-     - 18.99
-     - 19.01
+     - 18.98
+     - 19.00
      - 19.00
      - 18.07
    * - ss_cold
-     - 21.55
-     - 21.61
-     - 21.58
+     - 21.54
+     - 21.60
+     - 21.57
      - 20.51
    * - ss_hot
-     - 20.65
+     - 20.64
      - 20.67
      - 20.66
      - 19.50
    * - ff_cold
-     - 17.48
-     - 17.50
+     - 17.47
      - 17.49
+     - 17.48
      - 16.71
 
 Power and power-down current

@@ -62,10 +62,12 @@ Demodulator amplitude error from coarse samples
 A tone sampled every 5 ps (33 points per cycle at 6 GHz) read 0.3 % low after linear
 resampling, which moved a 1 dB settling time by 8 ns in the slow-tail test. The wake
 bench takes its final values from the settled run through the same demodulator and
-time step, so the error cancels. Its transients now run at an 8 ps step: at tt and
-ss_cold wake_ns moved by less than 0.01 ns against the 4 ps runs. At 8 ps the
-trapezoidal rule shifts the tank center by about 0.8 %, inside the bench's own 1 %
-center tolerance, which is why a coarser step was not taken.
+time step, so the error cancels. Its transients ran at an 8 ps step, where at tt and
+ss_cold wake_ns moved by less than 0.01 ns against 4 ps runs, and now run at 10 ps
+(section "Simulation cost on two cores"). The trapezoidal rule shifts the tank center by
+about 0.8 % at 8 ps and 1.2 % at 10 ps, the same in the settled reference. The tone then
+sits off the simulated center, which makes the phase at the Q-of-10 code about 2 % (8 ps)
+or 6 % (10 ps) less sensitive to a shift of the center than on it.
 
 Varactor loss in the kit's RF mode
 ----------------------------------
@@ -638,7 +640,7 @@ fewer operating points and fewer simulated nanoseconds. Every whole-circuit tran
 costs about 0.6 to 1 CPU-second per simulated ns at the 8 ps step that the 6 GHz tank
 needs, and every operating point about 0.6 s, because gmin stepping from the zero state
 takes about 340 Newton iterations. The same deck also runs about 1.5 times slower with six
-others beside it on the 8-core machine than alone (36 against 56 s), so CPU-minutes
+others beside it on the 8-core machine than alone (56 against 36 s), so CPU-minutes
 measured with every core busy read high for a 2-core machine.
 
 **Trim scan.** The scan used to read every code upward from 0 and find vtune for each by
@@ -653,9 +655,10 @@ one has Q under 24 (the estimate from three points, against the window's 25 from
 operating points, and the scan took 38 s instead of 135 s. Bisection assumes that the net
 conductance falls from code to code. The scan checks that on every code it read, and
 if it does not hold it reads every code upward as before (``tests/test_qtrim.py`` has a
-tank whose major carry is 14 LSB and falls back). At the four corners the new scan gave
+tank whose bit 4 weighs 14 LSB and falls back). At the four corners the new scan gave
 the same trim code, Q, codes in the window, first oscillating code and spare as the
-clean-clone sign-off run of the calibration's analog half, and the step within 0.003 mS.
+clean-clone sign-off run of the calibration's analog half, and the step within 0.01 mS
+(0.271 against 0.268 mS at tt).
 
 **The calibration bench keeps the bracketing search.** The new scan was first used in
 ``calq`` too, and a clean-clone CI run on two cores failed ``q_calibrated`` at ss_cold.
@@ -665,9 +668,8 @@ where it read -0.084 mS and the detector read it growing. The new search put the
 read it decaying, so the bench gave Q 0 at its first decision. That is the detector's
 dead zone at the slow corners, which the review found at ss_hot (K8 in the design
 review of the calibration's analog half): the decision at c* holds only while the
-threshold falls well past the step's edge. The real loop would then keep code 6, whose
-loaded Q with the resistor in is about 37, inside the window, but the bench counts any
-disagreement as a failure. Until the detector's dead zone is closed, ``calq`` keeps the
+threshold falls well past the step's edge. The real loop would then keep code 6 instead
+of 5, one step more Q, but the bench counts any disagreement as a failure. Until the detector's dead zone is closed, ``calq`` keeps the
 bracketing search of the landed design (``meas/bracket.py``) for its scan, its kept
 code and its temperature runs, so its operating points are the ones that were reviewed.
 The search costs about 25 CPU-seconds more a run.
@@ -730,10 +732,48 @@ four decades under the 0.9 limit.
 leaves them out when the wake from power-down already reads 70.08 ns or more. Their runs
 end 70.1 ns after their edges, so neither could then change the worst figure. That
 happens only in a failing block, such as the planted one-shot fault, whose run at tt
-now costs 211 instead of about 420 CPU-seconds. A run of all three wakes in one transient
+took 211 CPU-seconds at 8 ps instead of about 420. A run of all three wakes in one transient
 was tried first. It saved only two operating points and 2 ns of 413, so the short
 power-downs kept their start from the settled operating point. The figures at the four
-corners are the same as before to 0.01 ns.
+corners are the same as before to 0.01 ns at 8 ps.
+
+The wake transients then moved from 8 ps to 10 ps. A run of the bench at 10 ps and at
+12 ps at the four corners (copies of the decks, ``signoff sim``, not kept) gave:
+
+.. list-table:: ``wake_ns`` (worst of the three wakes) against the maximum step
+   :header-rows: 1
+
+   * - Corner
+     - 8 ps
+     - 10 ps
+     - 12 ps
+   * - tt
+     - 19.01
+     - 19.00
+     - 19.00
+   * - ss_cold
+     - 21.61
+     - 21.60
+     - 21.59
+   * - ss_hot
+     - 20.67
+     - 20.67
+     - 20.66
+   * - ff_cold
+     - 17.50
+     - 17.49
+     - 17.48
+
+The pulse length moved by less than 1 ps. 10 ps was taken rather than 12 ps, where the
+simulated center sits 1.7 % off the tone and the phase is about 11 % less sensitive to a
+center shift.
+
+**Decision step.** ``calq``'s decision transients moved from 8 ps to 10 ps. At the four
+corners (``signoff sim``, not kept) every decision read the same, and the envelope at the
+clock edge moved by at most 0.3 %: tt code 7 93.47 against 93.22 mV, code 6 3.76 against
+3.69 mV, ss_cold code 6 29.02 against 29.05 mV. Every ``calq`` figure at the four corners
+is the one of the landed design to its printed digits (tt Q 32.21, ss_cold 31.84, ss_hot
+35.21, ff_cold 26.05). The kick transients stay at 8 ps.
 
 **Function.** The ``function`` transient moved from 4 ps to 8 ps. At the four corners the
 gain at 6 GHz read 0.02 to 0.05 dB lower and the selectivity 0.08 to 0.10 dB lower than at
@@ -749,113 +789,142 @@ start: starting the code sweep from the Q-of-10 point moved the conductance at c
 14 uS at tt. Runs that need only a peak sweep a window of the full sweep's own points,
 and sweep again past the window's edge when the peak lands on it. The supply deck's
 wake-up transient runs at 0.1 ns to 48 ns instead of 0.05 ns to 72 ns (the wake moved by at
-most 4 ps). The bench's printed figures are the same at all four corners, and a run takes
-31 to 41 CPU-seconds instead of 77 to 95.
+most 4 ps). The bench's printed figures are the same at all four corners, and a run took
+29 to 38 CPU-seconds in the clean-clone run instead of 77 to 95.
 
 **Calibrated wake-up.** ``wake_cal_ns`` has no row, so ``calq`` runs its wake-up only under
 ``make calwake`` (``SAKVEL_CALQ_WAKE=yes``), at ss_cold and ss_hot.
 
+**Demo.** CI runs the README's test command and no longer ``make demo`` before it. The
+demo simulates the sign-off's own ``tuning`` and ``function`` benches at tt, and its
+printing and set-up are covered by ``tests/test_demo.py`` and ``tests/test_setup.py``, so
+it cost about 100 CPU-seconds for no check that the sign-off lacks.
+
 Bench run times
 ---------------
 
-The run time of one run of each bench in the clean-clone CI run of the calibration's
-analog half, in seconds, read from the times of the files in each run's folder. Up to
-eight runs shared the 8-core machine, and a decision transient of ``calq`` took about the
-same CPU time run alone (209 s) as with the machine loaded (179 s), so these times are
-close to each run's CPU time. ``qtrim`` also runs ten mismatch samples at tt (364 to 435 s
-each), ``flow`` and ``logic`` run once with no corner, and ``det`` and ``codestep`` are not
-run by the sign-off because no row uses them.
+The CPU time of CI comes from a clean clone of this design (commit 812deac) run as
+``taskset -c 0,1 /usr/bin/time -v bash .ci/run`` with an empty HOME, so the whole run had
+two cores and ``signoff run`` used two jobs. It ended in SIGNOFF PASS for both
+configurations and took 5,796 s of user and 123 s of system time, 98.7 CPU-minutes, in
+52 minutes 15 seconds of wall time (188 % of one core). Each run's time below is read
+from the times of the files in its folder, from the first file that the run itself
+writes to the last. With one ngspice run on each core these are close to the runs' CPU
+time, and they add up to all but about 4 CPU-minutes of the whole, which go to set-up,
+the unit tests, the drawn core and its extraction, ``make flow`` and the core's own
+sign-off.
 
-.. list-table::
+.. list-table:: Sign-off runs of ``signoff/sakvel.toml``
    :header-rows: 1
 
    * - Bench
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - tuning
-     - 51
-     - 40
-     - 29
-     - 37
-   * - qtrim
-     - 459
-     - 433
-     - 423
-     - 397
-   * - noise
-     - 22
-     - 19
-     - 15
-     - 17
+     - Runs
+     - Seconds a run
+     - CPU-minutes
+     - Ceiling (CPU-minutes)
    * - wake
-     - 505
-     - 507
-     - 538
-     - 544
-   * - powerdown (85 C)
-     - 49
-     - 43
-     - 39
-     - 36
-   * - power
-     - 32
-     -
-     -
-     -
-   * - function
-     - 235
-     - 243
-     - 222
-     - 229
+     - 4
+     - 350 to 376
+     - 24.0
+     - 24.0
+   * - qtrim
+     - 4 corners and 10 samples
+     - 61 to 89
+     - 17.7
+     - 17.8
    * - calq
-     - 559
-     - 817
-     - 837
-     - 462
+     - 4
+     - 229 to 283
+     - 17.6
+     - 17.7
+   * - function
+     - 4
+     - 66 to 69
+     - 4.5
+     - 4.5
+   * - powerdown (85 C)
+     - 4
+     - 36 to 83
+     - 3.8
+     - 3.9
    * - model
-     - 95
-     - 84
-     - 78
-     - 88
-   * - coretrim
-     - 23
-     - 27
-     - 28
-     - 23
+     - 4
+     - 29 to 38
+     - 2.2
+     - 2.3
+   * - tuning
+     - 4
+     - 21 to 36
+     - 1.9
+     - 2.0
    * - flow
-     - 115
-     -
-     -
-     -
+     - 1
+     - 71
+     - 1.2
+     - 1.2
+   * - noise
+     - 4
+     - 7 to 17
+     - 0.7
+     - 0.8
+   * - power
+     - 1
+     - 30
+     - 0.5
+     - 0.5
    * - logic
-     - 22
-     -
-     -
-     -
+     - 1
+     - 12
+     - 0.2
+     - 0.2
 
-The table comes from the first clean-clone run of this design. The second one, after the
-bench frame took ``noopiter`` and ``calq`` its Q of 0 on a disagreement, gave the same
-figures and ended in SIGNOFF PASS for both configurations. That whole run (``.ci/run`` on a
-clean clone with an empty HOME: set-up, ``make demo``, the unit tests, the drawn core, the
-flow, both sign-off runs and their planted faults) took 57 minutes 41 seconds on 8 cores
-and 15,567 CPU-seconds of user time (259 CPU-minutes), of which the planted faults of
-``signoff/sakvel.toml`` took 1,060 s of wall time. That is more than twice the 120
-CPU-minutes that CI may take on a 2-core machine, where this run would not finish in
-CI's 120 minutes. It passes on this 8-core machine.
+.. list-table:: Planted faults of ``signoff/sakvel.toml``, each rerun at its row's corners
+   :header-rows: 1
 
-The budget is not met. The landed tree took 88.5 CPU-minutes in a clean-clone run of the
-same kind (a figure from the review of the calibration plan, not rerun here). Three things
-cost the most:
+   * - Fault
+     - Bench
+     - Seconds a run
+     - CPU-minutes
+     - Ceiling (CPU-minutes)
+   * - ``short_oneshot``
+     - wake
+     - 129 to 153
+     - 9.2
+     - 9.3
+   * - ``det_swapped_inputs``
+     - calq
+     - 107 to 145
+     - 8.6
+     - 8.7
+   * - ``band_polarity``
+     - model
+     - 32 to 44
+     - 2.4
+     - 2.4
+   * - ``ungated_code``
+     - logic
+     - 27
+     - 0.5
+     - 0.5
 
-- Every whole-circuit simulation now evaluates about 1.5 times as many devices: the logic
-  block grew from ten to eighteen cells, and ``kickdrive``, ``det`` and the new core parts
-  were added. ``qtrim`` (14 runs) and ``wake`` (four runs and four more for the one-shot
-  fault) now take about 95 and 70 minutes.
-- ``calq`` takes about 45 minutes at the four corners, and its planted fault about 17 more.
-- ``qtrim``'s kick transients at their 2 ps step are about half of each ``qtrim`` run.
+The rest of the run (set-up, unit tests, ``make flow``, the drawn core, ``signoff run
+signoff/core.toml`` with ``coretrim`` at 55 s for four corners and its layout fault)
+takes about 3.8 CPU-minutes, with a ceiling of 4.2. The ceilings add up to 100 CPU-minutes, so the budget has no room left: a block that
+adds simulation must bring its own savings. The state machine is planned as its own
+flow block, held by tie cells at its idle levels in the manual-mode benches and
+simulated in transistors only where it acts or leaks (D3 in the design review), and
+the calibration's long records are to run on the model.
 
-The ways out that were not tried here are a trim scan that finds the threshold by
-bisection instead of code by code, a coarser step for ``qtrim``'s kick with a recorded
-check against 2 ps, and a one-shot fault aimed at a shorter bench than ``wake``.
+The same benches ran at different speeds from run to run on this machine. In the first
+clean-clone run of this work (commit 0231ed0, which failed ``q_calibrated`` at ss_cold)
+``qtrim`` at tt took 62 s against 86 s here and ``tuning`` at tt 21 s against 36 s, while
+``function`` took 73 s against 67 s. A whole run's figure therefore carries a spread of
+about a tenth either way. With every core busy the same runs also cost more: one
+``function`` deck took 56 CPU-seconds with six other runs beside it on the 8-core machine
+against 36 s alone, so a run of ``.ci/run`` with eight jobs reads well above these
+figures in CPU-minutes while it finishes sooner.
+
+Before this work a clean-clone run of the calibration's analog half took 259 CPU-minutes
+(57 minutes 41 seconds on 8 cores), with ``qtrim`` at 364 to 459 s a run, ``wake`` at 505
+to 544 s, ``calq`` at 462 to 837 s, ``function`` at 222 to 243 s and ``model`` at 78 to
+95 s.

@@ -279,7 +279,7 @@ this repository.
        not change an envelope.
      - Two decisions a corner, no walk: the first disagreement ends the bench with no
        code kept, and the Q is given as 0 so that the row fails. The decision transients
-       run at an 8 ps step, checked once against 2 ps. The planted fault swaps the
+       run at a 10 ps step, checked against 2 ps and 8 ps. The planted fault swaps the
        comparator's inputs instead.
      - ``tests/faults/det_swapped_inputs.patch`` fails ``q_calibrated`` at its first
        decision. The step check and the CPU table are in the design notes.
@@ -292,11 +292,13 @@ this repository.
        minutes, and a state machine synthesised into ``drive`` would add about 1,600 MOS
        to every bench.
      - CI is held to 100 CPU-minutes, with a ceiling for each bench and fault in the
-       design notes. The trim and calibration scans read few codes (threshold by
-       bisection, vtune by secant steps from one sweep a probe), the kicks run at 8 ps,
-       ``function`` at 8 ps, the model bench starts its operating points warm, ``wake``
-       leaves out the short power-downs only when they cannot change its figure, and the
+       design notes. The trim scan reads few codes (threshold by bisection, vtune by
+       secant steps from one sweep a probe), the kicks run at 8 ps, ``function`` at
+       8 ps, ``wake`` and the calibration's decisions at 10 ps, each checked against the
+       finer step, the model bench starts its operating points warm, ``wake`` leaves out
+       the short power-downs only when they cannot change its figure, and the
        calibrated wake-up is a make target. The state machine is to be its own flow
        block, simulated in transistors where it acts or leaks.
-     - The CPU table of a clean-clone run on two cores, with the whole run's
-       CPU-minutes and wall time, in the design notes, section "Bench run times".
+     - The CPU table of a clean-clone run on two cores in the design notes, section
+       "Bench run times": 98.7 CPU-minutes and 52 minutes of wall time, both
+       configurations SIGNOFF PASS.

@@ -52,17 +52,17 @@ Limits are the specification's.
 | Low band tuning range | at least 10 % | 12.1 % | ss_hot | 12.1 to 14.2 % |
 | High band tuning range | at least 10 % | 14.4 % | ss_hot | 14.4 to 16.2 % |
 | Loaded Q at 6 GHz after trim | 25 to 40 | 29.7 | ss_hot | 29.7 to 33.8 |
-| Kick envelope ratio, trim code and next | at most 0.9 | 1.2e-4 | ff_cold | 1.5e-5 to 1.2e-4 |
+| Kick envelope ratio, trim code and next | at most 0.9 | 1.5e-4 | ff_cold | 1.9e-5 to 1.5e-4 |
 | Loaded Q after trim, 10 mismatch samples | 25 to 40 | 28.9 | tt sample 6 | 28.9 to 34.1 |
-| Kick ratio, 10 mismatch samples | at most 0.9 | 1.2e-4 | tt sample 4 | 2.0e-5 to 1.2e-4 |
+| Kick ratio, 10 mismatch samples | at most 0.9 | 1.4e-4 | tt sample 4 | 2.4e-5 to 1.4e-4 |
 | Loaded Q at the calibrated code, found with the block's own kick and detector | 25 to 40 | 26.1 | ff_cold | 26.1 to 35.2 |
 | Kick envelope ratio at the calibrated code and next, Q-setting resistor in | at most 0.9 | 1.1e-4 | ss_hot | 6.8e-6 to 1.1e-4 |
 | Noise figure at 6 GHz, Q-of-10 code | at most 15 dB | 10.6 dB | ss_hot | 6.3 to 10.6 dB |
 | Wake-up to 1 dB and 1 % of center | at most 60 ns | 21.6 ns | ss_cold | 17.5 to 21.6 ns |
 | Power-down supply current at 85 C, worst pin state | at most 5 uA | 4.62 uA | ff_cold | 0.14 to 4.62 uA |
 | Power at tt, Q-of-10 code | at most 12 mW | 9.35 mW | tt | |
-| Whole-circuit gain at tt | at least 0 dB | 2.98 dB | tt | |
-| Whole-circuit selectivity | at least 10 dB | 18.0 dB | ss_hot | 18.0 to 19.2 dB |
+| Whole-circuit gain at tt | at least 0 dB | 2.94 dB | tt | |
+| Whole-circuit selectivity | at least 10 dB | 17.9 dB | ss_hot | 17.9 to 19.1 dB |
 | Core alone, loaded Q after trim | 25 to 40 | 29.7 | ss_cold | 29.7 to 32.5 |
 | Model center against transistors (model against extracted core) | at most 2 % | 0.082 % | ss_hot | 0.054 to 0.082 % |
 | Input 1 dB compression on the model (stretch) | at least -20 dBm | -18.69 dBm | ff_cold | -18.69 to -11.30 dBm |
@@ -72,7 +72,8 @@ Limits are the specification's.
 | Hold slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 0.046 ns | fast | |
 | Routing and rule violations of the routed logic | 0 | 0 | | |
 
-The calibration's own figures, from the same run's `calq` bench on transistors:
+The calibration's own figures, from the same run's `calq` bench on transistors (the wake-up at
+qmode = 1 from `make calwake` on this design):
 
 | Corner | c* | Kept code | Switched increment (mS) | Step at c* - 1 (mS) | Q | Q at -25 K / +25 K | Wake-up at qmode = 1 (ns) |
 |---|---|---|---|---|---|---|---|
@@ -86,12 +87,12 @@ colder at ss_hot (Q 41.7) or 25 K warmer at ff_cold (Q 24.4). The datasheet give
 
 Both configurations end in `SIGNOFF PASS`. `signoff/pending`, which CI prints, holds no
 row of the specification. It lists the calibration's state machine and the model's
-calibration, which are not built yet, and the CI time: a clean-clone run of `.ci/run`
-took 259 CPU-minutes (58 minutes on 8 cores), over the project's budget of 120, and the
-design notes say where the time goes. The whole circuit's gain falls to 0.16 dB at ss_hot,
-which the specification does not judge (it quotes gain at tt). The kit's density rules,
-which a 40 um logic block cannot meet before chip fill, are printed by the `flow` bench and
-not counted as violations.
+calibration, which are not built yet. A clean-clone run of `.ci/run` on two cores took
+98.7 CPU-minutes (52 minutes of wall time), inside the project's budget of 100, and the
+design notes give the time of each bench against its ceiling. The whole circuit's gain
+falls to 0.11 dB at ss_hot, which the specification does not judge (it quotes gain at
+tt). The kit's density rules, which a 40 um logic block cannot meet before chip fill, are
+printed by the `flow` bench and not counted as violations.
 
 ## Getting started
 
