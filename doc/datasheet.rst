@@ -582,8 +582,8 @@ show the slope.
 
 After an enable edge in the calibrated mode, at the kept code with the resistor in, the
 gain is within 1 dB and the center within 1 % after 17.8 ns at ss_cold and 22.9 ns at
-ss_hot (``calq``'s wake-up run, no row; the specification's 60 ns applies to the
-Q-of-10 code).
+ss_hot (``make calwake`` on this design, ``calq`` with its wake-up run, no row; the
+specification's 60 ns applies to the Q-of-10 code).
 
 The detector alone, on the follower and the mixer stub with a 6 GHz tone, reads a kick of
 20 mV whose envelope falls to 4.5 mV over 90 ns as decaying, one that rises to 90 mV as

@@ -793,7 +793,8 @@ most 4 ps). The bench's printed figures are the same at all four corners, and a 
 29 to 38 CPU-seconds in the clean-clone run instead of 77 to 95.
 
 **Calibrated wake-up.** ``wake_cal_ns`` has no row, so ``calq`` runs its wake-up only under
-``make calwake`` (``SAKVEL_CALQ_WAKE=yes``), at ss_cold and ss_hot.
+``make calwake`` (``SAKVEL_CALQ_WAKE=yes``), at ss_cold and ss_hot. On this design it
+reads 17.79 ns at ss_cold and 22.89 ns at ss_hot, as the sign-off's ``calq`` did before.
 
 **Demo.** CI runs the README's test command and no longer ``make demo`` before it. The
 demo simulates the sign-off's own ``tuning`` and ``function`` benches at tt, and its
