@@ -796,15 +796,17 @@ most 4 ps). The bench's printed figures are the same at all four corners, and a 
 ``make calwake`` (``SAKVEL_CALQ_WAKE=yes``), at ss_cold and ss_hot. On this design it
 reads 17.79 ns at ss_cold and 22.89 ns at ss_hot, as the sign-off's ``calq`` did before.
 
-**Demo.** CI runs the README's test command and no longer ``make demo`` before it. The
-demo simulates the sign-off's own ``tuning`` and ``function`` benches at tt, and its
-printing and set-up are covered by ``tests/test_demo.py`` and ``tests/test_setup.py``, so
-it cost about 100 CPU-seconds for no check that the sign-off lacks.
+**Demo.** For the run in the next section CI ran only the README's test command, to save
+the demo's two simulations. Nothing then showed that the README's first command works on
+a fresh machine, so ``.ci/run`` runs ``make demo`` again ahead of ``make test``. Its
+``tuning`` and ``function`` runs at tt took 21 and 73 s in the first clean-clone run of
+this work, and the drawn core is built once more for it.
 
 Bench run times
 ---------------
 
-The CPU time of CI comes from a clean clone of this design (commit 812deac) run as
+The CPU time of CI comes from a clean clone of commit 812deac, which left ``make demo`` out
+of ``.ci/run``, run as
 ``taskset -c 0,1 /usr/bin/time -v bash .ci/run`` with an empty HOME, so the whole run had
 two cores and ``signoff run`` used two jobs. It ended in SIGNOFF PASS for both
 configurations and took 5,796 s of user and 123 s of system time, 98.7 CPU-minutes, in
@@ -910,7 +912,9 @@ sign-off.
 
 The rest of the run (set-up, unit tests, ``make flow``, the drawn core, ``signoff run
 signoff/core.toml`` with ``coretrim`` at 55 s for four corners and its layout fault)
-takes about 3.8 CPU-minutes, with a ceiling of 4.2. The ceilings add up to 100 CPU-minutes, so the budget has no room left: a block that
+takes about 3.8 CPU-minutes, with a ceiling of 4.2. ``make demo``, which CI runs again
+since, adds about 1.8 CPU-minutes by the first run's times, so CI as it stands is
+estimated at about 100.5 CPU-minutes, not measured. The ceilings add up to 100 CPU-minutes, so the budget has no room left: a block that
 adds simulation must bring its own savings. The state machine is planned as its own
 flow block, held by tie cells at its idle levels in the manual-mode benches and
 simulated in transistors only where it acts or leaks (D3 in the design review), and
