@@ -89,7 +89,8 @@ RF mode, then again with the inductor's series resistance given a metal coeffici
 scans the calibrated mode with the Q-setting resistor out, for the bare threshold that
 the calibration finds, the step there, and the pair's gm at full scale (base current and
 code 31) against the bare loss of the manual mode's code 0. Its result on this design, with
-the trim scan by bisection:
+the trim scan by bisection (``make margin`` on the working tree of commit 6a54d3d, whose
+scan and benches it runs are those of this design):
 
 .. list-table::
    :header-rows: 1
@@ -680,6 +681,11 @@ is only about 11 MHz at tt, so a peak 1.6 MHz from that point reads the conducta
 9 % high at Q 555. A ``calq`` run at tt with the new scan (``signoff sim``, not kept) read
 code 6 at 0.069 mS against 0.094 mS, which moved ``step_ms`` from 0.273 to 0.248 mS and
 ``gq_ms`` from 1.534 to 1.566 mS, while the kept code and its Q stayed put.
+
+**A looser current tolerance tried.** With ``option abstol=1e-10`` the first 10 ns of the
+``function`` deck (the enable edge) took 16 % fewer Newton iterations and its output moved
+by 7 uV on 5 mV, but a ``calq`` decision took only 2 % fewer and read the same envelope.
+The tolerances were left at ngspice's defaults.
 
 **Source stepping tried for the scans.** With ``option gminsteps=0`` the scan's operating
 points went straight to source stepping, in 126 iterations instead of 343, and the
