@@ -919,8 +919,9 @@ sign-off.
 The rest of the run (set-up, unit tests, ``make flow``, the drawn core, ``signoff run
 signoff/core.toml`` with ``coretrim`` at 55 s for four corners and its layout fault)
 takes about 3.8 CPU-minutes, with a ceiling of 4.2. ``make demo``, which CI runs again
-since, adds about 1.8 CPU-minutes by the first run's times, so CI as it stands is
-estimated at about 100.5 CPU-minutes, not measured. The ceilings add up to 100 CPU-minutes, so the budget has no room left: a block that
+since, was then measured with it: a clean clone of commit 75a8eed, run the same way, took
+6,817 s of user and 145 s of system time, 116.0 CPU-minutes, in 61 minutes 46 seconds of wall
+time, and both configurations ended SIGNOFF PASS. The ceilings add up to 100 CPU-minutes, so the budget has no room left: a block that
 adds simulation must bring its own savings. The state machine is planned as its own
 flow block, held by tie cells at its idle levels in the manual-mode benches and
 simulated in transistors only where it acts or leaks (D3 in the design review), and

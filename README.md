@@ -88,8 +88,7 @@ colder at ss_hot (Q 41.7) or 25 K warmer at ff_cold (Q 24.4). The datasheet give
 Both configurations end in `SIGNOFF PASS`. `signoff/pending`, which CI prints, holds no
 row of the specification. It lists the calibration's state machine and the model's
 calibration, which are not built yet, and the CI time. A clean-clone run of `.ci/run` on
-two cores without `make demo` took 98.7 CPU-minutes (52 minutes of wall time), and the
-demo, which CI runs again, adds about 1.8, so CI stands at about the project's budget of
+two cores took 116.0 CPU-minutes (61 minutes 46 seconds of wall time), over the project's budget of
 100. The design notes give the time of each bench against its ceiling. The whole circuit's gain
 falls to 0.11 dB at ss_hot, which the specification does not judge (it quotes gain at
 tt). The kit's density rules, which a 40 um logic block cannot meet before chip fill, are
