@@ -22,6 +22,10 @@ MIN_WAKE_RUN_FROM_OFF_S = 195e-9
 # A short power-down's run ends 70.1 ns after its edge starts, so its wake reads at most this.
 SHORT_STOP_S = 70.1e-9
 SHORT_RUN_S = SHORT_STOP_S - RAMP_S / 2
+# The run from power-down pauses 71.1 ns after its edge starts and ends there when its
+# output is far off the settled run's (benches/wake.sp); a run stopped there reads longer
+# than a short power-down's run can.
+STOP_AFTER_EDGE_S = 71.1e-9
 
 NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 
@@ -48,6 +52,16 @@ def logged(text, pattern, what):
     if not math.isfinite(value):
         raise MeasureError(f"{what} is not a number")
     return value
+
+
+def early_stop(text):
+    """Whether the deck ended the run from power-down at its check 71.1 ns after the edge."""
+    found = re.findall(r"^run from power-down: (stopped|resumed)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"expected one early-stop verdict in the log, found {len(found)}")
+    logged(text, rf"^amplitude 71.1 ns after the edge: {NUMBER} dB off the settled run$",
+           "amplitude at the early check")
+    return found[0] == "stopped"
 
 
 def reference(folder):
@@ -91,12 +105,20 @@ def short_wakes(folder, final, tolerance):
     return worst
 
 
-def measure(folder, pulse, run_short):
+def measure(folder, pulse, run_short, stopped=False):
     """Figures from the settled run and the wake from power-down; `run_short` leaves the
-    short power-downs' runs in `folder` when they can still change the worst."""
+    short power-downs' runs in `folder` when they can still change the worst. `stopped`
+    says that the deck ended the run from power-down at its early check, which only a
+    response that is still unsettled there may do."""
     final, tolerance = reference(folder)
-    worst = wake_time(folder / "wake_off.dat", WAKE_EDGE_S, MIN_WAKE_RUN_FROM_OFF_S, final, tolerance,
-                      "from power-down")
+    min_run = MIN_WAKE_RUN_S if stopped else MIN_WAKE_RUN_FROM_OFF_S
+    time = read_columns(folder / "wake_off.dat", 2, min_rows=100)[0]
+    if stopped and time[-1] > WAKE_EDGE_S + STOP_AFTER_EDGE_S + 1e-9:
+        raise MeasureError("the run from power-down says it stopped early but goes on past the check")
+    worst = wake_time(folder / "wake_off.dat", WAKE_EDGE_S, min_run, final, tolerance, "from power-down")
+    if stopped and worst < SHORT_RUN_S:
+        raise MeasureError("the run from power-down was stopped early but reads settled, so its wake-up is "
+                           "undecided")
     if short_wakes_needed(worst):
         run_short()
         worst = max(worst, short_wakes(folder, final, tolerance))
@@ -114,6 +136,7 @@ def run():
     text = qtrim.ngspice(path, folder / "wake.log")
     vtune = logged(text, rf"^vtune for 6 GHz: {NUMBER} V$", "vtune for 6 GHz")
     pulse = logged(text, rf"^pulse from power-down: {NUMBER} ns$", "fast-settle pulse")
+    stopped = early_stop(text)
 
     def run_short():
         path = folder / "wake_short.sp"
@@ -123,7 +146,7 @@ def run():
             value = logged(text, rf"^pulse after {off} ns off: {NUMBER} ns$", f"pulse after {off} ns off")
             print(f"pulse after {off} ns off: {value:.3f} ns")
 
-    measure(folder, pulse, run_short)
+    measure(folder, pulse, run_short, stopped)
 
 
 if __name__ == "__main__":

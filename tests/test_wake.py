@@ -47,8 +47,8 @@ class Case:
             edge = wake.EDGE_AFTER_OFF_S + off * 1e-9
             write_tone(self.folder / f"wake_off{off}.dat", rising(edge, tau), edge + self.short_run, self.step)
 
-    def measure(self, capsys):
-        wake.measure(self.folder, 18.0, self.run_short)
+    def measure(self, capsys, stopped=False):
+        wake.measure(self.folder, 18.0, self.run_short, stopped)
         out = capsys.readouterr().out
         figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
         return float(figures["wake_ns"]), out
@@ -108,6 +108,42 @@ def test_a_run_from_power_down_that_stops_at_70_ns_is_refused(tmp_path, capsys):
         case.measure(capsys)
 
 
+# the deck's early stop ends the run from power-down 71.1 ns after its edge starts
+STOPPED_END = wake.STOP_AFTER_EDGE_S + wake.RAMP_S / 2
+
+
+def test_a_run_stopped_early_while_unsettled_is_a_lower_bound_past_the_short_runs(tmp_path, capsys):
+    case = Case(tmp_path, 100e-9, from_off_end=STOPPED_END)
+    value, out = case.measure(capsys, stopped=True)
+    assert "from power-down: not settled" in out
+    assert wake.SHORT_RUN_S * 1e9 <= value <= (wake.STOP_AFTER_EDGE_S + 1e-9) * 1e9
+    assert case.short_runs == 0
+
+
+def test_a_run_stopped_early_that_reads_settled_is_undecided(tmp_path, capsys):
+    case = Case(tmp_path, 5e-9, from_off_end=STOPPED_END)
+    with pytest.raises(MeasureError):
+        case.measure(capsys, stopped=True)
+
+
+def test_a_run_that_goes_on_past_the_early_stop_cannot_say_it_stopped(tmp_path, capsys):
+    case = Case(tmp_path, 100e-9)
+    with pytest.raises(MeasureError):
+        case.measure(capsys, stopped=True)
+
+
+def test_the_early_stop_verdict_is_read_once():
+    check = "amplitude 71.1 ns after the edge: 20.3 dB off the settled run\n"
+    assert wake.early_stop(check + "run from power-down: stopped\n")
+    assert not wake.early_stop(check + "run from power-down: resumed\n")
+    for garbled in ("run from power-down: stopped\n",
+                    check + "run from power-down: resumed\nrun from power-down: stopped\n",
+                    "amplitude 71.1 ns after the edge:  dB off the settled run\nrun from power-down: resumed\n",
+                    check):
+        with pytest.raises(MeasureError):
+            wake.early_stop(garbled)
+
+
 def test_a_sag_that_starts_after_60_ns_fails(tmp_path, capsys):
     # settled in about 11 ns, then the gain falls 2 dB with a 100 ns time constant from 80 ns
     # on, leaving 1 dB near 150 ns
@@ -158,6 +194,9 @@ def test_decks_agree_with_the_edge_times():
     ramp_ps = round(wake.RAMP_S * 1e12)
     assert f"[ 0 0 1n 0 {1 + ramp_ps / 1000:g}n $vmax ]" in main
     assert re.search(r"^tran \$step 201\.1n", main, re.MULTILINE)
+    stop_ns = wake.STOP_AFTER_EDGE_S * 1e9 + 1
+    assert f"stop when time > {stop_ns:g}n" in main
+    assert f"from={stop_ns - 5:g}n to={stop_ns:g}n" in main
     assert f"foreach off {' '.join(map(str, wake.OFF_TIMES_NS))}" in short
     assert f"let rising = ({wake.EDGE_AFTER_OFF_S * 1e9 - wake.RAMP_S / 2 * 1e9:g} + $off) * 1e-9" in short
     assert f"let risen = rising + {ramp_ps}p" in short
