@@ -21,8 +21,8 @@ WAIT_NS = 100.0
 EDGE_NS = 0.1
 SOURCE_OHM = 100.0
 # maximum steps of the kick and decision transients, trapezoidal so the ringing is not
-# damped; the decisions were checked against 2 ps and 8 ps
-KICK_STEP = "8p"
+# damped; the kicks were checked against 2 ps and 8 ps, the decisions against 8 ps
+KICK_STEP = qtrim.KICK_STEP
 DECISION_STEP = "10p"
 # KLU is kept out of AC runs, where it breaks the noise analysis, and used only in the
 # transients.
@@ -35,6 +35,8 @@ GROWING, DECAYING = 1, 0
 WAKE_MODE = "SAKVEL_CALQ_WAKE"
 WAKE_EDGE_NS = 5.0
 WAKE_RUN_NS = 200.0
+# the step at which its recorded figures were taken
+WAKE_STEP = "8p"
 
 CALQ = qtrim.Bench(
     "Sakvel Q calibration",
@@ -335,11 +337,11 @@ def wake_deck(header, netlist, kept):
         TRANSIENT_OPTIONS,
         "save v(outp) v(outn)",
         "alter @ven[pwl] = [ 0 $vmax 1 $vmax ]",
-        f"tran {KICK_STEP} 10n 0 {KICK_STEP}",
+        f"tran {WAKE_STEP} 10n 0 {WAKE_STEP}",
         "wrdata wake_cal_settled.dat v(outp,outn)",
         "destroy all",
         f"alter @ven[pwl] = [ 0 0 {edge} 0 {WAKE_EDGE_NS + EDGE_NS:g}n $vmax ]",
-        f"tran {KICK_STEP} {WAKE_EDGE_NS + WAKE_RUN_NS + 0.1:g}n 0 {KICK_STEP}",
+        f"tran {WAKE_STEP} {WAKE_EDGE_NS + WAKE_RUN_NS + 0.1:g}n 0 {WAKE_STEP}",
         "wrdata wake_cal_off.dat v(outp,outn)",
         "destroy all",
         ".endc",

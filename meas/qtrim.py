@@ -36,9 +36,9 @@ INDUCTOR_MODE = "SAKVEL_INDUCTOR"
 # a metal spiral's series resistance, per kelvin from 27 C
 METAL_TC = 0.0039
 
-# kick transients: trapezoidal so the ringing is not damped, at a step checked against 2 ps;
-# KLU only in transients, because it breaks the noise analysis
-KICK_STEP = "8p"
+# kick transients: trapezoidal so the ringing is not damped, at a step checked against 2 ps
+# and 8 ps; KLU only in transients, because it breaks the noise analysis
+KICK_STEP = "10p"
 TRANSIENT_OPTIONS = "option klu"
 
 # calibrated mode with the Q-setting resistor held out, for the reach of the bare threshold
