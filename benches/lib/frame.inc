@@ -1,7 +1,11 @@
 * bench frame: supplies, reference, control pins, 100 ohm source network and stub load
 * Plain Newton from the zero state never converges on the whole circuit, so every operating
-* point goes straight to gmin stepping instead of spending 100 iterations first.
+* point goes straight to gmin stepping instead of spending 100 iterations first. Dynamic
+* gmin stepping starts with a factor of 30 between its steps instead of ngspice's 10: at
+* the four corners that took 150 to 390 Newton iterations an operating point instead of
+* 175 to 490, and the tank's impedance at 6 GHz came out the same to six digits.
 .option noopiter
+.option gminfactor=30
 .include spice/core.sp
 .include spice/sakvel.sp
 .include benches/mixer_stub.sp
