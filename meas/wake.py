@@ -76,13 +76,16 @@ def reference(folder):
     return (amplitude[-1], phase[-1]), tolerance
 
 
-def wake_time(path, edge, min_run, final, tolerance, label):
-    """Edge to gain within 1 dB and center within 1 %, or the run's length as a lower bound."""
+def wake_time(path, edge, min_run, final, tolerance, label, settled_out=None):
+    """Edge to gain within 1 dB and center within 1 %, or the run's length as a lower bound.
+    `settled_out`, a list, gets whether the run settled."""
     time, voltage = read_columns(path, 2, min_rows=100)
     ends, amplitude, phase = demod.sliding(time, voltage, FREQUENCY)
     if ends[-1] - edge < min_run:
         raise MeasureError(f"{path.name}: the run ends {(ends[-1] - edge) * 1e9:.1f} ns after the edge")
     settle, settled = demod.settle_time(ends, amplitude, phase, final[0], final[1], edge, 1.0, tolerance)
+    if settled_out is not None:
+        settled_out.append(settled)
     if settled:
         print(f"wake {label}: {settle * 1e9:.2f} ns")
     else:
@@ -115,8 +118,10 @@ def measure(folder, pulse, run_short, stopped=False):
     time = read_columns(folder / "wake_off.dat", 2, min_rows=100)[0]
     if stopped and time[-1] > WAKE_EDGE_S + STOP_AFTER_EDGE_S + 1e-9:
         raise MeasureError("the run from power-down says it stopped early but goes on past the check")
-    worst = wake_time(folder / "wake_off.dat", WAKE_EDGE_S, min_run, final, tolerance, "from power-down")
-    if stopped and worst < SHORT_RUN_S:
+    settled = []
+    worst = wake_time(folder / "wake_off.dat", WAKE_EDGE_S, min_run, final, tolerance, "from power-down",
+                      settled)
+    if stopped and settled[0]:
         raise MeasureError("the run from power-down was stopped early but reads settled, so its wake-up is "
                            "undecided")
     if short_wakes_needed(worst):

@@ -120,8 +120,11 @@ def test_a_run_stopped_early_while_unsettled_is_a_lower_bound_past_the_short_run
     assert case.short_runs == 0
 
 
-def test_a_run_stopped_early_that_reads_settled_is_undecided(tmp_path, capsys):
-    case = Case(tmp_path, 5e-9, from_off_end=STOPPED_END)
+@pytest.mark.parametrize("tau", [5e-9, 30e-9, 31.8e-9])
+def test_a_run_stopped_early_that_reads_settled_is_undecided(tmp_path, capsys, tau):
+    # 30 ns settles at about 66.5 ns and 31.8 ns at 70.9 ns, inside the stopped run, past
+    # the 60 ns limit, and in the second case past the length of a short power-down's run
+    case = Case(tmp_path, tau, from_off_end=STOPPED_END)
     with pytest.raises(MeasureError):
         case.measure(capsys, stopped=True)
 
