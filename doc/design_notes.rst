@@ -53,8 +53,9 @@ place (see the high band after extraction, below).
 Magnitude of a differential node in a measure
 ---------------------------------------------
 
-``meas ac ... max_at vm(outp,outn)`` fails in ngspice 45. The search in
-``benches/lib/center6g.inc`` forms the magnitude with ``let`` first and measures that.
+``meas ac ... max_at vm(outp,outn)`` fails in ngspice 45, and so does ``meas tran ... max
+v(outp,outn)``. A measure of a differential node takes a vector formed with ``let`` first,
+as the wake bench's early stop does.
 
 Demodulator amplitude error from coarse samples
 -----------------------------------------------
@@ -239,6 +240,22 @@ switch in the follower sinks would remove most of it. With the calibration parts
 logic block, the kick drivers, the detector and the Q-setting resistor's weak inverter)
 the worst state at ff_cold reads 4.62 uA in the clean-clone sign-off run, 0.40 uA more,
 with the calibration pins all high. The new paths were not broken down one by one.
+
+Detector latch in power-down
+----------------------------
+
+The detector's latch is two inverters in a loop while clk is low, and nothing set it
+while the detector was off. In DC that loop also has a balanced solution with hold and
+holdb both at about 0.69 V and both inverters conducting. A clean-clone run with a larger
+gmin-stepping factor (section "Simulation cost on two cores") found that solution in the
+four ``powerdown`` states at ff_cold and 85 C with the calibration pins low and vtune at
+VDD, and read 73.7 uA, against 4.02 uA from ngspice's default stepping; the 1 us transient
+that follows stays on it. An NMOS now pulls hold to vss while the detector is disabled,
+so the power-down state has one DC solution. With it and the larger factor ``powerdown``
+reads 4.60 uA at ff_cold, in the state with the calibration pins low, band 0, code 31 and
+vtune 0 V (``signoff sim``, not kept). The clamp is off while the detector is enabled, and
+the ``det`` bench at the four corners read the same decisions, 62 to 120 uA on, 0.03 to
+3.5 nA off at 85 C and 7.27 to 7.48 fF of load.
 
 Mixer stub bias
 ---------------
@@ -693,52 +710,64 @@ tank's impedance at tt agreed to nine digits. At ss_cold one operating point fel
 a transient one, so gmin stepping was kept. A scan now refuses any operating point that
 ngspice reports as found by a transient.
 
-**Step of the kick transients.** ``qtrim``'s kicks moved from a 2 ps to an 8 ps step. The
-chosen code, the next one up and the first oscillating code were kicked at both steps
-(a copy of the bench's kick deck, not kept):
+**Step of the kick transients.** ``qtrim``'s kicks moved from a 2 ps to an 8 ps step, and
+then to 10 ps. The chosen code, the next one up and the first oscillating code were
+kicked at each step (copies of the bench's kick deck on the operating points of the
+clean-clone run of commit 812deac, not kept):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, code
-     - Envelope at 5 ns, 2 ps / 8 ps (mV)
+     - Envelope at 5 ns, 2 ps / 8 ps / 10 ps (mV)
      - Ratio, 2 ps
      - Ratio, 8 ps
+     - Ratio, 10 ps
    * - tt, 12 (trim)
-     - 0.290 / 0.317
+     - 0.290 / 0.317 / 0.321
      - 9.2e-6
      - 1.2e-5
+     - 1.3e-5
    * - tt, 13
-     - 0.466 / 0.502
+     - 0.466 / 0.502 / 0.506
      - 6.1e-5
      - 7.4e-5
+     - 8.7e-5
    * - tt, 19 (first oscillating)
-     - 6.98 / 6.88
+     - 6.98 / 6.88 / 6.92
      - 3.47
      - 3.42
+     - 3.33
    * - ff_cold, 10 (trim)
-     - 0.303 / 0.331
+     - 0.303 / 0.331 / 0.335
      - 1.1e-5
      - 1.4e-5
+     - 1.6e-5
    * - ff_cold, 11
-     - 0.553 / 0.593
+     - 0.553 / 0.593 / 0.598
      - 1.2e-4
      - 1.5e-4
+     - 1.7e-4
    * - ff_cold, 15 (first oscillating)
-     - 5.61 / 5.60
+     - 5.61 / 5.60 / 5.61
      - 1.49
      - 1.48
+     - 1.46
 
-An oscillating code reads the same growth at both steps. The stable codes' late envelope
-is a few tens of nV, so their ratios sit near the integration's own floor at either step,
-four decades under the 0.9 limit.
+The stable codes' late envelope is a few tens of nV, so their ratios sit near the
+integration's own floor at every step, three to four decades under the 0.9 limit. An
+oscillating code's growth over the 20 ns reads 4 % lower at 10 ps than at 2 ps at tt
+(3.33 against 3.47), a growth rate 3 % lower. Near the limit that moves a ratio of 0.9
+by about 0.3 %. ``calq``'s kicks with the Q-setting resistor in run at the same step: at
+ss_hot the worse ratio read 1.26e-4 against 1.07e-4 at 8 ps, and every other ``calq``
+figure was unchanged (``signoff sim``, not kept). ``make calwake`` keeps 8 ps, the step
+of its recorded figures.
 
 **Wake.** The wake-ups after 10 ns and 50 ns off run from a second deck
 (``benches/wake_short.sp``) at the vtune that the first deck found, and ``meas/wake.py``
 leaves them out when the wake from power-down already reads 70.08 ns or more. Their runs
 end 70.1 ns after their edges, so neither could then change the worst figure. That
-happens only in a failing block, such as the planted one-shot fault, whose run at tt
-took 211 CPU-seconds at 8 ps instead of about 420. A run of all three wakes in one transient
+happens only in a failing block, such as the planted one-shot fault. A run of all three wakes in one transient
 was tried first. It saved only two operating points and 2 ns of 413, so the short
 power-downs kept their start from the settled operating point. The figures at the four
 corners are the same as before to 0.01 ns at 8 ps.
@@ -773,6 +802,79 @@ The wake transients then moved from 8 ps to 10 ps. A run of the bench at 10 ps a
 The pulse length moved by less than 1 ps. 10 ps was taken rather than 12 ps, where the
 simulated center sits 1.7 % off the tone and the phase is about 11 % less sensitive to a
 center shift.
+
+**Early end of a failing wake.** The run from power-down pauses 71.1 ns after its edge
+(ngspice's ``stop when`` and ``resume``). If the peak-to-peak output over the last 5 ns is
+then more than 2 dB off the settled run's, the wake-up already reads past 70 ns and fails
+the 60 ns limit whatever follows, so the run ends there and ``meas/wake.py`` reads it as a
+lower bound of 71.07 ns. That is longer than a short power-down's run can read, so those
+runs are left out too. A run that ended there but reads settled is refused as
+undecided. Any other run resumes to 200 ns. On this design the output is within 0.1 dB
+of the settled run at that point at every corner, and with the planted one-shot fault
+it is 20.3 to 22.5 dB off, so the fault's four runs now end at 71.07 ns. A fault run took
+64 s on the 8-core machine with other runs beside it, against 130 to 150 s on two cores
+before. For the good design the wake_ns at the four corners is the same as before to
+0.1 ps (``signoff sim``, not kept). The resumed run differs from an uninterrupted one only
+for a few ns after the pause, by 0.02 % in amplitude and 0.14 degrees in phase at tt.
+ngspice 45 prints ``doAnalyses: Too many iterations without convergence`` when these decks
+pause (a small RC deck prints ``pause requested`` instead), and the resumed run goes on
+to its end as above.
+
+**Center search.** The deck benches' search for the vtune that centers the gain at 6 GHz
+(``benches/lib/center6g.inc``) bisected vtune ten times, each probe with a 201-point
+sweep whose 10 MHz grid left the peak near 5.995 GHz. It now probes three points, 6 GHz
+and 5 MHz either side, takes the peak from the parabola through 1/|gain|^2 as the trim
+scan does, and moves vtune by secant steps until the peak is within 1 MHz of 6 GHz. A
+search that cannot get there prints an error line, which fails the bench.
+``tests/test_center.py`` runs it on a junction-tuned tank from three starts, with a
+center out of reach and with the tuning's sign reversed. At the four corners vtune moved
+up by 0.8 to 1.2 mV, and the settled wake response's center is now 5.9993 to 6.0000 GHz
+instead of 5.9937 to 5.9964 GHz (``signoff sim``, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - ``noise`` nf_db, before / now
+     - 8.443 / 8.435
+     - 7.239 / 7.233
+     - 10.622 / 10.617
+     - 6.283 / 6.276
+   * - ``function`` gain_db, before / now
+     - 2.936 / 2.966
+     - 3.600 / 3.627
+     - 0.110 / 0.128
+     - 5.747 / 5.786
+   * - ``function`` selectivity_db, before / now
+     - 18.467 / 18.507
+     - 18.658 / 18.694
+     - 17.868 / 17.893
+     - 19.146 / 19.199
+   * - ``wake`` wake_ns, before / now
+     - 19.003 / 19.003
+     - 21.600 / 21.600
+     - 20.667 / 20.667
+     - 17.493 / 17.493
+
+A 5 MHz move at Q 10 is worth under 0.001 dB of gain on its own. ``function`` gains more
+because its 8 ps transient puts the tank's center about 0.8 % below the AC one, under the
+6 GHz tone, and the move takes it 5 MHz toward the tone. The compression law in
+``model/compression.law`` was fitted with the earlier search and was not refitted.
+
+**Gmin stepping.** ngspice's dynamic gmin stepping divides gmin by a factor that starts
+at 10. With 30 (``.option gminfactor=30`` in the benches' frame), 24 operating points of
+the trim bench's circuit, codes 0 to 31 at three vtunes, took 128 to 443 Newton iterations
+each (220 on average) instead of 175 to 489 (314) at the four corners, and the tank's
+impedance at 6 GHz agreed
+to the six digits printed (one-off decks on the netlists of the 812deac run, not kept).
+Its trim scan at tt took 20 s instead of 31 s, with the same figures. A factor of 100 was
+not faster every time (355 iterations at one point against 156 at 30), and ngspice's
+older stepping with a fixed number of steps (``gminsteps`` above 1) failed at tt and fell
+back to source stepping.
 
 **Decision step.** ``calq``'s decision transients moved from 8 ps to 10 ps. At the four
 corners (``signoff sim``, not kept) every decision read the same, and the envelope at the

@@ -9,7 +9,8 @@ plan for the drawn core was read again (R7 to R11). C5 was found later, by a one
 6 us run of the whole circuit while the model's supply bench was built. C6 came from a
 rerun of the landed tree with the inductor's metal coefficient, and K1 to K5 from a
 reading of the plan for the start-up calibration. D3 came from the CPU time of CI
-before the whole IP is drawn. Every case keeps the test or the run that covers it in
+before the whole IP is drawn, and C8 from a sign-off run with a larger gmin-stepping
+factor. Every case keeps the test or the run that covers it in
 this repository.
 
 .. list-table::
@@ -56,9 +57,9 @@ this repository.
        ratio of 0.77, which passes.
      - The kick is 7 fC differential (about 10 mV on the tank), the ratio is the
        envelope 25 ns after the kick over the envelope at 5 ns, a run whose 5 ns
-       envelope exceeds 20 mV is void, and the transient is trapezoidal with an 8 ps
-       maximum step, checked against 2 ps at tt and ff_cold (design notes, section
-       "Step of the kick transients").
+       envelope exceeds 20 mV is void, and the transient is trapezoidal with a 10 ps
+       maximum step, checked against 2 ps and 8 ps at tt and ff_cold (design notes,
+       section "Simulation cost on two cores", step of the kick transients).
      - ``tests/test_kick.py``: the saturating tank simulated with the 7 fC kick reads
        above 1, and the large kick is void. ``qtrim`` kicks the chosen code and the
        next one up.
@@ -71,7 +72,8 @@ this repository.
        (time constant of 3 ns or less on the fast path).
      - ``wake`` prints ``pulse_ns`` beside ``wake_ns`` at every corner. The planted fault
        ``tests/faults/short_oneshot.patch`` cuts the pulse to about 2 ns, and
-       ``wake_up`` then fails (at tt the response has not settled 200 ns after the edge).
+       ``wake_up`` then fails at every corner (the response is still 20 to 22 dB low
+       71 ns after the edge, where the bench ends such a run).
        ``make crossings`` runs ``wake`` at the slow process with fast passives.
    * - R5
      - medium
@@ -161,10 +163,13 @@ this repository.
      - The frame's source has its midpoint grounded, and a 16-times copy of the vbias
        replica runs during the pulse only, with matched switches so that the line settles
        to the same voltage. ``wake`` judges 200 ns after the edge, and ``power`` prints
-       only a settled figure.
+       only a settled figure. A run whose output is still more than 2 dB off the settled
+       reference 71 ns after the edge ends there, since its wake-up already reads past
+       the 60 ns limit, and the measurement refuses such a run if it reads settled.
      - ``wake``, ``power``, ``noise`` and ``function`` at every corner with the held
        source. ``tests/test_wake.py``: a 2 dB sag starting at 80 ns fails the wake
-       measurement, a 0.5 dB one passes, and a 70 ns run is refused.
+       measurement, a 0.5 dB one passes, a 70 ns run is refused, and a run ended at
+       71 ns reads as a lower bound only while it is unsettled.
    * - R7
      - high
      - The loss budget added up to 9.1 mS per side, but the gm targets were worked from
@@ -233,6 +238,18 @@ this repository.
        case, the calibrated-mode scan with the threshold code, the step there and the gm
        at full scale against the bare loss. Results in the design notes, under "Varactor
        loss in the kit's RF mode". ``calq`` at every corner.
+   * - C8
+     - medium
+     - The detector's latch is a loop of two inverters while clk is low, and nothing set
+       it while the detector was off. Its balanced DC solution (hold and holdb at about
+       0.69 V, both inverters conducting) was found by a clean-clone run with a gmin
+       stepping factor of 30 in four power-down states at ff_cold and 85 C, which read
+       73.7 uA where ngspice's default stepping had found a settled state and 4.02 uA.
+     - An NMOS pulls hold to vss while the detector is disabled, so the power-down state
+       has one DC solution.
+     - ``powerdown`` at every corner, 85 C, with the factor of 30: 4.60 uA at ff_cold.
+       ``make detector`` for the detector's own figures (design notes, section
+       "Detector latch in power-down").
    * - K1
      - high
      - An rppd across the tank passes its DC, so an NMOS switch beside it sits at the

@@ -76,6 +76,7 @@ xm_i2n back holdb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm_i2p back holdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm_fbn back clkb hold vss sg13_lv_nmos w=0.5u l=0.13u        $ feedback gate, closed while clk is low
 xm_fbp back clk hold vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_rst hold enb vss vss sg13_lv_nmos w=0.5u l=0.13u          $ clears the latch while disabled, so it has one DC state there
 xm_on1 osc holdb vss vss sg13_lv_nmos w=1u l=0.13u           $ osc = NOR(holdb, enb): the held decision, 0 while disabled
 xm_on2 osc enb vss vss sg13_lv_nmos w=1u l=0.13u
 xm_op1 oscm holdb vdd vdd sg13_lv_pmos w=2u l=0.13u

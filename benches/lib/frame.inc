@@ -2,8 +2,8 @@
 * Plain Newton from the zero state never converges on the whole circuit, so every operating
 * point goes straight to gmin stepping instead of spending 100 iterations first. Dynamic
 * gmin stepping starts with a factor of 30 between its steps instead of ngspice's 10: at
-* the four corners that took 150 to 390 Newton iterations an operating point instead of
-* 175 to 490, and the tank's impedance at 6 GHz came out the same to six digits.
+* the four corners that took 220 Newton iterations an operating point on average instead
+* of 314, and the tank's impedance at 6 GHz came out the same to six digits.
 .option noopiter
 .option gminfactor=30
 .include spice/core.sp

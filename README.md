@@ -226,7 +226,7 @@ Their post-processing and the trim search are in `meas/`, with tests in `tests/`
 | tuning | AC, both bands, vtune in 13 steps | cover_low_ghz, cover_high_ghz, overlap_mhz, low_tuning_pct, high_tuning_pct |
 | qtrim | the first oscillating code by bisection and every code below it down to the first under Q 25, each at the vtune that puts the tank's peak at 6 GHz; Q and sign of Re(Z) of the tank; 7 fC kick at the chosen code and the next | q_loaded, kick_ratio, trim_code, step_ms, codes_in_window |
 | noise | `.noise` at 6 GHz, referred to 290 K | nf_db |
-| wake | enable edge, 6 GHz tone, sliding quadrature demodulation against a settled run; also after 10 ns and 50 ns off, unless the wake from power-down already reads longer than those runs can | wake_ns, pulse_ns |
+| wake | enable edge, 6 GHz tone, sliding quadrature demodulation against a settled run, read to 200 ns after the edge unless the output is still more than 2 dB off 71 ns after it; also after 10 ns and 50 ns off, unless the wake from power-down already reads longer than those runs can | wake_ns, pulse_ns |
 | powerdown | transient with enable low at 85 C, band 0 and 1, code 0 and 31, vtune 0 and VDD, calibration pins all low and all high, worst state | idd_ua |
 | power | transient after an enable edge, reference included | power_mw |
 | function | enable edge, tones at f0, f0/1.5 and 1.5 f0 | gain_db, selectivity_db |
@@ -237,7 +237,8 @@ Their post-processing and the trim search are in `meas/`, with tests in `tests/`
 
 The center frequency is the peak of the gain from the source to the outputs in `tuning`,
 `noise`, `wake` and `function`, and the peak of the tank impedance in `qtrim` and
-`coretrim`. Gain is from the input pins to the output pins, which drive the stub's
+`coretrim`. `noise`, `wake` and `function` bring the gain's peak to within 1 MHz of 6 GHz
+with vtune (`benches/lib/center6g.inc`). Gain is from the input pins to the output pins, which drive the stub's
 coupling capacitors. The stub has its own reference and gate bias, as a mixer's input
 pair would.
 
