@@ -252,7 +252,7 @@ the gm needed for Q 40.
      - 0.27
      - 19
      - 1.81 times
-     - 7.4e-5
+     - 8.7e-5
    * - ss_cold
      - 10.5
      - 12
@@ -261,7 +261,7 @@ the gm needed for Q 40.
      - 0.27
      - 18
      - 1.83 times
-     - 1.2e-4
+     - 1.4e-4
    * - ss_hot
      - 9.9
      - 14
@@ -270,7 +270,7 @@ the gm needed for Q 40.
      - 0.22
      - 23
      - 1.56 times
-     - 1.9e-5
+     - 2.2e-5
    * - ff_cold
      - 10.6
      - 10
@@ -279,7 +279,7 @@ the gm needed for Q 40.
      - 0.34
      - 15
      - 2.11 times
-     - 1.5e-4
+     - 1.7e-4
 
 Note that the extracted core, like every signed-off run, has the varactor in the kit's
 quasi-static MOS model, which leaves out its channel resistance. With the varactor in the
@@ -304,25 +304,25 @@ the mixer stub as the load.
      - Gain at 9 GHz (dB)
      - Selectivity (dB)
    * - tt
-     - 2.94
-     - -15.53
-     - -17.26
+     - 2.97
+     - -15.54
+     - -17.24
      - 18.5
    * - ss_cold
-     - 3.60
-     - -15.06
-     - -16.99
+     - 3.63
+     - -15.07
+     - -16.97
      - 18.7
    * - ss_hot
-     - 0.11
+     - 0.13
      - -17.76
-     - -20.02
+     - -20.00
      - 17.9
    * - ff_cold
-     - 5.75
-     - -13.40
-     - -14.77
-     - 19.1
+     - 5.79
+     - -13.41
+     - -14.74
+     - 19.2
 
 Selectivity is the center tone over the stronger of the two others. ``make demo`` runs
 this bench and the tuning bench at tt, prints the same gains with the center and Q of the
@@ -346,7 +346,7 @@ at the Q-of-10 code, referred to 290 K at every corner.
      - 8.44
    * - ss_cold
      - 2.86
-     - 7.24
+     - 7.23
    * - ss_hot
      - 4.34
      - 10.62
@@ -434,13 +434,14 @@ on the same design.
      - 0.14
    * - ff_cold
      - 11.36
-     - 4.62
+     - 4.60
 
 ss_cold and ss_hot give the same power-down current, because at 85 C both are the slow
 process at 1.08 V. More than half of the ff_cold figure flows through the followers,
 whose sinks are below threshold but not off. The design notes break it down by path in
 the section "Power-down current over pin states". The boosted vbias replica added
-0.14 uA at ff_cold, and the calibration parts another 0.40 uA.
+0.14 uA at ff_cold, the calibration parts another 0.40 uA, and the clamp that holds the
+detector's latch while it is off took 0.02 uA away again.
 
 Input level and device stress
 -----------------------------
@@ -509,36 +510,36 @@ code and the next, and the Q with the temperature moved 25 K either way at the s
      - Kick ratio
    * - tt
      - 7
-     - 93.2 / 3.7
+     - 93.5 / 3.8
      - 6
      - 1.53
      - 0.27
      - 32.2
-     - 5.8e-5
+     - 7.0e-5
    * - ss_cold
      - 6
-     - 29.1 / 0.01
+     - 29.0 / 0.01
      - 5
      - 1.42
      - 0.32
      - 31.8
-     - 5.2e-5
+     - 6.3e-5
    * - ss_hot
      - 11
-     - 70.1 / 0.55
+     - 70.2 / 0.57
      - 10
      - 1.38
      - 0.20
      - 35.2
-     - 1.1e-4
+     - 1.3e-4
    * - ff_cold
      - 3
-     - 45.2 / 0.01
+     - 45.3 / 0.01
      - 2
      - 1.74
      - 0.33
      - 26.1
-     - 6.8e-6
+     - 8.3e-6
 
 The switched increment is read on the whole circuit at the kept code, resistor in
 against resistor out. The resistor alone, as a schematic across an ideal tank, gives

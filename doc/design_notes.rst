@@ -238,8 +238,10 @@ supply (not kept), gave these paths:
 This is twice the plan's 2 uA share, though under the 5 uA limit. A series power-down
 switch in the follower sinks would remove most of it. With the calibration parts (a larger
 logic block, the kick drivers, the detector and the Q-setting resistor's weak inverter)
-the worst state at ff_cold reads 4.62 uA in the clean-clone sign-off run, 0.40 uA more,
-with the calibration pins all high. The new paths were not broken down one by one.
+the worst state at ff_cold read 4.62 uA in a clean-clone sign-off run, 0.40 uA more,
+with the calibration pins all high. The new paths were not broken down one by one. With
+the detector's latch held while it is off (next section) the worst state reads 4.60 uA,
+with the calibration pins low.
 
 Detector latch in power-down
 ----------------------------
@@ -255,7 +257,13 @@ so the power-down state has one DC solution. With it and the larger factor ``pow
 reads 4.60 uA at ff_cold, in the state with the calibration pins low, band 0, code 31 and
 vtune 0 V (``signoff sim``, not kept). The clamp is off while the detector is enabled, and
 the ``det`` bench at the four corners read the same decisions, 62 to 120 uA on, 0.03 to
-3.5 nA off at 85 C and 7.27 to 7.48 fF of load.
+3.5 nA off at 85 C and 7.27 to 7.48 fF of load, and at ten mismatch samples at tt every
+decision was right. The trim's mismatch samples moved by up to 0.07 in Q (tt sample 7,
+31.52 to 31.45, in the clean-clone run of section "Bench run times"), because the new device takes
+a mismatch draw of its own ahead of others: with its gate held at vss instead (a copy,
+``signoff sim``, not kept) samples 1 and 2 read the same 29.388 and 32.010 as with the
+clamp working. At the corners the figures are unchanged, apart from ``calq``'s Q 25 K
+colder at ss_hot, 41.656 against 41.666 before.
 
 Mixer stub bias
 ---------------
@@ -824,8 +832,10 @@ to its end as above.
 (``benches/lib/center6g.inc``) bisected vtune ten times, each probe with a 201-point
 sweep whose 10 MHz grid left the peak near 5.995 GHz. It now probes three points, 6 GHz
 and 5 MHz either side, takes the peak from the parabola through 1/|gain|^2 as the trim
-scan does, and moves vtune by secant steps until the peak is within 1 MHz of 6 GHz. A
-search that cannot get there prints an error line, which fails the bench.
+scan does, and moves vtune by secant steps until the peak is within 1 MHz of 6 GHz. From
+the frame's 0.67 V that took 5 to 7 probes at the four corners in the clean-clone run of
+section "Bench run times", each with a three-point sweep, against ten 201-point probes
+before. A search that cannot get there prints an error line, which fails the bench.
 ``tests/test_center.py`` runs it on a junction-tuned tank from three starts, with a
 center out of reach and with the tuning's sign reversed. At the four corners vtune moved
 up by 0.8 to 1.2 mV, and the settled wake response's center is now 5.9993 to 6.0000 GHz
@@ -881,7 +891,8 @@ corners (``signoff sim``, not kept) every decision read the same, and the envelo
 clock edge moved by at most 0.3 %: tt code 7 93.47 against 93.22 mV, code 6 3.76 against
 3.69 mV, ss_cold code 6 29.02 against 29.05 mV. Every ``calq`` figure at the four corners
 is the one of the landed design to its printed digits (tt Q 32.21, ss_cold 31.84, ss_hot
-35.21, ff_cold 26.05). The kick transients stay at 8 ps.
+35.21, ff_cold 26.05). The kick transients stayed at 8 ps then, and have since moved to
+10 ps (above).
 
 **Function.** The ``function`` transient moved from 4 ps to 8 ps. At the four corners the
 gain at 6 GHz read 0.02 to 0.05 dB lower and the selectivity 0.08 to 0.10 dB lower than at
@@ -904,26 +915,26 @@ most 4 ps). The bench's printed figures are the same at all four corners, and a 
 ``make calwake`` (``SAKVEL_CALQ_WAKE=yes``), at ss_cold and ss_hot. On this design it
 reads 17.79 ns at ss_cold and 22.89 ns at ss_hot, as the sign-off's ``calq`` did before.
 
-**Demo.** For the run in the next section CI ran only the README's test command, to save
-the demo's two simulations. Nothing then showed that the README's first command works on
-a fresh machine, so ``.ci/run`` runs ``make demo`` again ahead of ``make test``. Its
-``tuning`` and ``function`` runs at tt took 21 and 73 s in the first clean-clone run of
-this work, and the drawn core is built once more for it.
+**Demo.** For the clean-clone run of commit 812deac CI ran only the README's test
+command, to save the demo's two simulations. Nothing then showed that the README's first
+command works on a fresh machine, so ``.ci/run`` runs ``make demo`` again ahead of ``make
+test``, and the run in the next section includes it. Its ``tuning`` and ``function`` runs
+at tt took 21 and 73 s in the first clean-clone run of this work, and the drawn core is
+built once more for it.
 
 Bench run times
 ---------------
 
-The CPU time of CI comes from a clean clone of commit 812deac, which left ``make demo`` out
-of ``.ci/run``, run as
+The CPU time of CI comes from a clean clone of commit dcb7daa, run as
 ``taskset -c 0,1 /usr/bin/time -v bash .ci/run`` with an empty HOME, so the whole run had
-two cores and ``signoff run`` used two jobs. It ended in SIGNOFF PASS for both
-configurations and took 5,796 s of user and 123 s of system time, 98.7 CPU-minutes, in
-52 minutes 15 seconds of wall time (188 % of one core). Each run's time below is read
-from the times of the files in its folder, from the first file that the run itself
-writes to the last. With one ngspice run on each core these are close to the runs' CPU
-time, and they add up to all but about 4 CPU-minutes of the whole, which go to set-up,
-the unit tests, the drawn core and its extraction, ``make flow`` and the core's own
-sign-off.
+two cores and ``signoff run`` used two jobs. It ran the README's demo and test commands,
+ended in SIGNOFF PASS for both configurations, and took 4,458 s of user and 104 s of
+system time, 76.0 CPU-minutes, in 42 minutes 49 seconds of wall time (177 % of one core).
+Each run's time below is read from the times of the files in its folder, from the first
+file that the run itself writes to the last. With one ngspice run on each core these are
+close to the runs' CPU time, and they add up to 71.4 of the 76.0 CPU-minutes. The ceilings
+are the budget of each bench and fault: a change that takes a bench past its ceiling
+must take the time from another, or from the reserve below.
 
 .. list-table:: Sign-off runs of ``signoff/sakvel.toml``
    :header-rows: 1
@@ -935,59 +946,59 @@ sign-off.
      - Ceiling (CPU-minutes)
    * - wake
      - 4
-     - 350 to 376
-     - 24.0
-     - 24.0
-   * - qtrim
-     - 4 corners and 10 samples
-     - 61 to 89
-     - 17.7
-     - 17.8
+     - 271 to 305
+     - 19.1
+     - 21.0
    * - calq
      - 4
-     - 229 to 283
+     - 240 to 312
      - 17.6
-     - 17.7
+     - 20.0
+   * - qtrim
+     - 4 corners and 10 samples
+     - 40 to 57
+     - 11.0
+     - 12.5
    * - function
      - 4
-     - 66 to 69
-     - 4.5
-     - 4.5
+     - 64 to 67
+     - 4.4
+     - 5.0
    * - powerdown (85 C)
      - 4
-     - 36 to 83
-     - 3.8
-     - 3.9
+     - 23 to 29
+     - 1.6
+     - 2.0
    * - model
      - 4
-     - 29 to 38
-     - 2.2
-     - 2.3
-   * - tuning
-     - 4
-     - 21 to 36
-     - 1.9
+     - 23 to 24
+     - 1.6
      - 2.0
    * - flow
      - 1
-     - 71
-     - 1.2
-     - 1.2
+     - 79
+     - 1.3
+     - 1.5
+   * - tuning
+     - 4
+     - 11 to 16
+     - 0.9
+     - 1.0
    * - noise
      - 4
-     - 7 to 17
-     - 0.7
-     - 0.8
+     - 4 to 6
+     - 0.3
+     - 0.5
    * - power
      - 1
-     - 30
-     - 0.5
-     - 0.5
+     - 16
+     - 0.3
+     - 0.4
    * - logic
      - 1
-     - 12
+     - 14
      - 0.2
-     - 0.2
+     - 0.3
 
 .. list-table:: Planted faults of ``signoff/sakvel.toml``, each rerun at its row's corners
    :header-rows: 1
@@ -999,44 +1010,50 @@ sign-off.
      - Ceiling (CPU-minutes)
    * - ``short_oneshot``
      - wake
-     - 129 to 153
-     - 9.2
-     - 9.3
+     - 48 to 58
+     - 3.5
+     - 4.0
    * - ``det_swapped_inputs``
      - calq
-     - 107 to 145
-     - 8.6
-     - 8.7
+     - 95 to 114
+     - 7.1
+     - 8.0
    * - ``band_polarity``
      - model
-     - 32 to 44
-     - 2.4
-     - 2.4
+     - 29 to 38
+     - 2.2
+     - 2.5
    * - ``ungated_code``
      - logic
-     - 27
-     - 0.5
+     - 21
+     - 0.4
      - 0.5
 
-The rest of the run (set-up, unit tests, ``make flow``, the drawn core, ``signoff run
-signoff/core.toml`` with ``coretrim`` at 55 s for four corners and its layout fault)
-takes about 3.8 CPU-minutes, with a ceiling of 4.2. ``make demo``, which CI runs again
-since, was then measured with it: a clean clone of commit 75a8eed, run the same way, took
-6,817 s of user and 145 s of system time, 116.0 CPU-minutes, in 61 minutes 46 seconds of wall
-time, and both configurations ended SIGNOFF PASS. The ceilings add up to 100 CPU-minutes, so the budget has no room left: a block that
-adds simulation must bring its own savings. The state machine is planned as its own
-flow block, held by tie cells at its idle levels in the manual-mode benches and
-simulated in transistors only where it acts or leaks (D3 in the design review), and
-the calibration's long records are to run on the model.
+The rest of the run, 4.6 CPU-minutes, goes to set-up, the demo's ``tuning`` and
+``function`` runs at tt, the unit tests, ``make flow``, the drawn core and its extraction,
+and ``signoff run signoff/core.toml`` with ``coretrim`` and its layout fault; its ceiling
+is 5.5. The ceilings add up to 86.7 CPU-minutes, which leaves 13.3 of the 100 as the
+reserve for the blocks still to come: the calibration's state machine, simulated in
+transistors only where it acts or leaks (D3 in the design review), and the calibrated
+window's AC runs at 5.4 and 6.4 GHz.
 
-The same benches ran at different speeds from run to run on this machine. In the first
-clean-clone run of this work (commit 0231ed0, which failed ``q_calibrated`` at ss_cold)
-``qtrim`` at tt took 62 s against 86 s here and ``tuning`` at tt 21 s against 36 s, while
-``function`` took 73 s against 67 s. A whole run's figure therefore carries a spread of
-about a tenth either way. With every core busy the same runs also cost more: one
-``function`` deck took 56 CPU-seconds with six other runs beside it on the 8-core machine
-against 36 s alone, so a run of ``.ci/run`` with eight jobs reads well above these
-figures in CPU-minutes while it finishes sooner.
+Against the clean-clone run of commit 812deac (98.7 CPU-minutes without the demo):
+``qtrim`` fell from 17.6 to 11.0 CPU-minutes, after the kicks moved to 10 ps and the
+gmin-stepping factor to 30; ``wake`` from 24.0 to 19.1, after the three-point center
+search and the same stepping; the one-shot fault's reruns of it from 9.2 to 3.5, after the
+early end; and ``powerdown``, ``tuning``, ``model`` and ``noise`` together from 8.6 to
+4.4. ``calq`` stayed at 17.6, since two thirds of it are its two 156 ns decision
+transients, and ``function`` at 4.4. Part of each change may be the machine's own spread,
+below.
+
+The same benches ran at different speeds from run to run on this machine. In an earlier
+clean-clone run (commit 75a8eed, with the demo) the benches that ran in the second half of
+the run took 1.3 to 1.5 times as long as in the 812deac run, and the whole run read 116.0
+CPU-minutes, while the same benches in the first half ran at the same speed in both. A
+whole run's figure therefore carries a spread of a tenth or more either way. With every
+core busy the same runs also cost more: one ``function`` deck took 56 CPU-seconds with six
+other runs beside it on the 8-core machine against 36 s alone, so a run of ``.ci/run``
+with eight jobs reads well above these figures in CPU-minutes while it finishes sooner.
 
 Before this work a clean-clone run of the calibration's analog half took 259 CPU-minutes
 (57 minutes 41 seconds on 8 cores), with ``qtrim`` at 364 to 459 s a run, ``wake`` at 505

@@ -309,13 +309,16 @@ this repository.
        minutes, and a state machine synthesised into ``drive`` would add about 1,600 MOS
        to every bench.
      - CI is held to 100 CPU-minutes, with a ceiling for each bench and fault in the
-       design notes. The trim scan reads few codes (threshold by bisection, vtune by
-       secant steps from one sweep a probe), the kicks run at 8 ps, ``function`` at
-       8 ps, ``wake`` and the calibration's decisions at 10 ps, each checked against the
-       finer step, the model bench starts its operating points warm, ``wake`` leaves out
-       the short power-downs only when they cannot change its figure, and the
-       calibrated wake-up is a make target. The state machine is to be its own flow
-       block, simulated in transistors where it acts or leaks.
-     - The CPU table of a clean-clone run on two cores in the design notes, section
-       "Bench run times": 98.7 CPU-minutes and 52 minutes of wall time, both
-       configurations SIGNOFF PASS.
+       design notes and a reserve of 13.3 for the blocks to come. The trim scan reads
+       few codes (threshold by bisection, vtune by secant steps from one sweep a
+       probe), the deck benches center by secant steps on three points, ``function``
+       runs at 8 ps, the kicks, ``wake`` and the calibration's decisions at 10 ps, each
+       checked against the finer step, gmin stepping takes a factor of 30, the model
+       bench starts its operating points warm, ``wake`` leaves out the short power-downs
+       only when they cannot change its figure and ends a run that is still 2 dB off
+       71 ns after the edge, and the calibrated wake-up is a make target. The state
+       machine is to be its own flow block, simulated in transistors where it acts or
+       leaks.
+     - The CPU table of a clean-clone run of ``.ci/run`` on two cores in the design
+       notes, section "Bench run times": 76.0 CPU-minutes and 43 minutes of wall time,
+       both configurations SIGNOFF PASS.

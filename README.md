@@ -52,17 +52,17 @@ Limits are the specification's.
 | Low band tuning range | at least 10 % | 12.1 % | ss_hot | 12.1 to 14.2 % |
 | High band tuning range | at least 10 % | 14.4 % | ss_hot | 14.4 to 16.2 % |
 | Loaded Q at 6 GHz after trim | 25 to 40 | 29.7 | ss_hot | 29.7 to 33.8 |
-| Kick envelope ratio, trim code and next | at most 0.9 | 1.5e-4 | ff_cold | 1.9e-5 to 1.5e-4 |
+| Kick envelope ratio, trim code and next | at most 0.9 | 1.7e-4 | ff_cold | 2.2e-5 to 1.7e-4 |
 | Loaded Q after trim, 10 mismatch samples | 25 to 40 | 28.9 | tt sample 6 | 28.9 to 34.1 |
-| Kick ratio, 10 mismatch samples | at most 0.9 | 1.4e-4 | tt sample 4 | 2.4e-5 to 1.4e-4 |
+| Kick ratio, 10 mismatch samples | at most 0.9 | 1.7e-4 | tt sample 4 | 2.7e-5 to 1.7e-4 |
 | Loaded Q at the calibrated code, found with the block's own kick and detector | 25 to 40 | 26.1 | ff_cold | 26.1 to 35.2 |
-| Kick envelope ratio at the calibrated code and next, Q-setting resistor in | at most 0.9 | 1.1e-4 | ss_hot | 6.8e-6 to 1.1e-4 |
+| Kick envelope ratio at the calibrated code and next, Q-setting resistor in | at most 0.9 | 1.3e-4 | ss_hot | 8.3e-6 to 1.3e-4 |
 | Noise figure at 6 GHz, Q-of-10 code | at most 15 dB | 10.6 dB | ss_hot | 6.3 to 10.6 dB |
 | Wake-up to 1 dB and 1 % of center | at most 60 ns | 21.6 ns | ss_cold | 17.5 to 21.6 ns |
-| Power-down supply current at 85 C, worst pin state | at most 5 uA | 4.62 uA | ff_cold | 0.14 to 4.62 uA |
+| Power-down supply current at 85 C, worst pin state | at most 5 uA | 4.60 uA | ff_cold | 0.14 to 4.60 uA |
 | Power at tt, Q-of-10 code | at most 12 mW | 9.35 mW | tt | |
-| Whole-circuit gain at tt | at least 0 dB | 2.94 dB | tt | |
-| Whole-circuit selectivity | at least 10 dB | 17.9 dB | ss_hot | 17.9 to 19.1 dB |
+| Whole-circuit gain at tt | at least 0 dB | 2.97 dB | tt | |
+| Whole-circuit selectivity | at least 10 dB | 17.9 dB | ss_hot | 17.9 to 19.2 dB |
 | Core alone, loaded Q after trim | 25 to 40 | 29.7 | ss_cold | 29.7 to 32.5 |
 | Model center against transistors (model against extracted core) | at most 2 % | 0.082 % | ss_hot | 0.054 to 0.082 % |
 | Input 1 dB compression on the model (stretch) | at least -20 dBm | -18.69 dBm | ff_cold | -18.69 to -11.30 dBm |
@@ -87,10 +87,10 @@ colder at ss_hot (Q 41.7) or 25 K warmer at ff_cold (Q 24.4). The datasheet give
 
 Both configurations end in `SIGNOFF PASS`. `signoff/pending`, which CI prints, holds no
 row of the specification. It lists the calibration's state machine and the model's
-calibration, which are not built yet, and the CI time. A clean-clone run of `.ci/run` on
-two cores took 116.0 CPU-minutes (61 minutes 46 seconds of wall time), over the project's budget of
-100. The design notes give the time of each bench against its ceiling. The whole circuit's gain
-falls to 0.11 dB at ss_hot, which the specification does not judge (it quotes gain at
+calibration, which are not built yet. A clean-clone run of `.ci/run` on two cores took
+76.0 CPU-minutes (42 minutes 49 seconds of wall time), under the project's budget of 100.
+The design notes give the time of each bench against its ceiling. The whole circuit's gain
+falls to 0.13 dB at ss_hot, which the specification does not judge (it quotes gain at
 tt). The kit's density rules, which a 40 um logic block cannot meet before chip fill, are
 printed by the `flow` bench and not counted as violations.
 
