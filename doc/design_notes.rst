@@ -819,9 +819,9 @@ lower bound of 71.07 ns. That is longer than a short power-down's run can read, 
 runs are left out too. A run that ended there but reads settled is refused as
 undecided. Any other run resumes to 200 ns. On this design the output is within 0.1 dB
 of the settled run at that point at every corner, and with the planted one-shot fault
-it is 20.3 to 22.5 dB off, so the fault's four runs now end at 71.07 ns. A fault run took
-64 s on the 8-core machine with other runs beside it, against 130 to 150 s on two cores
-before. For the good design the wake_ns at the four corners is the same as before to
+it is 20.3 to 22.5 dB off, so the fault's four runs now end at 71.07 ns. They took 48 to
+58 s each in the clean-clone run of section "Bench run times", against 129 to 153 s in
+the run of commit 812deac. For the good design the wake_ns at the four corners is the same as before to
 0.1 ps (``signoff sim``, not kept). The resumed run differs from an uninterrupted one only
 for a few ns after the pause, by 0.02 % in amplitude and 0.14 degrees in phase at tt.
 ngspice 45 prints ``doAnalyses: Too many iterations without convergence`` when these decks
