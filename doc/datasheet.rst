@@ -582,7 +582,7 @@ since the last one. The runs at -65 C and 110 C lie outside the specified range 
 show the slope.
 
 After an enable edge in the calibrated mode, at the kept code with the resistor in, the
-gain is within 1 dB and the center within 1 % after 17.8 ns at ss_cold and 22.9 ns at
+gain is within 1 dB and the center within 1 % after 18.0 ns at ss_cold and 24.2 ns at
 ss_hot (``make calwake`` on this design, ``calq`` with its wake-up run, no row; the
 specification's 60 ns applies to the Q-of-10 code).
 

@@ -912,8 +912,15 @@ most 4 ps). The bench's printed figures are the same at all four corners, and a 
 29 to 38 CPU-seconds in the clean-clone run instead of 77 to 95.
 
 **Calibrated wake-up.** ``wake_cal_ns`` has no row, so ``calq`` runs its wake-up only under
-``make calwake`` (``SAKVEL_CALQ_WAKE=yes``), at ss_cold and ss_hot. On this design it
-reads 17.79 ns at ss_cold and 22.89 ns at ss_hot, as the sign-off's ``calq`` did before.
+``make calwake`` (``SAKVEL_CALQ_WAKE=yes``), at ss_cold and ss_hot. With the earlier
+center search it read 17.79 ns at ss_cold and 22.89 ns at ss_hot, as the sign-off's
+``calq`` did before. With the three-point center search (above) it reads 18.03 and
+24.21 ns (``make calwake`` on commit adda794). That search puts the AC center about
+5 MHz higher, at 6 GHz, and the calibrated tank's Q of 32 to 35 makes the wake-up more
+sensitive to where its center sits than the Q-of-10 code's: the 8 ps transient already
+puts the simulated center about 0.8 % under the tone, and the move takes it 5 MHz
+nearer. Both stay well inside the 60 ns that the specification sets for the Q-of-10
+code.
 
 **Demo.** For the clean-clone run of commit 812deac CI ran only the README's test
 command, to save the demo's two simulations. Nothing then showed that the README's first

@@ -78,8 +78,8 @@ qmode = 1 from `make calwake` on this design):
 | Corner | c* | Kept code | Switched increment (mS) | Step at c* - 1 (mS) | Q | Q at -25 K / +25 K | Wake-up at qmode = 1 (ns) |
 |---|---|---|---|---|---|---|---|
 | tt | 7 | 6 | 1.53 | 0.27 | 32.2 | 35.5 / 29.1 | |
-| ss_cold | 6 | 5 | 1.42 | 0.32 | 31.8 | 34.0 / 29.3 | 17.8 |
-| ss_hot | 11 | 10 | 1.38 | 0.20 | 35.2 | 41.7 / 30.4 | 22.9 |
+| ss_cold | 6 | 5 | 1.42 | 0.32 | 31.8 | 34.0 / 29.3 | 18.0 |
+| ss_hot | 11 | 10 | 1.38 | 0.20 | 35.2 | 41.7 / 30.4 | 24.2 |
 | ff_cold | 3 | 2 | 1.74 | 0.33 | 26.1 | 27.7 / 24.4 | |
 
 One calibration holds the window for 25 K either way at tt and ss_cold, but not 25 K
