@@ -817,7 +817,10 @@ then more than 2 dB off the settled run's, the wake-up already reads past 70 ns 
 the 60 ns limit whatever follows, so the run ends there and ``meas/wake.py`` reads it as a
 lower bound of 71.07 ns. That is longer than a short power-down's run can read, so those
 runs are left out too. A run that ended there but reads settled is refused as
-undecided. Any other run resumes to 200 ns. On this design the output is within 0.1 dB
+undecided. The first version refused it only when it read settled before 70.08 ns, so a
+response settling at 70.9 ns, inside the ended run, would have been printed as a wake-up
+time. It now refuses any settled reading of an ended run, and ``tests/test_wake.py`` has
+that case. Any other run resumes to 200 ns. On this design the output is within 0.1 dB
 of the settled run at that point at every corner, and with the planted one-shot fault
 it is 20.3 to 22.5 dB off, so the fault's four runs now end at 71.07 ns. They took 48 to
 58 s each in the clean-clone run of section "Bench run times", against 129 to 153 s in
@@ -835,7 +838,9 @@ and 5 MHz either side, takes the peak from the parabola through 1/|gain|^2 as th
 scan does, and moves vtune by secant steps until the peak is within 1 MHz of 6 GHz. From
 the frame's 0.67 V that took 5 to 7 probes at the four corners in the clean-clone run of
 section "Bench run times", each with a three-point sweep, against ten 201-point probes
-before. A search that cannot get there prints an error line, which fails the bench.
+before. A search that cannot get there prints an error line, which fails the bench. The
+include is written by ``python3 -m meas.center`` with the trim scan's secant step and
+tolerances from ``meas/qtrim.py``, and a test holds the committed file equal to it.
 ``tests/test_center.py`` runs it on a junction-tuned tank from three starts, with a
 center out of reach and with the tuning's sign reversed. At the four corners vtune moved
 up by 0.8 to 1.2 mV, and the settled wake response's center is now 5.9993 to 6.0000 GHz
@@ -881,7 +886,8 @@ the trim bench's circuit, codes 0 to 31 at three vtunes, took 128 to 443 Newton 
 each (220 on average) instead of 175 to 489 (314) at the four corners, and the tank's
 impedance at 6 GHz agreed
 to the six digits printed (one-off decks on the netlists of the 812deac run, not kept).
-Its trim scan at tt took 20 s instead of 31 s, with the same figures. A factor of 100 was
+Its trim scan at tt took 20 s instead of 31 s, with the same figures (``signoff sim`` on
+the 8-core machine beside other runs, not kept). A factor of 100 was
 not faster every time (355 iterations at one point against 156 at 30), and ngspice's
 older stepping with a fixed number of steps (``gminsteps`` above 1) failed at tt and fell
 back to source stepping.
@@ -898,7 +904,10 @@ is the one of the landed design to its printed digits (tt Q 32.21, ss_cold 31.84
 gain at 6 GHz read 0.02 to 0.05 dB lower and the selectivity 0.08 to 0.10 dB lower than at
 4 ps (tt 2.94 against 2.98 dB and 18.47 against 18.56 dB, ss_hot 0.11 against 0.16 dB).
 The 9 GHz tone reads 0.3 dB low at 14 samples a cycle, but the 4 GHz tone is the one that
-sets the selectivity.
+sets the selectivity. A step of 10 ps was tried later and dropped: at tt it read the gain
+2.82 dB and the selectivity 18.31 dB, 0.16 dB of gain under the 4 ps run for about one
+CPU-minute of CI (``signoff sim`` at the four corners, with the earlier center search,
+not kept).
 
 **Model bench.** The vtune-table and circuit decks now start Newton from the node voltages
 of one operating point at the benches' own settings (``.nodeset``), in 5 to 40 iterations

@@ -290,6 +290,46 @@ def guess_lines(start):
     ]
 
 
+def secant_lines():
+    """One vtune step toward a peak at 6 GHz from the vector `offset` (the peak's distance
+    above 6 GHz) at the vector `at`: a secant step once two probes exist and the slope is
+    positive, else a fixed first step that measures it, no step over LARGEST_STEP and vtune
+    kept within 0 to `top`. `before` (-1 at the first probe), `offset_before` and `slope`
+    carry over from probe to probe; a step that cannot move sets `done` to -1."""
+    return [
+        "if before ge 0 & abs(at - before) gt 1e-9",
+        "  let turn = (offset - offset_before) / (at - before)",
+        "  if turn gt 0",
+        "    let slope = turn",
+        "  end",
+        "end",
+        "let before = at",
+        "let offset_before = offset",
+        "if slope gt 0",
+        "  let move = -offset / slope",
+        "else",
+        f"  let move = {FIRST_SLOPE_STEP:g}",
+        "  if offset gt 0",
+        f"    let move = -{FIRST_SLOPE_STEP:g}",
+        "  end",
+        "end",
+        f"if abs(move) gt {LARGEST_STEP:g}",
+        f"  let move = {LARGEST_STEP:g} * move / abs(move)",
+        "end",
+        "let next = at + move",
+        "if next lt 0",
+        "  let next = 0",
+        "end",
+        "if next gt top",
+        "  let next = top",
+        "end",
+        "if abs(next - at) lt 1e-9",
+        "  let done = -1",
+        "end",
+        "let at = next",
+    ]
+
+
 def evaluate_lines(bench, start, data):
     """Read the vector `code`: set its bits, bring the peak of |Z| to 6 GHz, keep its sweep.
 
@@ -360,37 +400,7 @@ def evaluate_lines(bench, start, data):
         '    echo "vtune code $codename: $atname"',
         "  end",
         "  if done = 0",
-        # secant once two probes exist, else a fixed first step that measures the slope
-        "    if before ge 0 & abs(at - before) gt 1e-9",
-        "      let turn = (offset - offset_before) / (at - before)",
-        "      if turn gt 0",
-        "        let slope = turn",
-        "      end",
-        "    end",
-        "    let before = at",
-        "    let offset_before = offset",
-        "    if slope gt 0",
-        "      let move = -offset / slope",
-        "    else",
-        f"      let move = {FIRST_SLOPE_STEP:g}",
-        "      if offset gt 0",
-        f"        let move = -{FIRST_SLOPE_STEP:g}",
-        "      end",
-        "    end",
-        f"    if abs(move) gt {LARGEST_STEP:g}",
-        f"      let move = {LARGEST_STEP:g} * move / abs(move)",
-        "    end",
-        "    let next = at + move",
-        "    if next lt 0",
-        "      let next = 0",
-        "    end",
-        "    if next gt top",
-        "      let next = top",
-        "    end",
-        "    if abs(next - at) lt 1e-9",
-        "      let done = -1",
-        "    end",
-        "    let at = next",
+    ] + indent(secant_lines(), 2) + [
         "  end",
         "end",
         "if done ne 1",

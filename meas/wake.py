@@ -76,21 +76,22 @@ def reference(folder):
     return (amplitude[-1], phase[-1]), tolerance
 
 
-def wake_time(path, edge, min_run, final, tolerance, label, settled_out=None):
-    """Edge to gain within 1 dB and center within 1 %, or the run's length as a lower bound.
-    `settled_out`, a list, gets whether the run settled."""
+def wake_time(path, edge, min_run, final, tolerance, label, max_run=None):
+    """Edge to gain within 1 dB and center within 1 %, or the run's length as a lower bound,
+    and whether the run settled. A run shorter than `min_run` after the edge, or longer than
+    `max_run`, is refused."""
     time, voltage = read_columns(path, 2, min_rows=100)
+    if max_run is not None and time[-1] - edge > max_run:
+        raise MeasureError(f"{path.name}: the run goes on {(time[-1] - edge) * 1e9:.1f} ns after the edge")
     ends, amplitude, phase = demod.sliding(time, voltage, FREQUENCY)
     if ends[-1] - edge < min_run:
         raise MeasureError(f"{path.name}: the run ends {(ends[-1] - edge) * 1e9:.1f} ns after the edge")
     settle, settled = demod.settle_time(ends, amplitude, phase, final[0], final[1], edge, 1.0, tolerance)
-    if settled_out is not None:
-        settled_out.append(settled)
     if settled:
         print(f"wake {label}: {settle * 1e9:.2f} ns")
     else:
         print(f"wake {label}: not settled by the end of the run, at least {settle * 1e9:.2f} ns")
-    return settle
+    return settle, settled
 
 
 def short_wakes_needed(worst):
@@ -104,7 +105,7 @@ def short_wakes(folder, final, tolerance):
     for off in OFF_TIMES_NS:
         edge = EDGE_AFTER_OFF_S + off * 1e-9
         worst = max(worst, wake_time(folder / f"wake_off{off}.dat", edge, MIN_WAKE_RUN_S, final, tolerance,
-                                     f"after {off} ns off"))
+                                     f"after {off} ns off")[0])
     return worst
 
 
@@ -114,14 +115,11 @@ def measure(folder, pulse, run_short, stopped=False):
     says that the deck ended the run from power-down at its early check, which only a
     response that is still unsettled there may do."""
     final, tolerance = reference(folder)
-    min_run = MIN_WAKE_RUN_S if stopped else MIN_WAKE_RUN_FROM_OFF_S
-    time = read_columns(folder / "wake_off.dat", 2, min_rows=100)[0]
-    if stopped and time[-1] > WAKE_EDGE_S + STOP_AFTER_EDGE_S + 1e-9:
-        raise MeasureError("the run from power-down says it stopped early but goes on past the check")
-    settled = []
-    worst = wake_time(folder / "wake_off.dat", WAKE_EDGE_S, min_run, final, tolerance, "from power-down",
-                      settled)
-    if stopped and settled[0]:
+    min_run, max_run = (MIN_WAKE_RUN_S, STOP_AFTER_EDGE_S + 1e-9) if stopped else \
+        (MIN_WAKE_RUN_FROM_OFF_S, None)
+    worst, settled = wake_time(folder / "wake_off.dat", WAKE_EDGE_S, min_run, final, tolerance,
+                               "from power-down", max_run)
+    if stopped and settled:
         raise MeasureError("the run from power-down was stopped early but reads settled, so its wake-up is "
                            "undecided")
     if short_wakes_needed(worst):

@@ -9,6 +9,7 @@ import pytest
 
 import math
 
+from meas import center
 from signals import junction
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,3 +97,7 @@ def test_a_center_that_falls_with_vtune_is_an_error_line(tmp_path):
     text = run(tmp_path, 0.25e-12, 0.5e-12, start=1.0, falling=True)
     assert FAILED in text
     assert not re.search(FOUND, text, re.MULTILINE)
+
+
+def test_the_committed_include_is_the_generated_one():
+    assert (ROOT / "benches" / "lib" / "center6g.inc").read_text() == center.text()

@@ -238,7 +238,7 @@ Their post-processing and the trim search are in `meas/`, with tests in `tests/`
 The center frequency is the peak of the gain from the source to the outputs in `tuning`,
 `noise`, `wake` and `function`, and the peak of the tank impedance in `qtrim` and
 `coretrim`. `noise`, `wake` and `function` bring the gain's peak to within 1 MHz of 6 GHz
-with vtune (`benches/lib/center6g.inc`). Gain is from the input pins to the output pins, which drive the stub's
+with vtune (`benches/lib/center6g.inc`, written by `python3 -m meas.center`). Gain is from the input pins to the output pins, which drive the stub's
 coupling capacitors. The stub has its own reference and gate bias, as a mixer's input
 pair would.
 
