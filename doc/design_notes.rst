@@ -1062,6 +1062,16 @@ early end; and ``powerdown``, ``tuning``, ``model`` and ``noise`` together from 
 transients, and ``function`` at 4.4. Part of each change may be the machine's own spread,
 below.
 
+A second clean-clone run, of commit f8d5051 and run the same way, gave every figure of both
+configurations unchanged, SIGNOFF PASS for both, and took 4,527 s of user and 110 s of
+system time, 77.3 CPU-minutes, in 43 minutes 52 seconds. In it ``wake`` took 15.5
+CPU-minutes against 19.1, but ``calq`` took 20.1 against its ceiling of 20.0 and the
+planted faults ran over theirs: ``short_oneshot`` 5.1 (4.0), ``det_swapped_inputs`` 9.0
+(8.0), ``band_polarity`` 2.7 (2.5) and ``ungated_code`` 0.65 (0.5). Neither ``calq``'s
+code nor the faults' benches changed between the two runs, and the faults run last. The
+ceilings were left as drawn from the first run; a bench within about a quarter of its
+ceiling can cross it on this machine's spread alone.
+
 The same benches ran at different speeds from run to run on this machine. In an earlier
 clean-clone run (commit 75a8eed, with the demo) the benches that ran in the second half of
 the run took 1.3 to 1.5 times as long as in the 812deac run, and the whole run read 116.0
