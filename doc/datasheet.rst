@@ -151,8 +151,8 @@ the first oscillating one, which the scan finds by bisection. The Q-of-10 code i
 chosen once at tt. All untrimmed figures
 (tuning, noise, wake-up, power, gain) use it at every corner.
 
-For example, at tt a 6 GHz center in the high band needs vtune = 0.700 V at code 2. The
-trim code there is 12, which gives Q 32.4, and the tank oscillates from code 19 up. In the
+For example, at tt a 6 GHz center in the high band needs vtune = 0.633 V at code 2. The
+trim code there is 11, which gives Q 31.1, and the tank oscillates from code 18 up. In the
 calibrated mode the block finds its code itself (section "Start-up Q calibration").
 
 Where the figures come from
@@ -185,29 +185,29 @@ Tuning
      - Low band tuning (%)
      - High band tuning (%)
    * - tt
-     - 5.185 to 5.913
-     - 5.546 to 6.467
-     - 367
-     - 13.1
-     - 15.3
+     - 5.288 to 6.021
+     - 5.730 to 6.698
+     - 291
+     - 13.0
+     - 15.6
    * - ss_cold
-     - 5.146 to 5.820
-     - 5.555 to 6.432
-     - 265
-     - 12.3
-     - 14.6
-   * - ss_hot
-     - 5.174 to 5.837
-     - 5.589 to 6.454
-     - 248
+     - 5.251 to 5.930
+     - 5.748 to 6.674
+     - 183
      - 12.1
-     - 14.4
+     - 14.9
+   * - ss_hot
+     - 5.279 to 5.947
+     - 5.783 to 6.697
+     - 164
+     - 11.9
+     - 14.6
    * - ff_cold
-     - 5.189 to 5.982
-     - 5.498 to 6.470
-     - 484
-     - 14.2
-     - 16.2
+     - 5.290 to 6.086
+     - 5.670 to 6.686
+     - 416
+     - 14.0
+     - 16.4
 
 The specification asks for every frequency from 5.4 to 6.4 GHz in at least one band and
 a tuning range of at least 10 % in each band. The tuning range is
@@ -245,41 +245,41 @@ the gm needed for Q 40.
      - Spare at full scale
      - Kick ratio
    * - tt
-     - 10.2
-     - 12
-     - 32.4
-     - 11 to 13
-     - 0.27
-     - 19
-     - 1.81 times
-     - 8.7e-5
-   * - ss_cold
-     - 10.5
-     - 12
-     - 33.8
-     - 11 and 12
-     - 0.27
+     - 10.4
+     - 11
+     - 31.1
+     - 10 to 12
+     - 0.28
      - 18
-     - 1.83 times
-     - 1.4e-4
-   * - ss_hot
-     - 9.9
-     - 14
-     - 29.7
-     - 13 to 16
-     - 0.22
-     - 23
-     - 1.56 times
-     - 2.2e-5
-   * - ff_cold
-     - 10.6
+     - 1.89 times
+     - 6.2e-5
+   * - ss_cold
+     - 11.1
      - 10
-     - 32.9
-     - 9 and 10
-     - 0.34
-     - 15
-     - 2.11 times
-     - 1.7e-4
+     - 29.9
+     - 9 to 11
+     - 0.29
+     - 17
+     - 1.97 times
+     - 4.5e-5
+   * - ss_hot
+     - 9.8
+     - 14
+     - 31.1
+     - 13 to 15
+     - 0.22
+     - 22
+     - 1.59 times
+     - 4.1e-5
+   * - ff_cold
+     - 11.2
+     - 9
+     - 33.2
+     - 8 and 9
+     - 0.35
+     - 14
+     - 2.26 times
+     - 2.1e-4
 
 Note that the extracted core, like every signed-off run, has the varactor in the kit's
 quasi-static MOS model, which leaves out its channel resistance. With the varactor in the
@@ -304,25 +304,25 @@ the mixer stub as the load.
      - Gain at 9 GHz (dB)
      - Selectivity (dB)
    * - tt
-     - 2.97
-     - -15.54
-     - -17.24
-     - 18.5
-   * - ss_cold
-     - 3.63
-     - -15.07
-     - -16.97
+     - 3.43
+     - -15.29
+     - -16.98
      - 18.7
+   * - ss_cold
+     - 4.39
+     - -14.82
+     - -16.71
+     - 19.2
    * - ss_hot
-     - 0.13
-     - -17.76
-     - -20.00
+     - 0.35
+     - -17.52
+     - -19.75
      - 17.9
    * - ff_cold
-     - 5.79
-     - -13.41
-     - -14.74
-     - 19.2
+     - 6.57
+     - -13.17
+     - -14.48
+     - 19.7
 
 Selectivity is the center tone over the stronger of the two others. ``make demo`` runs
 this bench and the tuning bench at tt, prints the same gains with the center and Q of the
@@ -342,17 +342,17 @@ at the Q-of-10 code, referred to 290 K at every corner.
      - Input-referred noise (nV/rtHz)
      - Noise figure (dB)
    * - tt
-     - 3.35
-     - 8.44
+     - 3.31
+     - 8.32
    * - ss_cold
-     - 2.86
-     - 7.23
+     - 2.80
+     - 7.06
    * - ss_hot
-     - 4.34
-     - 10.62
+     - 4.30
+     - 10.54
    * - ff_cold
-     - 2.55
-     - 6.28
+     - 2.51
+     - 6.15
 
 Wake-up
 -------
@@ -425,7 +425,7 @@ on the same design.
      - Power-down current at 85 C (uA)
    * - tt
      - 9.35
-     - 0.95
+     - 0.94
    * - ss_cold
      - 6.91
      - 0.14
@@ -434,14 +434,16 @@ on the same design.
      - 0.14
    * - ff_cold
      - 11.36
-     - 4.60
+     - 4.48
 
 ss_cold and ss_hot give the same power-down current, because at 85 C both are the slow
 process at 1.08 V. More than half of the ff_cold figure flows through the followers,
 whose sinks are below threshold but not off. The design notes break it down by path in
 the section "Power-down current over pin states". The boosted vbias replica added
 0.14 uA at ff_cold, the calibration parts another 0.40 uA, and the clamp that holds the
-detector's latch while it is off took 0.02 uA away again.
+detector's latch while it is off took 0.02 uA away again. The smaller bank switch and
+varactor of the split in the design notes (section "Rails' inductance and the top of the
+high band") took another 0.12 uA away.
 
 Input level and device stress
 -----------------------------
@@ -454,18 +456,27 @@ for 1.5 V across any two terminals, which leaves 0.18 V of peak swing per side
 tt, -11.5 dBm). At the trim code the gain is about 10 dB higher, so the bound is near
 -23 dBm there. These figures come from a one-off run of the model with the ``model``
 bench's ff_cold and tt parameters of ``make qsweep``, taking the tank swing as the
-output over the follower's gain (0.77 at ff_cold), and that run is not kept. Inputs
+output over the follower's gain (0.77 at ff_cold). That run is not kept, and it was made
+on the design before the rails' inductance and the new bank and varactor split, whose
+higher Q at the Q-of-10 code (11.2 against 10.6 at ff_cold) would lower the bound by
+about 0.5 dB if the swing scales with the Q. This is an estimate; the run has not been
+repeated. Inputs
 above the bound must be kept out by the receiver's gain control.
 
 Core area and layout
 --------------------
 
-The drawn core measures 140.30 by 111.78 um (15683 um2). It holds the cross-coupled pair
+The drawn core measures 140.30 by 107.48 um (15079 um2). It holds the cross-coupled pair
 and the tail DAC with its base current in common-centroid placement with dummies, the
 varactors, the band bank, the Q-setting resistor and the kick capacitors placed
 symmetrically on the two tank rails, and the rails leaving on top metal toward the
 inductor's ports. The inductor, the gain stage, the followers, the bias, the kick
 drivers, the detector and the control cells are outside it.
+
+The extraction gives capacitance only. ``layout/core.py`` computes each rail's series
+resistance and inductance from the drawing, weighted by where the loads hang: 0.249 ohm
+at 27 C with the kit's metal temperature coefficient (1.20 times at 85 C) and 14.7 pH per
+side. Every simulation places them between the inductor and the extracted core.
 
 .. figure:: core_layout.png
    :alt: Layout of the drawn core
@@ -509,37 +520,37 @@ code and the next, and the Q with the temperature moved 25 K either way at the s
      - Q
      - Kick ratio
    * - tt
-     - 7
-     - 93.5 / 3.8
      - 6
-     - 1.53
-     - 0.27
-     - 32.2
-     - 7.0e-5
-   * - ss_cold
-     - 6
-     - 29.0 / 0.01
+     - 99.9 / 5.4
      - 5
+     - 1.57
+     - 0.25
+     - 31.4
+     - 5.8e-5
+   * - ss_cold
+     - 5
+     - 75.7 / 1.8
+     - 4
      - 1.42
-     - 0.32
-     - 31.8
-     - 6.3e-5
+     - 0.26
+     - 34.1
+     - 1.4e-4
    * - ss_hot
-     - 11
-     - 70.2 / 0.57
      - 10
+     - 31.1 / 0.05
+     - 9
      - 1.38
-     - 0.20
-     - 35.2
-     - 1.3e-4
+     - 0.21
+     - 32.7
+     - 6.0e-5
    * - ff_cold
-     - 3
-     - 45.3 / 0.01
      - 2
-     - 1.74
-     - 0.33
-     - 26.1
-     - 8.3e-6
+     - 76.4 / 0.08
+     - 1
+     - 1.75
+     - 0.32
+     - 26.4
+     - 2.1e-5
 
 The switched increment is read on the whole circuit at the kept code, resistor in
 against resistor out. The resistor alone, as a schematic across an ideal tank, gives
@@ -559,30 +570,30 @@ the AC Q again with the temperature moved by 25 K either way:
      - At the corner
      - 25 K warmer
    * - tt
-     - 35.5
-     - 32.2
-     - 29.1
-   * - ss_cold
-     - 34.0
-     - 31.8
-     - 29.3
-   * - ss_hot
-     - 41.7
-     - 35.2
-     - 30.4
-   * - ff_cold
+     - 36.1
+     - 31.4
      - 27.7
-     - 26.1
-     - 24.4
+   * - ss_cold
+     - 38.1
+     - 34.1
+     - 30.2
+   * - ss_hot
+     - 39.9
+     - 32.7
+     - 27.7
+   * - ff_cold
+     - 29.0
+     - 26.4
+     - 24.1
 
-Interpolated, the window is left about 18 K colder than a calibration at ss_hot and about
-15 K warmer than one at ff_cold, and it holds for 25 K either way at tt and ss_cold. A
+Interpolated, the window is left about 15 K warmer than a calibration at ff_cold, and it
+holds for 25 K either way at tt, ss_cold and ss_hot. A
 radio should therefore run the calibration again once the temperature has moved by 15 K
 since the last one. The runs at -65 C and 110 C lie outside the specified range and only
 show the slope.
 
 After an enable edge in the calibrated mode, at the kept code with the resistor in, the
-gain is within 1 dB and the center within 1 % after 18.0 ns at ss_cold and 24.2 ns at
+gain is within 1 dB and the center within 1 % after 18.7 ns at ss_cold and 25.1 ns at
 ss_hot (``make calwake`` on this design, ``calq`` with its wake-up run, no row; the
 specification's 60 ns applies to the Q-of-10 code).
 
@@ -616,21 +627,23 @@ repeats are dropped) and at the model's own trim code.
      - Worst center error (%)
      - Input P1dB on the model (dBm)
    * - tt
-     - 0.054
-     - -14.59
+     - 0.053
+     - -15.76
    * - ss_cold
-     - 0.073
-     - -16.10
+     - 0.068
+     - -17.71
    * - ss_hot
-     - 0.082
-     - -11.30
+     - 0.086
+     - -12.23
    * - ff_cold
-     - 0.062
-     - -18.69
+     - 0.037
+     - -20.21
 
 The specification's limit on the center error is 2 % at every corner. Input 1 dB
 compression is a stretch row of at least -20 dBm, taken as the available power of the
-100 ohm source at 6 GHz and the Q-of-10 code. The compression law is fitted to the whole
+100 ohm source at 6 GHz and the Q-of-10 code. It is missed at ff_cold, where the Q-of-10 code
+has the most gain (-20.21 dBm on the model, -20.63 dBm on the whole circuit); stretch rows
+gate nothing, and the design notes give the cause. The compression law is fitted to the whole
 circuit at tt by ``make law``, and ``doc/compression.rst`` holds the model's curve beside
 the transistor points. ``doc/qsweep.rst`` gives the model's Q against code at the four
 corners.

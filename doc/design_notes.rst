@@ -89,9 +89,11 @@ RF mode, then again with the inductor's series resistance given a metal coeffici
 0.0039 /K from 27 C (1.23 times at 85 C, 0.74 times at -40 C). In that second case it also
 scans the calibrated mode with the Q-setting resistor out, for the bare threshold that
 the calibration finds, the step there, and the pair's gm at full scale (base current and
-code 31) against the bare loss of the manual mode's code 0. Its result on this design, with
-the trim scan by bisection (``make margin`` on the working tree of commit 6a54d3d, whose
-scan and benches it runs are those of this design):
+code 31) against the bare loss of the manual mode's code 0. The rails' resistance carries
+its own metal coefficient in every run (section "Rails' inductance and the top of the high
+band"), so these cases have the hot rails at ss_hot. The result on this design (``make
+margin`` on the working tree that the last clean-clone run of the design notes' section
+"Bench run times" checked out):
 
 .. list-table::
    :header-rows: 1
@@ -101,21 +103,21 @@ scan and benches it runs are those of this design):
      - First oscillating code
      - gm at full scale against gm for Q 40
    * - ss_hot, RF-mode varactor
-     - 16 to 19 (Q 25.6, 28.6, 32.2, 36.9)
-     - 27
-     - 8.05 against 5.88 mS (1.37 times)
+     - 16 to 19 (Q 26.8, 30.1, 34.3, 39.7)
+     - 26
+     - 8.01 against 5.74 mS (1.39 times)
    * - ss_hot, RF-mode varactor and metal inductor
-     - 22 to 25 (Q 26.3, 29.2, 32.7, 37.2)
+     - 21 to 24 (Q 25.6, 28.4, 31.9, 36.3)
      - none
-     - 8.09 against 7.08 mS (1.14 times)
+     - 8.04 against 6.88 mS (1.17 times)
    * - ff_cold, RF-mode varactor
-     - 12, 13 (Q 28.9, 35.3)
-     - 18
-     - 11.31 against 6.27 mS (1.80 times)
+     - 11, 12 (Q 29.0, 35.8)
+     - 17
+     - 11.23 against 5.87 mS (1.91 times)
    * - ff_cold, RF-mode varactor and metal inductor
-     - 8, 9 (Q 28.5, 35.4)
-     - 14
-     - 11.25 against 4.88 mS (2.30 times)
+     - 7, 8 (Q 27.2, 33.8)
+     - 13
+     - 11.18 against 4.56 mS (2.45 times)
 
 .. list-table:: Calibrated mode, RF-mode varactor and metal inductor
    :header-rows: 1
@@ -125,20 +127,28 @@ scan and benches it runs are those of this design):
      - Step there
      - gm at full scale against the bare loss
    * - ss_hot
-     - 21
-     - 0.181 mS
-     - 10.14 against 8.38 mS (1.21 times)
+     - 20
+     - 0.182 mS
+     - 10.07 against 8.14 mS (1.24 times)
    * - ff_cold
-     - 2
-     - 0.325 mS
-     - 14.11 against 6.20 mS (2.28 times)
+     - 1
+     - 0.327 mS
+     - 14.04 against 5.84 mS (2.40 times)
+
+Before the rails carried their coefficient and inductance, the same runs (on the working
+tree of commit 6a54d3d) read 1.21 times at ss_hot with a threshold at code 21, and code 2
+with a step of 0.325 mS at ff_cold; the review estimated that the hot rails alone would
+take the reach to about 1.19 times. The smaller varactor of the new split loses less, so
+the reach is 1.24 times with the hot rails, and no base LSB was added. The lowest
+threshold is now code 1, one code above the base's floor.
 
 In the manual mode nothing oscillates at ss_hot with the metal inductor, but the codes in
 the window are still reached. In the calibrated mode the bare tank oscillates at full
-scale with 21 % gm to spare at ss_hot, and the lowest threshold (ff_cold, cold inductor)
-is code 2, with a step of 0.325 mS against the plan's 0.35 mS. The upward scan before it
-read 0.196 and 0.336 mS for the two steps, because its peak could sit up to 2 MHz from
-the sweep point where Re(Z) is read (section "Simulation cost on two cores").
+scale with 24 % gm to spare at ss_hot, and the lowest threshold (ff_cold, cold inductor)
+is code 1, with a step of 0.327 mS against the plan's 0.35 mS. On the earlier design the
+upward scan that came before the bisection read 0.196 and 0.336 mS for the two steps at
+ff_cold, because its peak could sit up to 2 MHz from the sweep point where Re(Z) is read
+(section "Simulation cost on two cores").
 
 One extracted device per finger
 -------------------------------
@@ -173,6 +183,143 @@ rails, from a one-off AC deck of the core alone at ss_cold on both netlists (not
 kept). The fixed MIM was removed, and cover_high is now 6.551 GHz at ss_cold, with
 cover_low at 5.246 GHz (ff_cold) and both bands tuning at least 12.3 %.
 
+Rails' inductance and the top of the high band
+----------------------------------------------
+
+Magic's extraction gives capacitance only, so ``layout/core.py`` writes each rail's series
+resistance and inductance into ``spice/core_rails.sp``, which every bench includes (the
+``model`` bench's core-alone decks too) and ``[[rebuilt]]`` holds equal to the drawing.
+
+- **Resistance.** The ledger of wires and via arrays is as before. The resistor is now the
+  kit's parasitic wire resistor ``Rparasitic``, which carries the temperature coefficient
+  that the kit's model library gives it (TC1 0.00353 /K from 27 C, read by the script:
+  0.77 times at -40 C and 1.20 times at 85 C) and the process factor ``res_rpara``, in
+  every run.
+- **Inductance.** Each rail is the partial inductance of its TopMetal2 strip less its
+  mutual inductance to the other rail, which carries the opposite current. Both come from
+  Neumann's integral in the closed form that F. W. Grover gives for parallel straight
+  filaments of any length and offset (Inductance Calculations, chapter on the mutual
+  inductance of straight filaments), taken at the rail's geometric mean distance from
+  itself (0.2235 of its width plus thickness, from the same book's chapter on geometric
+  mean distances) and at the distance between the two rails' cross-sections (midpoint
+  rule). The rail is cut at the loads' taps, each stretch carries the share of the loads
+  beyond it by capacitance, as for the resistance, and the lumped inductance is the one
+  that stores the same energy. The substrate and the short straps and vias are left out.
+  ``tests/test_rails.py`` holds the closed form against a numerical Neumann integral and
+  against the long-filament limit, the distance between thin strips against its closed
+  form, and the weighting (a load half-way carries its share, half the current to the far
+  end gives a quarter).
+
+On the drawing before this change (rails 93.1 um long, 18.70 um wide, 5 um apart) the
+script gave 15.1 pH per side, more than the plan's estimate of 8 to 10 pH, because the
+varactors carry 63 % of the current and hang 74 um from the rails' top edge. ``tuning``
+then read cover_high 6.340 GHz at ss_cold against the limit of 6.4 GHz (6.432 GHz without
+the inductance) and cover_low 5.114 GHz at ff_cold.
+
+Where the capacitance at the top of the high band sits was read from one-off copies of
+the ``tuning`` deck at ss_cold, band 1 and vtune at the supply, with parts of the extracted
+netlist taken out or scaled (not kept): 1.223 pF per side in all, of which the bank adds
+241 fF with its switch off, because the switch's own capacitance (about 500 fF on each
+node, with the 69 fF of wiring between the two nodes counted twice) sits in series with
+the MIM. The wiring alone was worth 45 fF and half the switch's width 48 fF; the rails at
+5 pH instead of 15 pH would have given 0.97 % more frequency.
+
+The same copies at four corners, with the switch's wiring scaled with its width, gave the
+split below (worst over the four corners; the varactor in fingers of 2 um, the switch in
+fingers of 4 um):
+
+.. list-table:: Bank and varactor split, one-off copies of the ``tuning`` deck
+   :header-rows: 1
+
+   * - Switch fingers
+     - MIM side (um)
+     - Varactor fingers
+     - cover_low (GHz)
+     - cover_high (GHz)
+     - Overlap (MHz)
+     - Low / high tuning (%)
+   * - 120
+     - 17.5
+     - 208
+     - 5.114
+     - 6.340
+     - 245
+     - 12.1 / 14.4
+   * - 60
+     - 17.5
+     - 208
+     - 5.114
+     - 6.552
+     - 108
+     - 12.1 / 15.2
+   * - 120
+     - 15
+     - 208
+     - 5.291
+     - 6.432
+     - 464
+     - 13.1 / 14.7
+   * - 60
+     - 16
+     - 196
+     - 5.290
+     - 6.653
+     - 221
+     - 12.2 / 14.8
+   * - 64
+     - 16
+     - 192
+     - 5.316
+     - 6.661
+     - 219
+     - 12.1 / 14.6
+   * - 64
+     - 16.5
+     - 192
+     - 5.281
+     - 6.650
+     - 168
+     - 11.9 / 14.6
+   * - 72
+     - 16
+     - 196
+     - 5.290
+     - 6.604
+     - 252
+     - 12.2 / 14.6
+
+The design takes the switch at 64 fingers (256 um, 3.4 ohm at ss_hot, a bank Q of 42 at
+5.4 GHz against about 70 before), the MIM at 16.5 um and the varactor at 192 fingers in
+six rows of 32, which keeps both band ends about 1 % inside the targets of 6.59 and
+5.35 GHz. A narrower switch buys the top of the high band with the low band's loss, a
+smaller MIM with the overlap, and a smaller varactor with the tuning range. Shorter rails
+were not drawn: the varactors next to the rails' top edge would take about 10 pH off,
+worth about 1 % at the top of the band, and stay in hand for the top level.
+
+The drawn rails are now 88.8 um long and 18.22 um wide, with 0.2489 ohm and 14.7 pH per
+side (``make layout``). On the extracted core ``tuning`` reads cover_high 6.674 GHz at
+ss_cold, 4.3 % above the limit, cover_low 5.290 GHz at ff_cold, an overlap of at least
+164 MHz (ss_hot) and tuning ranges of at least 11.9 and 14.6 % (ss_hot), from the
+sign-off run of the design notes' section "Bench run times". At ss_cold each pH per side
+that the top level adds to the tank costs about 6.5 MHz at the top of the band and each fF
+about 3.0 MHz, so the 84 MHz above 6.59 GHz holds, for example, 8 pH and 8 fF per side.
+
+**Model.** The ``model`` bench turns the core-alone centers into capacitance with the
+inductance in series with each side. With the inductor's half alone (0.5 nH) the model's
+centers came out 0.22 to 0.26 % above the whole circuit's, because the core-alone
+capacitance then took in the rail's inductance and the gain stage's and followers' port
+capacitance did not. The bench now adds the rail's inductance from
+``spice/core_rails.sp``, and the worst error is 0.086 % (ss_hot).
+
+**Input compression.** The new split has less loss at the Q-of-10 code at ff_cold (Q 11.2
+against 10.6), so the gain there is higher. The model's input P1dB at ff_cold, a stretch
+row of at least -20 dBm, fell from -18.69 dBm to -20.08 dBm with the old compression law,
+and to -20.21 dBm with the law refitted at tt on this design (``make law``, which writes
+``model/compression.law``). The whole circuit at ff_cold reads -20.63 dBm (``python3 -m
+meas.law --corner ff_cold``, a check of the law whose file is not kept), so the miss is
+the circuit's and not the model's. The trim scan's nearest code to Q 10 at tt is still
+code 2 (Q 10.37). The stretch row gates nothing, and no design change was tried for it.
+
 Drawing the core
 ----------------
 
@@ -206,6 +353,9 @@ Q-of-10 code
 The drawn rails (0.228 ohm per side against 0.75 ohm) take about 1.4 mS off the tank's
 loss, so code 5 read Q 14.3 at tt on the extracted core. The ``qtrim`` scan at tt gives
 Q 10.43 at code 2, which is now the Q-of-10 code of every untrimmed bench.
+With the rails' inductance and the smaller varactor and bank (section "Rails'
+inductance and the top of the high band") code 2 reads Q 10.37 at tt, and stays the
+Q-of-10 code.
 
 Power-down current over pin states
 ----------------------------------
@@ -590,7 +740,7 @@ mismatch of any comparator. Three designs were tried:
   change of the envelope. A first version with a StrongARM latch on the two nodes lost
   the decision to its own kick-back, which moved the small integrating node by 90 mV
   and the large memory node by 10 mV. The comparison is now a continuous NMOS pair whose
-  integrating-node device is 8 % wider, so a steady envelope reads decaying, and a
+  integrating-node device is 8 % wider (now 6 %, see below), so a steady envelope reads decaying, and a
   latch holds the result from the falling edge. A PMOS pair in that place ran out of
   headroom at ss_cold, whose 1.08 V supply leaves too little above the memory node, and
   read every case there as growing in the ``det`` bench.
@@ -643,6 +793,39 @@ planted fault (comparator inputs swapped) then made the row give no value at all
 corners, which the sign-off counts as an error of the bench and not as a failed row, so
 the fault was not caught (``signoff run`` in the first clean-clone CI run). The bench now
 ends at a disagreement with no code kept and gives the Q as 0, so the row fails.
+
+**Detector threshold after the tank change.** With the rails' inductance and the new
+bank and varactor split, the bare threshold at ss_hot came to code 10 with a bare
+conductance of -0.025 mS, inside the detector's dead zone there (finding K8 of the design
+review). The first sign-off run of the change (8-core run of ``signoff run``, not a clean
+clone) read that decision as decaying, so ``calq`` kept no code and ``q_calibrated`` read
+0 at ss_hot. In the decision's transient the tank grew from 13.7 mV at the end of tracking
+to 31 mV at the clock edge, where it levels off: just past the threshold the pair's gm
+compresses by about the 1 % of net conductance that drives the growth, so a longer wait
+adds little and a larger kick leaves less room to grow. The integrating node ended
+4.0 mV below the memory, against a trip point of about 3.5 mV of the 8 % comparator
+(a DC sweep of the comparator alone at ss_hot, not kept). The attempts, each on a copy of
+that decision's deck at ss_hot (not kept):
+
+- The comparator pair at l=2u instead of 4u, whose gate is most of the integrating node's
+  capacitance: the node ended 5.5 mV below and the decision read growing, but the
+  ``det`` bench at ten mismatch samples at tt then read the no-tone case as growing at one
+  sample, so it was dropped.
+- Rectifier devices of 8 um with an 8 um cascode and a memory device of 32 to 64 um: the
+  node ended 6.0 to 6.7 mV below, but its DC level fell to 0.42 to 0.44 V, where the
+  comparator's tail left saturation, and the decision read decaying.
+- The cascode gate at 0.6 to 0.72 of the supply instead of half, a capacitor of 0.2 to
+  1.2 pF on the comparator's tail node, or half the integrating capacitor: 4.1 to
+  4.6 mV, decaying.
+- The comparator's integrating-node device 6 % wider instead of 8 %: 4.3 mV against a
+  lower trip point, and the decision read growing. ``make detector`` on this design gives
+  the same decisions as before at the four corners and at ten mismatch samples at tt
+  (no tone, the decaying tone and the growing tone), and ``calq`` at the four corners
+  keeps a code at each. This is the change that is kept.
+
+The smaller threshold leaves less room between a steady envelope and a growing read. The
+decisions at the hardest points of K8 (c* at -0.02 mS, c* - 1 at +0.01 mS), which would
+test both sides of the dead zone, are not run yet.
 
 **Cost of the whole circuit.** The new logic cells, ``kickdrive`` and ``det`` roughly
 doubled the devices that every whole-circuit simulation evaluates. Plain Newton never
@@ -930,6 +1113,9 @@ sensitive to where its center sits than the Q-of-10 code's: the 8 ps transient a
 puts the simulated center about 0.8 % under the tone, and the move takes it 5 MHz
 nearer. Both stay well inside the 60 ns that the specification sets for the Q-of-10
 code.
+With the rails' inductance, the new bank and varactor split and the detector's 6 %
+threshold (kept codes 4 and 9) it reads 18.69 ns at ss_cold and 25.05 ns at ss_hot
+(``make calwake`` run before that change was committed, on the same circuits and benches).
 
 **Demo.** For the clean-clone run of commit 812deac CI ran only the README's test
 command, to save the demo's two simulations. Nothing then showed that the README's first

@@ -8,9 +8,9 @@ was then rerun with decks written apart from the project's benches (C1 to C4), a
 plan for the drawn core was read again (R7 to R11). C5 was found later, by a one-off
 6 us run of the whole circuit while the model's supply bench was built. C6 came from a
 rerun of the landed tree with the inductor's metal coefficient, and K1 to K5 from a
-reading of the plan for the start-up calibration. D3 came from the CPU time of CI
-before the whole IP is drawn, and C8 from a sign-off run with a larger gmin-stepping
-factor. Every case keeps the test or the run that covers it in
+reading of the plan for the start-up calibration. D1, D3 and D5 came from a reading
+of the plan for the whole IP drawn and from decks written apart from the project's
+benches, and C8 from a sign-off run with a larger gmin-stepping factor. Every case keeps the test or the run that covers it in
 this repository.
 
 .. list-table::
@@ -300,6 +300,24 @@ this repository.
        comparator's inputs instead.
      - ``tests/faults/det_swapped_inputs.patch`` fails ``q_calibrated`` at its first
        decision. The step check and the CPU table are in the design notes.
+   * - D1
+     - high
+     - Nothing simulated the rails' inductance. cover_high was 6.432 GHz at ss_cold,
+       0.5 % above the limit, and a rail pair inside the core of some pH per side in
+       series with each half of the inductor lowers every center. A deck with 9 pH added
+       per side read 6.381 GHz there, which fails the row.
+     - ``layout/core.py`` writes each rail's inductance beside its resistance into
+       ``spice/core_rails.sp`` (partial inductance of the rail less its coupling to the
+       other rail, weighted by the loads along it), so every bench has it. It came to
+       15.1 pH per side on the old drawing and cover_high fell to 6.340 GHz. The bank
+       switch is now 64 fingers instead of 120, the bank MIM 16.5 um instead of 17.5 um
+       and the varactor 192 fingers instead of 208, which gives 14.7 pH per side and
+       cover_high 6.674 GHz at ss_cold (the 3 % target is 6.59 GHz), with cover_low at
+       5.290 GHz and both bands tuning at least 11.9 %.
+     - ``tuning`` at every corner on the extracted core with the rails' inductance;
+       ``[[rebuilt]]`` on ``spice/core_rails.sp``; ``tests/test_rails.py`` for the
+       inductance. The split and its runs are in the design notes, section "Rails'
+       inductance and the top of the high band".
    * - D3
      - high
      - Every whole-circuit bench simulates every block in transistors, and a transient
@@ -322,3 +340,15 @@ this repository.
      - The CPU table of a clean-clone run of ``.ci/run`` on two cores in the design
        notes, section "Bench run times": 76.0 CPU-minutes and 43 minutes of wall time,
        both configurations SIGNOFF PASS.
+   * - D5
+     - medium
+     - The rails' resistance was fixed over temperature at its 27 C value. At 85 C the
+       metal is about 1.2 times that, and the review estimated that the calibrated-mode
+       reach at ss_hot in the margin case would fall from 1.21 to about 1.19 times,
+       against 1.2.
+     - The rails' resistor is the kit's parasitic wire resistor, with the kit's metal
+       temperature coefficient (TC1 0.00353 /K), in every run. With the new bank and
+       varactor split the reach at ss_hot with the hot rails is 1.24 times, so the DAC
+       is unchanged, and the step at the lowest threshold (ff_cold) is 0.327 mS.
+     - ``make margin`` with the hot rails, recorded in the design notes, section "Varactor
+       loss in the kit's RF mode"; every row at ss_hot has the rails' coefficient.

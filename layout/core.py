@@ -1,4 +1,4 @@
-# Sakvel core layout and its rails' series resistance (make layout)
+# Sakvel core layout and its rails' series resistance and inductance (make layout)
 import math
 import os
 import re
@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from rails import Ledger, read_itf  # noqa: E402
+from rails import Ledger, read_itf, read_parasitic_tc  # noqa: E402
 
 # pair, per side (spice/xcp.sp)
 PAIR_FINGERS = 36
@@ -27,14 +27,14 @@ DAC_MIRROR_L = 0.5
 DAC_BASE_UNITS = 12
 
 # varactor, per side (spice/varactor.sp)
-VARACTOR_FINGERS = 208
+VARACTOR_FINGERS = 192
 VARACTOR_FINGER_W = 2.0
 VARACTOR_L = 0.18
 VARACTOR_ROW_FINGERS = 32
 
 # band bank (spice/bank.sp)
-BANK_CAP_SIDE = 17.5
-BANK_SWITCH_FINGERS = 120
+BANK_CAP_SIDE = 16.5
+BANK_SWITCH_FINGERS = 64
 BANK_SWITCH_FINGER_W = 4.0
 BANK_SWITCH_L = 0.13
 BANK_SWITCH_PIECES = 4
@@ -68,6 +68,8 @@ if not os.environ.get("PDK_ROOT"):
 PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 # sheet (RPSQ) and via (RPV) resistance of the typical interconnect stack
 ITF = os.path.join(PDK, "libs.tech/parasitics/itf/sg13g2_typ.itf")
+# the kit's parasitic wire resistor, whose temperature coefficient the rails take
+RES_MODELS = os.path.join(PDK, "libs.tech/ngspice/models/resistors_mod.lib")
 # gate oxide (toxo) of sg13_lv nmos, for the varactor and pair loads on the rails
 MOS_MODELS = os.path.join(PDK, "libs.tech/ngspice/models/sg13g2_moslv_parm.lib")
 OUT = "build/layout"
@@ -292,7 +294,7 @@ def read_mim_density():
     raise RuntimeError("cmim PCell has no Cspec")
 
 
-SHEET, VIA_OHMS = read_itf(ITF, METALS, VIA_NAMES + ["Cont"])
+SHEET, THICKNESS, VIA_OHMS = read_itf(ITF, METALS, VIA_NAMES + ["Cont"])
 COX = read_oxide(MOS_MODELS)
 MIM_DENSITY = read_mim_density()
 ledgers = {"p": Ledger(), "n": Ledger()}
@@ -899,12 +901,22 @@ os.makedirs(OUT, exist_ok=True)
 layout.write(os.path.join(OUT, "core.gds"))
 
 resistance = {side: ledgers[side].resistance() for side in ("p", "n")}
+inductance = {side: ledgers[side].pair_inductance(core_top, taps[side], rail_width, THICKNESS["TopMetal2"], RAIL_GAP)
+              for side in ("p", "n")}
 with open(os.path.join(OUT, "core_rails.sp"), "w") as handle:
     handle.write("* core_rails: written by layout/core.py from the drawn rails and vias\n")
-    handle.write("* series resistance per side between the inductor port and the core's devices\n")
+    handle.write("* series resistance and inductance per side between the inductor port and the core's devices.\n")
+    handle.write("* The resistance is the kit's parasitic wire resistor Rparasitic, which carries the metal's\n")
+    handle.write(f"* temperature coefficient (TC1 {read_parasitic_tc(RES_MODELS):g} /K from 27 C) and the process factor res_rpara.\n")
+    handle.write("* The inductance is the rail's partial inductance less its coupling to the other rail,\n")
+    handle.write("* weighted by where the loads hang (layout/rails.py, Ledger.pair_inductance).\n")
     handle.write(".subckt core_rails indp indn tankp tankn\n")
-    handle.write(f"r_p indp tankp {resistance['p']:.4f}  $ tankp rail, its vias and the straps to the devices\n")
-    handle.write(f"r_n indn tankn {resistance['n']:.4f}  $ tankn rail, its vias and the straps to the devices\n")
+    for side, port, node in (("p", "indp", "tankp"), ("n", "indn", "tankn")):
+        handle.write(f"xr_{side} {port} rail{side} Rparasitic r={resistance[side]:.4f}  "
+                     f"$ {node} rail, its vias and the straps to the devices\n")
+        handle.write(f"l_{side} rail{side} {node} {inductance[side] * 1e12:.3f}p  "
+                     f"$ {node} rail, {core_top - rail_bottom:.1f} um of TopMetal2 {rail_width:.2f} um wide\n")
     handle.write(".ends core_rails\n")
 print(f"core: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um, "
-      f"rails {resistance['p']:.4f} / {resistance['n']:.4f} ohm")
+      f"rails {resistance['p']:.4f} / {resistance['n']:.4f} ohm, "
+      f"{inductance['p'] * 1e12:.3f} / {inductance['n'] * 1e12:.3f} pH")

@@ -78,12 +78,21 @@ def bench_settings(path=ROOT / "benches" / "lib" / "codes.inc"):
     return int(found["qcode10"]), int(found["band6g"]), float(found["vtune0"])
 
 
-def half_inductance(path=ROOT / "spice" / "tankind.sp"):
-    """Inductance of one half of the tank inductor model."""
-    match = re.search(r"^l_p\s+\S+\s+\S+\s+([0-9.]+)n\s*$", Path(path).read_text(), re.MULTILINE)
+SCALE = {"p": 1e-12, "n": 1e-9}
+
+
+def series_inductance(path):
+    """The l_p element's inductance in a subcircuit file, written in pH or nH."""
+    match = re.search(r"^l_p\s+\S+\s+\S+\s+([0-9.]+)([pn])\b", Path(path).read_text(), re.MULTILINE)
     if not match:
-        raise MeasureError(f"{path}: no l_p line")
-    return float(match.group(1)) * 1e-9
+        raise MeasureError(f"{path}: no l_p line in pH or nH")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def half_inductance(inductor=ROOT / "spice" / "tankind.sp", rails=ROOT / "spice" / "core_rails.sp"):
+    """Inductance in series with one side of the tank: half the inductor model and the
+    drawn rail between it and the core, where every load of the tank hangs."""
+    return series_inductance(inductor) + series_inductance(rails)
 
 
 def bandsel_level(band, vdd):

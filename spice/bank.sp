@@ -2,9 +2,11 @@
 .subckt bank tankp tankn bandsel vdd vss
 
 * switched capacitors
-xc_bankp tankp swp cap_cmim w=17.5u l=17.5u  $ 0.46 pF, gives 0.30 pF per side between on and off
-xc_bankn tankn swn cap_cmim w=17.5u l=17.5u  $ matches xc_bankp
-xm_bank swp bandsel swn vss sg13_lv_nmos w=480u l=0.13u ng=120  $ 1.9 ohm at ss_hot for a bank Q above 50
+xc_bankp tankp swp cap_cmim w=16.5u l=16.5u  $ 0.41 pF, sized with the varactor for 3 % margin at both band ends
+xc_bankn tankn swn cap_cmim w=16.5u l=16.5u  $ matches xc_bankp
+* The switch's off capacitance sits in series with the MIM in the high band and sets its top, so
+* the switch is no wider than the low band's loss allows.
+xm_bank swp bandsel swn vss sg13_lv_nmos w=256u l=0.13u ng=64  $ 3.4 ohm at ss_hot, bank Q 42 at 5.4 GHz
 
 * Each switch node is driven to NOT bandsel by a weak inverter. Off, the nodes sit at vdd so the
 * junctions stay reverse biased and small. On, they sit at vss for the full gate drive.

@@ -53,11 +53,11 @@ xm_azbn azb az vss vss sg13_lv_nmos w=0.5u l=0.13u           $ complement for th
 xm_azbp azb az vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * comparator
-* The integrating node's input device is 8 % wider, so the node must fall several mV
+* The integrating node's input device is 6 % wider, so the node must fall several mV
 * below the memory before it reads growing, and a steady envelope reads decaying.
 xm_ct ct nb vss vss sg13_lv_nmos w=1u l=1u                    $ half the diode's current
 xm_cm co mem ct vss sg13_lv_nmos w=4u l=4u                    $ small gate, so the pair does not tie the two nodes together
-xm_ci cd integ ct vss sg13_lv_nmos w=4.32u l=4u               $ 8 % wider, the threshold
+xm_ci cd integ ct vss sg13_lv_nmos w=4.24u l=4u               $ 6 % wider, the threshold
 xm_cld cd cd vdd vdd sg13_lv_pmos w=2u l=2u                   $ mirror load
 xm_clo co cd vdd vdd sg13_lv_pmos w=2u l=2u                   $ matches xm_cld
 xm_s2 grow co vdd vdd sg13_lv_pmos w=2u l=0.5u                $ second stage to the rails

@@ -3,7 +3,7 @@
 
 * The 6 GHz center sits near threshold, where the channel resistance sets the loss. At
 * l=0.18u the kit's RF model reads a third less loss there than at l=0.25u for the same swing.
-xm_varp vtune tankp vtune vss sg13_lv_nmos w=416u l=0.18u ng=208  $ 0.55 pF swing at ff and 1.08 V
-xm_varn vtune tankn vtune vss sg13_lv_nmos w=416u l=0.18u ng=208  $ matches xm_varp
+xm_varp vtune tankp vtune vss sg13_lv_nmos w=384u l=0.18u ng=192  $ six rows of 32; 12 % tuning in the low band
+xm_varn vtune tankn vtune vss sg13_lv_nmos w=384u l=0.18u ng=192  $ matches xm_varp
 
 .ends varactor

@@ -256,7 +256,19 @@ def test_circuit_points_lie_between_nodes():
 def test_bench_settings_and_inductor_are_read():
     qcode10, band6g, vtune0 = model.bench_settings()
     assert 0 <= qcode10 < 32 and band6g in (0, 1) and 0 < vtune0 < 1.32
-    assert model.half_inductance() == pytest.approx(0.5e-9)
+    assert 0.5e-9 < model.half_inductance() < 0.53e-9
+
+
+def test_half_inductance_adds_the_rail(tmp_path):
+    inductor = tmp_path / "tankind.sp"
+    inductor.write_text(".subckt tankind tankp tankn ctap\nl_p tankp mid_p 0.5n\nl_n tankn mid_n 0.5n\n.ends\n")
+    rails = tmp_path / "core_rails.sp"
+    rails.write_text(".subckt core_rails indp indn tankp tankn\nxr_p indp railp Rparasitic r=0.25\n"
+                     "l_p railp tankp 14.730p  $ tankp rail\n.ends\n")
+    assert model.half_inductance(inductor, rails) == pytest.approx(0.51473e-9)
+    rails.write_text(".subckt core_rails indp indn tankp tankn\nr_p indp tankp 0.25\n.ends\n")
+    with pytest.raises(MeasureError, match="no l_p"):
+        model.half_inductance(inductor, rails)
 
 
 def test_bench_settings_fail_without_qcode10(tmp_path):

@@ -15,7 +15,7 @@ built yet, so for now the search is played by the `calq` bench through pins of t
 
 ```
              vdd ──┬──────────── ctap
-                   │     ┌── tankind: 1 nH, Q 10, off the core ──┐  drawn rails, 0.23 ohm per side
+                   │     ┌── tankind: 1 nH, Q 10, off the core ──┐  drawn rails, 0.25 ohm and 14.7 pH per side
  inp ─┤├─┬─ gm ────┼─────┤ tankp                           tankn ├──── follower ── outp ──┬── det ── osc
  inn ─┤├─┘ pair ───┼─────┤  varactor (vtune)   bank (band)       ├──── follower ── outn ──┤ mixer
                    │     │  xcp pair + tail dac (q[4:0], base)   │                        │ (stub in
@@ -27,7 +27,7 @@ built yet, so for now the search is played by the `calq` bench through pins of t
 
 The core (cross-coupled pair, tail DAC with its base current, varactors, band bank,
 Q-setting resistor and kick capacitors) is drawn by `layout/core.py` from the kit's
-PCells and takes 140.3 by 111.8 um (15683 um2). It is clean in the kit's DRC, matches its
+PCells and takes 140.3 by 107.5 um (15079 um2). It is clean in the kit's DRC, matches its
 schematic in LVS, and every whole-circuit bench simulates its extracted netlist.
 
 ![Drawn core](doc/core_layout.png)
@@ -37,7 +37,7 @@ schematic in LVS, and every whole-circuit bench simulates its extracted netlist.
 The figures below come from `signoff run signoff/sakvel.toml` and
 `signoff run signoff/core.toml` in a clean-clone run of `.ci/run` on this design.
 Whole-circuit figures are on the extracted core (capacitance only, with the rails'
-resistance from the drawing) with the other blocks as schematics. Q is after trim at each corner's chosen code, or at
+resistance and inductance from the drawing) with the other blocks as schematics. Q is after trim at each corner's chosen code, or at
 the code that the calibration keeps; every other figure is untrimmed at the Q-of-10 code
 (code 2, chosen at tt) in the manual mode. The benches' 100 ohm source holds the input pins
 at 0 V DC. The model rows compare the real-number model, built from block benches, with
@@ -46,26 +46,26 @@ Limits are the specification's.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
-| Lowest center (either band) | at most 5.4 GHz | 5.189 GHz | ff_cold | 5.146 to 5.189 GHz |
-| Highest center (either band) | at least 6.4 GHz | 6.432 GHz | ss_cold | 6.432 to 6.470 GHz |
-| Band overlap | at least 0 MHz | 248 MHz | ss_hot | 248 to 484 MHz |
-| Low band tuning range | at least 10 % | 12.1 % | ss_hot | 12.1 to 14.2 % |
-| High band tuning range | at least 10 % | 14.4 % | ss_hot | 14.4 to 16.2 % |
-| Loaded Q at 6 GHz after trim | 25 to 40 | 29.7 | ss_hot | 29.7 to 33.8 |
-| Kick envelope ratio, trim code and next | at most 0.9 | 1.7e-4 | ff_cold | 2.2e-5 to 1.7e-4 |
-| Loaded Q after trim, 10 mismatch samples | 25 to 40 | 28.9 | tt sample 6 | 28.9 to 34.1 |
-| Kick ratio, 10 mismatch samples | at most 0.9 | 1.7e-4 | tt sample 4 | 2.7e-5 to 1.7e-4 |
-| Loaded Q at the calibrated code, found with the block's own kick and detector | 25 to 40 | 26.1 | ff_cold | 26.1 to 35.2 |
-| Kick envelope ratio at the calibrated code and next, Q-setting resistor in | at most 0.9 | 1.3e-4 | ss_hot | 8.3e-6 to 1.3e-4 |
-| Noise figure at 6 GHz, Q-of-10 code | at most 15 dB | 10.6 dB | ss_hot | 6.3 to 10.6 dB |
+| Lowest center (either band) | at most 5.4 GHz | 5.290 GHz | ff_cold | 5.251 to 5.290 GHz |
+| Highest center (either band) | at least 6.4 GHz | 6.674 GHz | ss_cold | 6.674 to 6.698 GHz |
+| Band overlap | at least 0 MHz | 164 MHz | ss_hot | 164 to 416 MHz |
+| Low band tuning range | at least 10 % | 11.9 % | ss_hot | 11.9 to 14.0 % |
+| High band tuning range | at least 10 % | 14.6 % | ss_hot | 14.6 to 16.4 % |
+| Loaded Q at 6 GHz after trim | 25 to 40 | 29.9 | ss_cold | 29.9 to 33.2 |
+| Kick envelope ratio, trim code and next | at most 0.9 | 2.1e-4 | ff_cold | 4.1e-5 to 2.1e-4 |
+| Loaded Q after trim, 10 mismatch samples | 25 to 40 | 30.1 | tt sample 3 | 30.1 to 33.9 |
+| Kick ratio, 10 mismatch samples | at most 0.9 | 1.6e-4 | tt sample 4 | 4.6e-5 to 1.6e-4 |
+| Loaded Q at the calibrated code, found with the block's own kick and detector | 25 to 40 | 26.4 | ff_cold | 26.4 to 34.1 |
+| Kick envelope ratio at the calibrated code and next, Q-setting resistor in | at most 0.9 | 1.4e-4 | ss_cold | 2.1e-5 to 1.4e-4 |
+| Noise figure at 6 GHz, Q-of-10 code | at most 15 dB | 10.5 dB | ss_hot | 6.1 to 10.5 dB |
 | Wake-up to 1 dB and 1 % of center | at most 60 ns | 21.6 ns | ss_cold | 17.5 to 21.6 ns |
-| Power-down supply current at 85 C, worst pin state | at most 5 uA | 4.60 uA | ff_cold | 0.14 to 4.60 uA |
+| Power-down supply current at 85 C, worst pin state | at most 5 uA | 4.48 uA | ff_cold | 0.14 to 4.48 uA |
 | Power at tt, Q-of-10 code | at most 12 mW | 9.35 mW | tt | |
-| Whole-circuit gain at tt | at least 0 dB | 2.97 dB | tt | |
-| Whole-circuit selectivity | at least 10 dB | 17.9 dB | ss_hot | 17.9 to 19.2 dB |
-| Core alone, loaded Q after trim | 25 to 40 | 29.7 | ss_cold | 29.7 to 32.5 |
-| Model center against transistors (model against extracted core) | at most 2 % | 0.082 % | ss_hot | 0.054 to 0.082 % |
-| Input 1 dB compression on the model (stretch) | at least -20 dBm | -18.69 dBm | ff_cold | -18.69 to -11.30 dBm |
+| Whole-circuit gain at tt | at least 0 dB | 3.43 dB | tt | |
+| Whole-circuit selectivity | at least 10 dB | 17.9 dB | ss_hot | 17.9 to 19.7 dB |
+| Core alone, loaded Q after trim | 25 to 40 | 28.9 | ss_cold | 28.9 to 32.4 |
+| Model center against transistors (model against extracted core) | at most 2 % | 0.086 % | ss_hot | 0.037 to 0.086 % |
+| Input 1 dB compression on the model (stretch, missed) | at least -20 dBm | -20.21 dBm | ff_cold | -20.21 to -12.23 dBm |
 | Logic testbench failures, with the model | 0 | 0 | | |
 | Unknown outputs after reset | 0 | 0 | | |
 | Setup slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 0.252 ns | slow | |
@@ -77,20 +77,23 @@ qmode = 1 from `make calwake` on this design):
 
 | Corner | c* | Kept code | Switched increment (mS) | Step at c* - 1 (mS) | Q | Q at -25 K / +25 K | Wake-up at qmode = 1 (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 7 | 6 | 1.53 | 0.27 | 32.2 | 35.5 / 29.1 | |
-| ss_cold | 6 | 5 | 1.42 | 0.32 | 31.8 | 34.0 / 29.3 | 18.0 |
-| ss_hot | 11 | 10 | 1.38 | 0.20 | 35.2 | 41.7 / 30.4 | 24.2 |
-| ff_cold | 3 | 2 | 1.74 | 0.33 | 26.1 | 27.7 / 24.4 | |
+| tt | 6 | 5 | 1.57 | 0.25 | 31.4 | 36.1 / 27.7 | |
+| ss_cold | 5 | 4 | 1.42 | 0.26 | 34.1 | 38.1 / 30.2 | 18.7 |
+| ss_hot | 10 | 9 | 1.38 | 0.21 | 32.7 | 39.9 / 27.7 | 25.1 |
+| ff_cold | 2 | 1 | 1.75 | 0.32 | 26.4 | 29.0 / 24.1 | |
 
-One calibration holds the window for 25 K either way at tt and ss_cold, but not 25 K
-colder at ss_hot (Q 41.7) or 25 K warmer at ff_cold (Q 24.4). The datasheet gives the span.
+One calibration holds the window for 25 K either way at tt, ss_cold and ss_hot (Q 39.9
+25 K colder at ss_hot), but not 25 K warmer at ff_cold (Q 24.1). The datasheet gives the span.
 
 Both configurations end in `SIGNOFF PASS`. `signoff/pending`, which CI prints, holds no
 row of the specification. It lists the calibration's state machine and the model's
-calibration, which are not built yet. A clean-clone run of `.ci/run` on two cores took
+calibration, which are not built yet. The stretch row on the model's input compression
+is missed at ff_cold (-20.21 against -20 dBm): stretch rows gate nothing, and the design
+notes give the cause (section "Rails' inductance and the top of the high band"). A
+clean-clone run of `.ci/run` on two cores took
 76.0 CPU-minutes (42 minutes 49 seconds of wall time), under the project's budget of 100.
 The design notes give the time of each bench against its ceiling. The whole circuit's gain
-falls to 0.13 dB at ss_hot, which the specification does not judge (it quotes gain at
+falls to 0.35 dB at ss_hot, which the specification does not judge (it quotes gain at
 tt). The kit's density rules, which a 40 um logic block cannot meet before chip fill, are
 printed by the `flow` bench and not counted as violations.
 
@@ -114,7 +117,7 @@ Both build the drawn core first. Other targets:
 | Target | What it does |
 |---|---|
 | `make setup` | installs NumPy, pytest and matplotlib with pip where an import fails |
-| `make layout` | draws the core into `build/layout/core.gds` and writes the rails' resistance |
+| `make layout` | draws the core into `build/layout/core.gds` and writes the rails' resistance and inductance |
 | `make extract` | extracts the core with Magic and merges its parallel fingers for simulation |
 | `make flow` | the stock flow on `rtl/drive.sv`, timing at slow and fast, and `build/flow/drive.sp` |
 | `make logic` | the self-checking Icarus testbench of `drive` and the real-number model |
@@ -147,7 +150,7 @@ three targets were not rerun on this design.
 | follower | `spice/follower.sp` | NMOS source followers with mirrored sinks |
 | bias | `spice/bias.sp` | reference mirror, filtered gate lines, power-down switches, RC one-shot for fast settling |
 | tankind | `spice/tankind.sp` | lumped 1 nH differential inductor, Q 10 at 6 GHz (the kit has no inductor model) |
-| core_rails | `spice/core_rails.sp` | series resistance of the drawn rails, written by `layout/core.py` |
+| core_rails | `spice/core_rails.sp` | series resistance (the kit's parasitic wire resistor, with its temperature coefficient) and inductance of the drawn rails, written by `layout/core.py` |
 | sakvel | `spice/sakvel.sp` | top level |
 | sakvel_model | `model/sakvel_model.sv` | real-number model of the whole block, with `drive`'s RTL inside |
 
@@ -160,14 +163,14 @@ Q 10, 25 and 40 need a net conductance of 5.3, 2.1 and 1.3 mS per side.
 | Loss per side at 6 GHz | Budget |
 |---|---|
 | Inductor (Q 10) | 5.3 mS |
-| Rails, vias and straps (0.23 ohm in series, from the drawing) | 0.6 mS |
+| Rails, vias and straps (0.25 ohm in series at 27 C, 1.20 times at 85 C, from the drawing) | 0.7 mS (0.85 mS at 85 C) |
 | Varactor | 0.9 mS or less |
 | Bank with its switch | 0.3 mS or less |
 | Pair, gm drains, followers | 0.5 mS or less |
 
-At code 0 (pair off) the `qtrim` scan at tt reads 6.4 mS per side for the whole tank on
-the extracted core. The bank alone is 0.36 mS at ss_hot in a block run, over its share,
-which the DAC's spare gm covers. The varactor's loss in the kit's RF mode (up to 1.3 mS
+At code 0 (pair off) the `qtrim` scan at tt reads 6.3 mS per side for the whole tank on
+the extracted core. The bank alone was 0.36 mS at ss_hot in a block run of its earlier
+120-finger switch, over its share, which the DAC's spare gm covers. The varactor's loss in the kit's RF mode (up to 1.3 mS
 at ss_hot) is in no signed-off run, because a drawn varactor extracts into the
 quasi-static model; `make margin` shows the trim window with it.
 
