@@ -92,8 +92,7 @@ the calibration finds, the step there, and the pair's gm at full scale (base cur
 code 31) against the bare loss of the manual mode's code 0. The rails' resistance carries
 its own metal coefficient in every run (section "Rails' inductance and the top of the high
 band"), so these cases have the hot rails at ss_hot. The result on this design (``make
-margin`` on the working tree that the last clean-clone run of the design notes' section
-"Bench run times" checked out):
+margin`` on commit 2033e08):
 
 .. list-table::
    :header-rows: 1
@@ -293,8 +292,9 @@ The design takes the switch at 64 fingers (256 um, 3.4 ohm at ss_hot, a bank Q o
 six rows of 32, which keeps both band ends about 1 % inside the targets of 6.59 and
 5.35 GHz. A narrower switch buys the top of the high band with the low band's loss, a
 smaller MIM with the overlap, and a smaller varactor with the tuning range. Shorter rails
-were not drawn: the varactors next to the rails' top edge would take about 10 pH off,
-worth about 1 % at the top of the band, and stay in hand for the top level.
+were not drawn: by the same weighting, the varactors next to the rails' top edge would
+take about 10 pH off (an estimate; no such floorplan was drawn), worth about 1 % at the
+top of the band, and that stays in hand for the top level.
 
 The drawn rails are now 88.8 um long and 18.22 um wide, with 0.2489 ohm and 14.7 pH per
 side (``make layout``). On the extracted core ``tuning`` reads cover_high 6.674 GHz at
@@ -812,8 +812,9 @@ that decision's deck at ss_hot (not kept):
   ``det`` bench at ten mismatch samples at tt then read the no-tone case as growing at one
   sample, so it was dropped.
 - Rectifier devices of 8 um with an 8 um cascode and a memory device of 32 to 64 um: the
-  node ended 6.0 to 6.7 mV below, but its DC level fell to 0.42 to 0.44 V, where the
-  comparator's tail left saturation, and the decision read decaying.
+  node ended 6.0 to 6.7 mV below, but its DC level fell to 0.42 to 0.44 V, the
+  comparator's output reached only 0.16 to 0.18 V at the edge, and the decision read
+  decaying.
 - The cascode gate at 0.6 to 0.72 of the supply instead of half, a capacitor of 0.2 to
   1.2 pF on the comparator's tail node, or half the integrating capacitor: 4.1 to
   4.6 mV, decaying.
@@ -853,9 +854,9 @@ others beside it on the 8-core machine than alone (56 against 36 s), so CPU-minu
 measured with every core busy read high for a 2-core machine.
 
 **Trim scan.** The scan used to read every code upward from 0 and find vtune for each by
-bracketing the peak of |Z| between 5.999 and 6.001 GHz, about six operating points a
+bracketing the peak of ``|Z|`` between 5.999 and 6.001 GHz, about six operating points a
 code (132 at tt). It now reads each code from one 401-point sweep. The peak comes from a
-parabola through 1/|Z|^2 at 6 GHz and its two neighbours, which is exact for a tank whose
+parabola through ``1/|Z|^2`` at 6 GHz and its two neighbours, which is exact for a tank whose
 conductance and susceptance are linear in frequency, and vtune moves by secant steps
 until the peak is within 1 MHz of 6 GHz. The first oscillating code is found by
 bisection between code 0 and full scale, and the codes below it are read downward until
@@ -1017,7 +1018,7 @@ to its end as above.
 **Center search.** The deck benches' search for the vtune that centers the gain at 6 GHz
 (``benches/lib/center6g.inc``) bisected vtune ten times, each probe with a 201-point
 sweep whose 10 MHz grid left the peak near 5.995 GHz. It now probes three points, 6 GHz
-and 5 MHz either side, takes the peak from the parabola through 1/|gain|^2 as the trim
+and 5 MHz either side, takes the peak from the parabola through ``1/|gain|^2`` as the trim
 scan does, and moves vtune by secant steps until the peak is within 1 MHz of 6 GHz. From
 the frame's 0.67 V that took 5 to 7 probes at the four corners in the clean-clone run of
 section "Bench run times", each with a three-point sweep, against ten 201-point probes
@@ -1127,16 +1128,18 @@ built once more for it.
 Bench run times
 ---------------
 
-The CPU time of CI comes from a clean clone of commit dcb7daa, run as
+The CPU time of CI comes from a clean clone of commit 2033e08 (the rails' inductance and
+coefficient, the new bank and varactor split and the detector's 6 % threshold), run as
 ``taskset -c 0,1 /usr/bin/time -v bash .ci/run`` with an empty HOME, so the whole run had
 two cores and ``signoff run`` used two jobs. It ran the README's demo and test commands,
-ended in SIGNOFF PASS for both configurations, and took 4,458 s of user and 104 s of
-system time, 76.0 CPU-minutes, in 42 minutes 49 seconds of wall time (177 % of one core).
+ended in SIGNOFF PASS for both configurations, and took 5,668 s of user and 133 s of
+system time, 96.7 CPU-minutes, in 55 minutes 37 seconds of wall time (173 % of one core).
 Each run's time below is read from the times of the files in its folder, from the first
 file that the run itself writes to the last. With one ngspice run on each core these are
-close to the runs' CPU time, and they add up to 71.4 of the 76.0 CPU-minutes. The ceilings
+close to the runs' CPU time, and they add up to 91.0 of the 96.7 CPU-minutes. The ceilings
 are the budget of each bench and fault: a change that takes a bench past its ceiling
-must take the time from another, or from the reserve below.
+must take the time from another, or from the reserve below. The column before the
+ceiling is the clean-clone run of commit dcb7daa, from which the ceilings were drawn.
 
 .. list-table:: Sign-off runs of ``signoff/sakvel.toml``
    :header-rows: 1
@@ -1145,60 +1148,72 @@ must take the time from another, or from the reserve below.
      - Runs
      - Seconds a run
      - CPU-minutes
+     - dcb7daa
      - Ceiling (CPU-minutes)
    * - wake
      - 4
-     - 271 to 305
+     - 307 to 359
+     - 22.1
      - 19.1
      - 21.0
    * - calq
      - 4
-     - 240 to 312
+     - 301 to 339
+     - 21.3
      - 17.6
      - 20.0
    * - qtrim
      - 4 corners and 10 samples
-     - 40 to 57
+     - 57 to 78
+     - 15.1
      - 11.0
      - 12.5
    * - function
      - 4
-     - 64 to 67
+     - 67 to 90
+     - 5.2
      - 4.4
      - 5.0
    * - powerdown (85 C)
      - 4
-     - 23 to 29
+     - 33 to 61
+     - 2.7
      - 1.6
      - 2.0
    * - model
      - 4
-     - 23 to 24
+     - 31 to 39
+     - 2.3
      - 1.6
      - 2.0
    * - flow
      - 1
-     - 79
+     - 119
+     - 2.0
      - 1.3
      - 1.5
    * - tuning
      - 4
-     - 11 to 16
+     - 17 to 30
+     - 1.5
      - 0.9
      - 1.0
    * - noise
      - 4
-     - 4 to 6
+     - 5 to 12
+     - 0.5
      - 0.3
      - 0.5
    * - power
      - 1
-     - 16
+     - 19
+     - 0.3
      - 0.3
      - 0.4
    * - logic
      - 1
-     - 14
+     - 13
+     - 0.2
      - 0.2
      - 0.3
 
@@ -1209,53 +1224,72 @@ must take the time from another, or from the reserve below.
      - Bench
      - Seconds a run
      - CPU-minutes
+     - dcb7daa
      - Ceiling (CPU-minutes)
    * - ``short_oneshot``
      - wake
-     - 48 to 58
+     - 56 to 70
+     - 4.2
      - 3.5
      - 4.0
    * - ``det_swapped_inputs``
      - calq
-     - 95 to 114
+     - 133 to 184
+     - 10.5
      - 7.1
      - 8.0
    * - ``band_polarity``
      - model
-     - 29 to 38
+     - 31 to 43
+     - 2.5
      - 2.2
      - 2.5
    * - ``ungated_code``
      - logic
-     - 21
+     - 34
+     - 0.6
      - 0.4
      - 0.5
 
-The rest of the run, 4.6 CPU-minutes, goes to set-up, the demo's ``tuning`` and
-``function`` runs at tt, the unit tests, ``make flow``, the drawn core and its extraction,
-and ``signoff run signoff/core.toml`` with ``coretrim`` and its layout fault; its ceiling
-is 5.5. The ceilings add up to 86.7 CPU-minutes, which leaves 13.3 of the 100 as the
-reserve for the blocks still to come: the calibration's state machine, simulated in
-transistors only where it acts or leaks (D3 in the design review), and the calibrated
-window's AC runs at 5.4 and 6.4 GHz.
+The rest of the run, 5.7 CPU-minutes (4.6 in the dcb7daa run), goes to set-up, the demo's
+``tuning`` and ``function`` runs at tt, the unit tests, ``make flow``, the drawn core and
+its extraction, and ``signoff run signoff/core.toml`` with ``coretrim`` and its layout
+fault; its ceiling is 5.5. The ceilings add up to 86.7 CPU-minutes, which leaves 13.3 of
+the 100 as the reserve for the blocks still to come: the calibration's state machine,
+simulated in transistors only where it acts or leaks (D3 in the design review), and the
+calibrated window's AC runs at 5.4 and 6.4 GHz.
 
-Against the clean-clone run of commit 812deac (98.7 CPU-minutes without the demo):
-``qtrim`` fell from 17.6 to 11.0 CPU-minutes, after the kicks moved to 10 ps and the
-gmin-stepping factor to 30; ``wake`` from 24.0 to 19.1, after the three-point center
+This run stayed under the 100 CPU-minutes but crossed the ceilings of most benches,
+among them runs whose circuits and code did not change: ``flow`` took 119 s against 79 s
+and the ``ungated_code`` fault's logic run 34 s against 21 s. Runs of the design before
+the change and of the change itself, side by side on separate cores of the same machine
+after the CI run (``signoff sim`` at tt, one job each; the folders are not kept), put the
+change within 5 % of the design before it: ``qtrim`` 81 against 78 CPU-seconds, ``wake``
+370 against 390 and ``calq`` 377 against 367. The four ``tuning`` runs on two cores took
+87.5 CPU-seconds for the change and 86.3 for the design before it, where the dcb7daa
+run had taken 54. On this day the machine ran the same benches about 1.3 to 1.6 times
+slower than on the day of the dcb7daa and f8d5051 runs, so the crossings above are the
+machine's and not the change's. The ceilings are left as drawn. A run on a day as slow
+as this one leaves about 3 CPU-minutes of the 100, not the 13.3 of the reserve.
+
+The dcb7daa run (76.0 CPU-minutes with the demo, 42 minutes 49 seconds) against the
+clean-clone run of commit 812deac (98.7 CPU-minutes without the demo): ``qtrim`` fell
+from 17.6 to 11.0 CPU-minutes, after the kicks moved to 10 ps and the gmin-stepping factor
+to 30; ``wake`` from 24.0 to 19.1, after the three-point center
 search and the same stepping; the one-shot fault's reruns of it from 9.2 to 3.5, after the
 early end; and ``powerdown``, ``tuning``, ``model`` and ``noise`` together from 8.6 to
 4.4. ``calq`` stayed at 17.6, since two thirds of it are its two 156 ns decision
 transients, and ``function`` at 4.4. Part of each change may be the machine's own spread,
 below.
 
-A second clean-clone run, of commit f8d5051 and run the same way, gave every figure of both
+Another clean-clone run, of commit f8d5051 and run the same way, gave every figure of both
 configurations unchanged, SIGNOFF PASS for both, and took 4,527 s of user and 110 s of
 system time, 77.3 CPU-minutes, in 43 minutes 52 seconds. In it ``wake`` took 15.5
 CPU-minutes against 19.1, but ``calq`` took 20.1 against its ceiling of 20.0 and the
 planted faults ran over theirs: ``short_oneshot`` 5.1 (4.0), ``det_swapped_inputs`` 9.0
 (8.0), ``band_polarity`` 2.7 (2.5) and ``ungated_code`` 0.65 (0.5). Neither ``calq``'s
 code nor the faults' benches changed between the two runs, and the faults run last. The
-ceilings were left as drawn from the first run; a bench within about a quarter of its
+ceilings were left as drawn from the dcb7daa run; a bench within about a quarter of its
 ceiling can cross it on this machine's spread alone.
 
 The same benches ran at different speeds from run to run on this machine. In an earlier

@@ -304,8 +304,8 @@ this repository.
      - high
      - Nothing simulated the rails' inductance. cover_high was 6.432 GHz at ss_cold,
        0.5 % above the limit, and a rail pair inside the core of some pH per side in
-       series with each half of the inductor lowers every center. A deck with 9 pH added
-       per side read 6.381 GHz there, which fails the row.
+       series with each half of the inductor lowers every center. The review's deck with
+       9 pH added per side read 6.381 GHz there, which fails the row.
      - ``layout/core.py`` writes each rail's inductance beside its resistance into
        ``spice/core_rails.sp`` (partial inductance of the rail less its coupling to the
        other rail, weighted by the loads along it), so every bench has it. It came to
@@ -337,9 +337,11 @@ this repository.
        71 ns after the edge, and the calibrated wake-up is a make target. The state
        machine is to be its own flow block, simulated in transistors where it acts or
        leaks.
-     - The CPU table of a clean-clone run of ``.ci/run`` on two cores in the design
-       notes, section "Bench run times": 76.0 CPU-minutes and 43 minutes of wall time,
-       both configurations SIGNOFF PASS.
+     - The CPU table of clean-clone runs of ``.ci/run`` on two cores in the design
+       notes, section "Bench run times": 76.0 CPU-minutes and 43 minutes of wall time
+       (commit dcb7daa), and 96.7 CPU-minutes and 56 minutes (commit 2033e08) on a day
+       when the machine ran unchanged benches 1.3 to 1.6 times slower, both
+       configurations SIGNOFF PASS in each.
    * - D5
      - medium
      - The rails' resistance was fixed over temperature at its 27 C value. At 85 C the

@@ -90,9 +90,11 @@ row of the specification. It lists the calibration's state machine and the model
 calibration, which are not built yet. The stretch row on the model's input compression
 is missed at ff_cold (-20.21 against -20 dBm): stretch rows gate nothing, and the design
 notes give the cause (section "Rails' inductance and the top of the high band"). A
-clean-clone run of `.ci/run` on two cores took
-76.0 CPU-minutes (42 minutes 49 seconds of wall time), under the project's budget of 100.
-The design notes give the time of each bench against its ceiling. The whole circuit's gain
+clean-clone run of `.ci/run` on two cores took 96.7 CPU-minutes (55 minutes 37 seconds of
+wall time), under the project's budget of 100, on a day when the machine ran the earlier
+design's benches 1.3 to 1.6 times slower than for the earlier run of 76.0 CPU-minutes;
+runs side by side put this design within 5 % of the earlier one. The design notes give
+the time of each bench against its ceiling. The whole circuit's gain
 falls to 0.35 dB at ss_hot, which the specification does not judge (it quotes gain at
 tt). The kit's density rules, which a 40 um logic block cannot meet before chip fill, are
 printed by the `flow` bench and not counted as violations.
@@ -128,7 +130,7 @@ Both build the drawn core first. Other targets:
 | `make qsweep` | Q against code on the model at the four corners, into `doc/qsweep.rst` |
 | `make compression` | output against input level on the model at 6 GHz, into `doc/compression.rst` |
 | `make law` | fits the model's compression law to the whole circuit at tt (`model/compression.law`) |
-| `make margin` | the trim scan at ss_hot and ff_cold with the varactor in the kit's RF mode, then also with a metal coefficient on the inductor's resistance, with the calibrated-mode threshold |
+| `make margin` | the trim scan at ss_hot and ff_cold with the varactor in the kit's RF mode, then also with a metal coefficient on the inductor's resistance, with the calibrated-mode threshold (the rails carry their own coefficient in every run) |
 | `make crossings` | the shortest benches at the corner crossings, table in `build/crossings` |
 | `make picture` | the picture of the drawn core in `doc/` |
 | `make plots RUN=build/signoff/sakvel` | the datasheet's plots from a sign-off run folder |
