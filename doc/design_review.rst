@@ -8,7 +8,7 @@ was then rerun with decks written apart from the project's benches (C1 to C4), a
 plan for the drawn core was read again (R7 to R11). C5 was found later, by a one-off
 6 us run of the whole circuit while the model's supply bench was built. C6 came from a
 rerun of the landed tree with the inductor's metal coefficient, and K1 to K5 from a
-reading of the plan for the start-up calibration. D1, D3 and D5 came from a reading
+reading of the plan for the start-up calibration. D1, D3, D5 and K8 came from a reading
 of the plan for the whole IP drawn and from decks written apart from the project's
 benches, and C8 from a sign-off run with a larger gmin-stepping factor. Every case keeps the test or the run that covers it in
 this repository.
@@ -300,6 +300,22 @@ this repository.
        comparator's inputs instead.
      - ``tests/faults/det_swapped_inputs.patch`` fails ``q_calibrated`` at its first
        decision. The step check and the CPU table are in the design notes.
+   * - K8
+     - high
+     - The detector's dead zone at ss_hot is wider than 0.02 mS: with the bench
+       reference current moved, a bare conductance of -0.032 mS at code 11 grew the
+       envelope 2.15 times over the window and read decaying. After the rails'
+       inductance and the new bank and varactor split, ``calq``'s own c* at ss_hot sat at
+       -0.025 mS, read decaying, and ``q_calibrated`` read 0 there.
+     - So far only the comparator's threshold: its integrating-node device is 6 % wider
+       than the memory's instead of 8 %, which reads that decision as growing and keeps
+       the no-tone case decaying at ten mismatch samples. The decisions at the hardest
+       points (c* at -0.02 mS, c* - 1 at +0.01 mS) and a detector that holds them at
+       every corner are not built yet.
+     - ``calq`` at every corner (its decisions at the nominal points); ``make detector``
+       at the four corners and ten mismatch samples. The attempts are in the design
+       notes, section "Start-up calibration", under "Detector threshold after the tank
+       change".
    * - D1
      - high
      - Nothing simulated the rails' inductance. cover_high was 6.432 GHz at ss_cold,
