@@ -1272,6 +1272,15 @@ slower than on the day of the dcb7daa and f8d5051 runs, so the crossings above a
 machine's and not the change's. The ceilings are left as drawn. A run on a day as slow
 as this one leaves about 3 CPU-minutes of the 100, not the 13.3 of the reserve.
 
+A second clean-clone run of commit 2033e08, run the same way right after the side-by-side
+runs, gave every figure of both configurations unchanged and SIGNOFF PASS for both, and
+took 5,244 s of user and 131 s of system time, 89.6 CPU-minutes, in 50 minutes
+54 seconds; ``flow`` took 105 s. Its runs add up to 83.2 CPU-minutes. ``wake`` (18.6),
+``function`` (4.5), ``noise``, ``power``, ``logic``, ``det_swapped_inputs`` (8.0) and
+``ungated_code`` (0.46) were within their ceilings; ``calq`` (21.2), ``qtrim`` (14.9),
+``powerdown`` (2.2), ``model`` (2.1), ``flow`` (1.75), ``tuning`` (1.2), ``short_oneshot``
+(4.55) and ``band_polarity`` (2.7) were over theirs.
+
 The dcb7daa run (76.0 CPU-minutes with the demo, 42 minutes 49 seconds) against the
 clean-clone run of commit 812deac (98.7 CPU-minutes without the demo): ``qtrim`` fell
 from 17.6 to 11.0 CPU-minutes, after the kicks moved to 10 ps and the gmin-stepping factor

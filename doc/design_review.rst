@@ -355,9 +355,9 @@ this repository.
        leaks.
      - The CPU table of clean-clone runs of ``.ci/run`` on two cores in the design
        notes, section "Bench run times": 76.0 CPU-minutes and 43 minutes of wall time
-       (commit dcb7daa), and 96.7 CPU-minutes and 56 minutes (commit 2033e08) on a day
-       when the machine ran unchanged benches 1.3 to 1.6 times slower, both
-       configurations SIGNOFF PASS in each.
+       (commit dcb7daa), and 96.7 and 89.6 CPU-minutes in 56 and 51 minutes (two runs of
+       commit 2033e08) on a day when the machine ran unchanged benches 1.3 to 1.6 times
+       slower, both configurations SIGNOFF PASS in each.
    * - D5
      - medium
      - The rails' resistance was fixed over temperature at its 27 C value. At 85 C the

@@ -91,7 +91,8 @@ calibration, which are not built yet. The stretch row on the model's input compr
 is missed at ff_cold (-20.21 against -20 dBm): stretch rows gate nothing, and the design
 notes give the cause (section "Rails' inductance and the top of the high band"). A
 clean-clone run of `.ci/run` on two cores took 96.7 CPU-minutes (55 minutes 37 seconds of
-wall time), under the project's budget of 100, on a day when the machine ran the earlier
+wall time), and a second one 89.6 (50 minutes 54 seconds), under the project's budget of
+100, on a day when the machine ran the earlier
 design's benches 1.3 to 1.6 times slower than for the earlier run of 76.0 CPU-minutes;
 runs side by side put this design within 5 % of the earlier one. The design notes give
 the time of each bench against its ceiling. The whole circuit's gain
