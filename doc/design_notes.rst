@@ -317,7 +317,10 @@ row of at least -20 dBm, fell from -18.69 dBm to -20.08 dBm with the old compres
 and to -20.21 dBm with the law refitted at tt on this design (``make law``, which writes
 ``model/compression.law``). The whole circuit at ff_cold reads -20.63 dBm (``python3 -m
 meas.law --corner ff_cold``, a check of the law whose file is not kept), so the miss is
-the circuit's and not the model's. The trim scan's nearest code to Q 10 at tt is still
+the circuit's and not the model's. That check wrote over ``model/compression.law``,
+because its output defaulted to the law file at every corner although its help says that
+another corner writes a check; the tt law was copied back, and a check now goes to its
+run folder in ``build/law`` unless ``--out`` names a file. The trim scan's nearest code to Q 10 at tt is still
 code 2 (Q 10.37). The stretch row gates nothing, and no design change was tried for it.
 
 Drawing the core
@@ -824,7 +827,10 @@ that decision's deck at ss_hot (not kept):
   (no tone, the decaying tone and the growing tone), and ``calq`` at the four corners
   keeps a code at each. This is the change that is kept.
 
-The smaller threshold leaves less room between a steady envelope and a growing read. The
+The planted fault ``det_swapped_inputs`` carried the old comparator line as its patch's
+context and stopped applying (the first sign-off run of the change counted it as an
+error); its patch now carries the 6 % line. The smaller threshold leaves less room between
+a steady envelope and a growing read. The
 decisions at the hardest points of K8 (c* at -0.02 mS, c* - 1 at +0.01 mS), which would
 test both sides of the dead zone, are not run yet.
 

@@ -90,6 +90,16 @@ def mutual_gmd(width, thickness, gap, steps=(48, 6)):
     return math.exp(total / (nx * nx * nz * nz))
 
 
+def stretches(start, taps):
+    """A wire fed at `start` with (position, loads) tapped along it, cut at the taps: each
+    stretch as ((from, to), the names of the loads beyond it), nearest the feed first."""
+    taps = sorted(taps, key=lambda tap: abs(tap[0] - start))
+    position = start
+    for k, (place_at, _) in enumerate(taps):
+        yield (position, place_at), [name for _, names in taps[k:] for name in names]
+        position = place_at
+
+
 class Ledger:
     """Wires and via arrays between one rail's port and its loads.
 
@@ -121,12 +131,8 @@ class Ledger:
 
     def line(self, start, taps, ohms_per_um):
         """A wire fed at `start`, with (position, loads) tapped along it."""
-        taps = sorted(taps, key=lambda tap: abs(tap[0] - start))
-        position = start
-        for k, (place_at, _) in enumerate(taps):
-            beyond = [name for _, names in taps[k:] for name in names]
-            self.path(abs(place_at - position) * ohms_per_um, beyond)
-            position = place_at
+        for (here, there), beyond in stretches(start, taps):
+            self.path(abs(there - here) * ohms_per_um, beyond)
 
     def resistance(self):
         if not self.loads:
@@ -147,14 +153,7 @@ class Ledger:
         one of its twin (at the distance between the rails)."""
         if not self.loads:
             raise ValueError("no loads on the rail")
-        taps = sorted(taps, key=lambda tap: abs(tap[0] - start))
-        stretches = []
-        position = start
-        for k, (place_at, _) in enumerate(taps):
-            beyond = [name for _, names in taps[k:] for name in names]
-            if place_at != position:
-                stretches.append(((position, place_at), self.shares(beyond)))
-            position = place_at
+        carried = [(span, self.shares(beyond)) for span, beyond in stretches(start, taps) if span[0] != span[1]]
         own, twin = self_gmd(width, thickness), mutual_gmd(width, thickness, gap)
         return sum(share_i * share_j * (filament_mutual(span_i, span_j, own) - filament_mutual(span_i, span_j, twin))
-                   for span_i, share_i in stretches for span_j, share_j in stretches)
+                   for span_i, share_i in carried for span_j, share_j in carried)

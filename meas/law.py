@@ -76,7 +76,8 @@ def pair_share(peak_code, peak_zero):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m meas.law")
     parser.add_argument("--corner", default=CORNER, help="another corner writes a check of the law, not the law")
-    parser.add_argument("--out", type=Path, default=LAW)
+    parser.add_argument("--out", type=Path, help="default: the model's law at tt, and the run's "
+                        "folder in build/law for another corner")
     args = parser.parse_args(argv)
     config, limits = crossings.load_config()
     points = crossings.points(limits)
@@ -87,6 +88,8 @@ def main(argv):
     netlist = crossings.netlist(config)
     folder = OUT / args.corner
     folder.mkdir(parents=True, exist_ok=True)
+    if args.out is None:
+        args.out = LAW if args.corner == CORNER else folder / "compression.law"
 
     parts = [LEVELS_DBM[index::JOBS] for index in range(JOBS)]
     outputs = {}

@@ -2,7 +2,7 @@
 .subckt bank tankp tankn bandsel vdd vss
 
 * switched capacitors
-xc_bankp tankp swp cap_cmim w=16.5u l=16.5u  $ 0.41 pF, sized with the varactor for 3 % margin at both band ends
+xc_bankp tankp swp cap_cmim w=16.5u l=16.5u  $ 0.41 pF, sized with the varactor to keep both band ends about 1 % inside 6.59 and 5.35 GHz
 xc_bankn tankn swn cap_cmim w=16.5u l=16.5u  $ matches xc_bankp
 * The switch's off capacitance sits in series with the MIM in the high band and sets its top, so
 * the switch is no wider than the low band's loss allows.
