@@ -21,6 +21,7 @@ CROSSINGS = {
     "ss_cold_1v32": {"process": "ss", "vdd": 1.32, "temp": -40, "passives": "wcs"},
     "ff_hot_1v08": {"process": "ff", "vdd": 1.08, "temp": 85, "passives": "bcs"},
     "ss_bcs_cold": {"process": "ss", "vdd": 1.08, "temp": -40, "passives": "bcs"},
+    "ss_bcs_hot": {"process": "ss", "vdd": 1.08, "temp": 85, "passives": "bcs"},
     "ff_wcs_cold": {"process": "ff", "vdd": 1.32, "temp": -40, "passives": "wcs"},
 }
 BENCHES = ("tuning", "noise", "powerdown", "wake", "qtrim")

@@ -80,3 +80,17 @@ def test_netlist_takes_a_drawn_cell_from_its_extracted_view(monkeypatch, tmp_pat
     (tmp_path / "spice" / "core_extracted.spice").unlink()
     with pytest.raises(MeasureError):
         crossings.netlist(config)
+
+
+def test_slow_devices_with_fast_passives_run_hot_too():
+    assert crossings.CROSSINGS["ss_bcs_hot"] == {"process": "ss", "vdd": 1.08, "temp": 85, "passives": "bcs"}
+
+
+@pytest.mark.parametrize("value, met", [(5.419, False), (5.39, True)])
+def test_cover_low_is_held_to_the_locked_limit(value, met):
+    _, limits = crossings.load_config()
+    found = {"cover_low_ghz": value, "cover_high_ghz": 6.6, "overlap_mhz": 150, "low_tuning_pct": 12,
+             "high_tuning_pct": 15}
+    verdicts = {row: ok for row, _, _, ok in crossings.judge("tuning", found, limits)}
+    assert verdicts["cover_low"] is met
+    assert all(ok for row, ok in verdicts.items() if row != "cover_low")
