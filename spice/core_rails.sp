@@ -5,8 +5,8 @@
 * The inductance is the rail's partial inductance less its coupling to the other rail,
 * weighted by where the loads hang (layout/rails.py, Ledger.pair_inductance).
 .subckt core_rails indp indn tankp tankn
-xr_p indp railp Rparasitic r=0.2489  $ tankp rail, its vias and the straps to the devices
-l_p railp tankp 14.730p  $ tankp rail, 88.8 um of TopMetal2 18.22 um wide
-xr_n indn railn Rparasitic r=0.2490  $ tankn rail, its vias and the straps to the devices
-l_n railn tankn 14.743p  $ tankn rail, 88.8 um of TopMetal2 18.22 um wide
+xr_p indp railp Rparasitic r=0.2427  $ tankp rail, its vias and the straps to the devices
+l_p railp tankp 14.722p  $ tankp rail, 89.3 um of TopMetal2 18.22 um wide
+xr_n indn railn Rparasitic r=0.2427  $ tankn rail, its vias and the straps to the devices
+l_n railn tankn 14.735p  $ tankn rail, 89.3 um of TopMetal2 18.22 um wide
 .ends core_rails
