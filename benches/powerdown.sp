@@ -1,6 +1,9 @@
-Sakvel supply current with enable low, over the pin states
+Sakvel supply current after an enable edge into power-down, over the pin states
 .include benches/lib/frame.inc
-ven en_src 0 0
+* Each run starts enabled at its operating point and enable falls 10 ns in, so the
+* power-down state is the one that the circuit reaches, not a DC solution of its own (a
+* balanced latch, or a failed operating point that becomes a transient one).
+ven en_src 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.05n 0)
 ren en_src en 50
 vin sp sn dc 0
 
@@ -30,7 +33,8 @@ foreach cal 0 1
       alter vq4 dc = $level
       foreach tune 0 1
         alter vtune_set dc = $tune * $vmax
-        tran 5n 1u
+* the post reads the last half microsecond and holds it against the one before
+        tran 5n 2u
         wrdata powerdown_cal{$cal}_band{$band}_code{$code}_vtune{$tune}.dat i(vsupply)
         destroy all
       end

@@ -16,7 +16,12 @@ TONES = (("f0/1.5", 4e9), ("f0", 6e9), ("1.5 f0", 9e9))
 TONE_WINDOW_S = (50e-9, 80e-9)
 POWERDOWN_STATES = [(cal, band, code, tune) for cal in (0, 1) for band in (0, 1) for code in (0, 31)
                     for tune in (0, 1)]
-POWERDOWN_WINDOW_S = (0.5e-6, 1e-6)
+# enabled before the edge at 10 ns, then read over the last half microsecond of a 2 us run
+POWERDOWN_ENABLED_S = (2e-9, 9e-9)
+POWERDOWN_EARLIER_S = (1.0e-6, 1.5e-6)
+POWERDOWN_WINDOW_S = (1.5e-6, 2.0e-6)
+POWERDOWN_ENABLED_MIN_A = 1e-3
+POWERDOWN_RISE = 0.005
 
 
 def run_dir():
@@ -110,15 +115,35 @@ def powerdown_state(state):
             f"vtune {'VDD' if tune else '0 V'}")
 
 
+def powerdown_current(time, supply):
+    """Supply current in uA over the last window of a run that enable takes into power-down.
+
+    A current still falling at the end reads as an upper bound. One that rises between the
+    last two windows, or a run that was not enabled before its edge, has no figure."""
+    # the supply source reads negative while it delivers current
+    enabled = -window_average(time, supply, *POWERDOWN_ENABLED_S)
+    if enabled < POWERDOWN_ENABLED_MIN_A:
+        raise MeasureError(f"only {enabled * 1e6:.2f} uA before the enable edge, so the run did not start enabled")
+    earlier = -window_average(time, supply, *POWERDOWN_EARLIER_S) * 1e6
+    later = -window_average(time, supply, *POWERDOWN_WINDOW_S) * 1e6
+    if later > earlier * (1 + POWERDOWN_RISE):
+        raise MeasureError(f"current still rising at the end of the run ({earlier:.4f} to {later:.4f} uA)")
+    return later, earlier
+
+
 def post_powerdown(folder):
     currents = {}
     for cal, band, code, tune in POWERDOWN_STATES:
         path = folder / f"powerdown_cal{cal}_band{band}_code{code}_vtune{tune}.dat"
         time, supply = read_columns(path, 2, min_rows=100)
-        # the supply source reads negative while it delivers current
-        currents[(cal, band, code, tune)] = -window_average(time, supply, *POWERDOWN_WINDOW_S) * 1e6
-    for state, current in currents.items():
-        print(f"{powerdown_state(state)}: {current:.4f} uA")
+        try:
+            later, earlier = powerdown_current(time, supply)
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+        state = (cal, band, code, tune)
+        currents[state] = later
+        falling = " (still falling, an upper bound)" if later < earlier * (1 - POWERDOWN_RISE) else ""
+        print(f"{powerdown_state(state)}: {later:.4f} uA{falling}")
     worst = worst_state(currents)
     print(f"worst state: {powerdown_state(worst)}")
     print_figure("idd_ua", currents[worst])

@@ -66,15 +66,22 @@ def test_function_post_refuses_a_garbled_file(tmp_path):
         bench.post_function(tmp_path)
 
 
+def powerdown_run(current, enabled=5e-3, tail=0.0):
+    """Supply source current of a run enabled until 10 ns, then `current` plus tail / t."""
+    import numpy
+    time = numpy.concatenate([numpy.linspace(0, 10e-9, 21), numpy.linspace(10.05e-9, 2e-6, 400)])
+    drawn = numpy.where(time < 10e-9, enabled, current + tail / numpy.maximum(time, 1e-9))
+    # the supply source reads negative while it delivers current
+    return time, -drawn
+
+
 def write_powerdown_case(folder, currents, skip=None):
     import numpy
-    time = numpy.linspace(0, 1e-6, 201)
     for state in bench.POWERDOWN_STATES:
         if state == skip:
             continue
         cal, band, code, tune = state
-        # the supply source reads negative while it delivers current
-        supply = -currents.get(state, 1e-6) * numpy.ones_like(time)
+        time, supply = powerdown_run(currents.get(state, 1e-6))
         numpy.savetxt(folder / f"powerdown_cal{cal}_band{band}_code{code}_vtune{tune}.dat",
                       numpy.column_stack([time, supply]))
 
@@ -94,15 +101,44 @@ def test_powerdown_post_takes_the_worst_state(tmp_path, capsys, first, second):
     assert f"worst state: {worst}" in out
 
 
-def test_powerdown_post_averages_over_the_window(tmp_path, capsys):
+def test_powerdown_reads_the_last_window_after_the_edge():
     import numpy
+    time, supply = powerdown_run(3e-6)
+    # 10 uA from the edge until the last window, 3 uA in it
+    supply = numpy.where((time > 10e-9) & (time < bench.POWERDOWN_WINDOW_S[0]), -10e-6, supply)
+    later, earlier = bench.powerdown_current(time, supply)
+    assert later == pytest.approx(3.0, rel=0.02)
+    assert earlier == pytest.approx(10.0, rel=0.02)
+
+
+def test_powerdown_falling_tail_reads_as_an_upper_bound(capsys, tmp_path):
+    # 0.1 uA settled, with 1e-13 A s / t on top: 0.1575 uA over the last window
+    time, supply = powerdown_run(0.1e-6, tail=1e-13)
+    later, earlier = bench.powerdown_current(time, supply)
+    expected = 0.1 + 1e-13 * math.log(2.0 / 1.5) / 0.5e-6 * 1e6
+    assert later == pytest.approx(expected, rel=1e-3)
+    assert earlier > later
     write_powerdown_case(tmp_path, {})
-    time = numpy.linspace(0, 1e-6, 201)
-    # 10 uA before the window and 3 uA in it
-    supply = numpy.where(time < bench.POWERDOWN_WINDOW_S[0], -10e-6, -3e-6)
-    numpy.savetxt(tmp_path / "powerdown_cal1_band1_code0_vtune1.dat", numpy.column_stack([time, supply]))
+    import numpy
+    numpy.savetxt(tmp_path / "powerdown_cal0_band1_code31_vtune0.dat", numpy.column_stack([time, supply]))
     bench.post_powerdown(tmp_path)
-    assert powerdown_figure(capsys.readouterr().out) == pytest.approx(3.0, rel=0.02)
+    out = capsys.readouterr().out
+    assert "band 1, code 31, vtune 0 V: 0.1575 uA (still falling, an upper bound)" in out
+
+
+def test_powerdown_rising_current_has_no_figure():
+    time, supply = powerdown_run(1e-6)
+    # a path that turns on late: 1 uA rising by 2 % from the earlier window to the last
+    supply = supply - 1e-6 * 0.04 * (time > 1.5e-6) * (time - 1.5e-6) / 0.5e-6 * (time > 10e-9)
+    with pytest.raises(MeasureError, match="rising"):
+        bench.powerdown_current(time, supply)
+
+
+@pytest.mark.parametrize("enabled", [0.0, 50e-6])
+def test_powerdown_run_without_an_enable_edge_has_no_figure(enabled):
+    time, supply = powerdown_run(1e-6, enabled=enabled)
+    with pytest.raises(MeasureError, match="enable"):
+        bench.powerdown_current(time, supply)
 
 
 def test_powerdown_post_fails_on_a_missing_state(tmp_path):
@@ -115,8 +151,8 @@ def test_powerdown_post_fails_on_a_garbled_line(tmp_path):
     write_powerdown_case(tmp_path, {})
     path = tmp_path / "powerdown_cal0_band0_code31_vtune1.dat"
     lines = path.read_text().splitlines()
-    assert "e-07" in lines[150]
-    lines[150] = lines[150].replace("e-07", "e-0x")
+    assert "e-06" in lines[300]
+    lines[300] = lines[300].replace("e-06", "e-0x")
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         bench.post_powerdown(tmp_path)
