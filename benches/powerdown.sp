@@ -34,7 +34,7 @@ foreach cal 0 1
       foreach tune 0 1
         alter vtune_set dc = $tune * $vmax
 * the post reads the last half microsecond and holds it against the one before
-        tran 5n 2u
+        tran 5n 3u
         wrdata powerdown_cal{$cal}_band{$band}_code{$code}_vtune{$tune}.dat i(vsupply)
         destroy all
       end

@@ -16,10 +16,11 @@ TONES = (("f0/1.5", 4e9), ("f0", 6e9), ("1.5 f0", 9e9))
 TONE_WINDOW_S = (50e-9, 80e-9)
 POWERDOWN_STATES = [(cal, band, code, tune) for cal in (0, 1) for band in (0, 1) for code in (0, 31)
                     for tune in (0, 1)]
-# enabled before the edge at 10 ns, then read over the last half microsecond of a 2 us run
+# enabled before the edge at 10 ns, then read over the last half microsecond of a 3 us run,
+# after about five time constants of the bias filters
 POWERDOWN_ENABLED_S = (2e-9, 9e-9)
-POWERDOWN_EARLIER_S = (1.0e-6, 1.5e-6)
-POWERDOWN_WINDOW_S = (1.5e-6, 2.0e-6)
+POWERDOWN_EARLIER_S = (2.0e-6, 2.5e-6)
+POWERDOWN_WINDOW_S = (2.5e-6, 3.0e-6)
 POWERDOWN_ENABLED_MIN_A = 1e-3
 POWERDOWN_RISE = 0.005
 

@@ -69,7 +69,7 @@ def test_function_post_refuses_a_garbled_file(tmp_path):
 def powerdown_run(current, enabled=5e-3, tail=0.0):
     """Supply source current of a run enabled until 10 ns, then `current` plus tail / t."""
     import numpy
-    time = numpy.concatenate([numpy.linspace(0, 10e-9, 21), numpy.linspace(10.05e-9, 2e-6, 400)])
+    time = numpy.concatenate([numpy.linspace(0, 10e-9, 21), numpy.linspace(10.05e-9, 3e-6, 600)])
     drawn = numpy.where(time < 10e-9, enabled, current + tail / numpy.maximum(time, 1e-9))
     # the supply source reads negative while it delivers current
     return time, -drawn
@@ -112,10 +112,10 @@ def test_powerdown_reads_the_last_window_after_the_edge():
 
 
 def test_powerdown_falling_tail_reads_as_an_upper_bound(capsys, tmp_path):
-    # 0.1 uA settled, with 1e-13 A s / t on top: 0.1575 uA over the last window
+    # 0.1 uA settled, with 1e-13 A s / t on top: 0.1365 uA over the last window
     time, supply = powerdown_run(0.1e-6, tail=1e-13)
     later, earlier = bench.powerdown_current(time, supply)
-    expected = 0.1 + 1e-13 * math.log(2.0 / 1.5) / 0.5e-6 * 1e6
+    expected = 0.1 + 1e-13 * math.log(3.0 / 2.5) / 0.5e-6 * 1e6
     assert later == pytest.approx(expected, rel=1e-3)
     assert earlier > later
     write_powerdown_case(tmp_path, {})
@@ -123,13 +123,13 @@ def test_powerdown_falling_tail_reads_as_an_upper_bound(capsys, tmp_path):
     numpy.savetxt(tmp_path / "powerdown_cal0_band1_code31_vtune0.dat", numpy.column_stack([time, supply]))
     bench.post_powerdown(tmp_path)
     out = capsys.readouterr().out
-    assert "band 1, code 31, vtune 0 V: 0.1575 uA (still falling, an upper bound)" in out
+    assert "band 1, code 31, vtune 0 V: 0.1365 uA (still falling, an upper bound)" in out
 
 
 def test_powerdown_rising_current_has_no_figure():
     time, supply = powerdown_run(1e-6)
     # a path that turns on late: 1 uA rising by 2 % from the earlier window to the last
-    supply = supply - 1e-6 * 0.04 * (time > 1.5e-6) * (time - 1.5e-6) / 0.5e-6 * (time > 10e-9)
+    supply = supply - 1e-6 * 0.04 * (time > 2.5e-6) * (time - 2.5e-6) / 0.5e-6
     with pytest.raises(MeasureError, match="rising"):
         bench.powerdown_current(time, supply)
 
