@@ -33,8 +33,10 @@ foreach cal 0 1
       alter vq4 dc = $level
       foreach tune 0 1
         alter vtune_set dc = $tune * $vmax
-* the post reads the last half microsecond and holds it against the one before
-        tran 5n 3u
+* the post reads the last half microsecond and holds it against the one before; steps of up
+* to 50 ns read the same as 5 ns to 0.03 %, because the current after the edge moves with
+* the bias filters' time constants of hundreds of ns
+        tran 50n 3u
         wrdata powerdown_cal{$cal}_band{$band}_code{$code}_vtune{$tune}.dat i(vsupply)
         destroy all
       end
