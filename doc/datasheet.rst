@@ -151,8 +151,8 @@ the first oscillating one, which the scan finds by bisection. The Q-of-10 code i
 chosen once at tt. All untrimmed figures
 (tuning, noise, wake-up, power, gain) use it at every corner.
 
-For example, at tt a 6 GHz center in the high band needs vtune = 0.633 V at code 2. The
-trim code there is 11, which gives Q 31.1, and the tank oscillates from code 18 up. In the
+For example, at tt a 6 GHz center in the high band needs vtune = 0.630 V at code 2. The
+trim code there is 11, which gives Q 31.4, and the tank oscillates from code 18 up. In the
 calibrated mode the block finds its code itself (section "Start-up Q calibration").
 
 Where the figures come from
@@ -185,29 +185,29 @@ Tuning
      - Low band tuning (%)
      - High band tuning (%)
    * - tt
-     - 5.288 to 6.021
-     - 5.730 to 6.698
-     - 291
-     - 13.0
+     - 5.251 to 5.966
+     - 5.735 to 6.706
+     - 231
+     - 12.8
      - 15.6
    * - ss_cold
-     - 5.251 to 5.930
-     - 5.748 to 6.674
-     - 183
-     - 12.1
+     - 5.211 to 5.873
+     - 5.753 to 6.683
+     - 120
+     - 11.9
      - 14.9
    * - ss_hot
-     - 5.279 to 5.947
-     - 5.783 to 6.697
-     - 164
-     - 11.9
-     - 14.6
+     - 5.238 to 5.889
+     - 5.789 to 6.706
+     - 100
+     - 11.7
+     - 14.7
    * - ff_cold
-     - 5.290 to 6.086
-     - 5.670 to 6.686
-     - 416
-     - 14.0
-     - 16.4
+     - 5.257 to 6.036
+     - 5.674 to 6.692
+     - 362
+     - 13.8
+     - 16.5
 
 The specification asks for every frequency from 5.4 to 6.4 GHz in at least one band and
 a tuning range of at least 10 % in each band. The tuning range is
@@ -247,39 +247,39 @@ the gm needed for Q 40.
    * - tt
      - 10.4
      - 11
-     - 31.1
+     - 31.4
      - 10 to 12
      - 0.28
      - 18
-     - 1.89 times
-     - 6.2e-5
+     - 1.90 times
+     - 6.7e-5
    * - ss_cold
      - 11.1
      - 10
-     - 29.9
+     - 30.1
      - 9 to 11
      - 0.29
      - 17
-     - 1.97 times
-     - 4.5e-5
+     - 1.98 times
+     - 4.8e-5
    * - ss_hot
      - 9.8
      - 14
-     - 31.1
+     - 31.4
      - 13 to 15
      - 0.22
      - 22
      - 1.59 times
-     - 4.1e-5
+     - 4.6e-5
    * - ff_cold
      - 11.2
      - 9
-     - 33.2
+     - 33.4
      - 8 and 9
      - 0.35
      - 14
-     - 2.26 times
-     - 2.1e-4
+     - 2.27 times
+     - 2.2e-4
 
 Note that the extracted core, like every signed-off run, has the varactor in the kit's
 quasi-static MOS model, which leaves out its channel resistance. With the varactor in the
@@ -304,25 +304,25 @@ the mixer stub as the load.
      - Gain at 9 GHz (dB)
      - Selectivity (dB)
    * - tt
-     - 3.43
+     - 3.45
      - -15.29
      - -16.98
      - 18.7
    * - ss_cold
-     - 4.39
+     - 4.41
      - -14.82
      - -16.71
      - 19.2
    * - ss_hot
-     - 0.35
+     - 0.38
      - -17.52
      - -19.75
      - 17.9
    * - ff_cold
-     - 6.57
+     - 6.59
      - -13.17
      - -14.48
-     - 19.7
+     - 19.8
 
 Selectivity is the center tone over the stronger of the two others. ``make demo`` runs
 this bench and the tuning bench at tt, prints the same gains with the center and Q of the
@@ -342,17 +342,17 @@ at the Q-of-10 code, referred to 290 K at every corner.
      - Input-referred noise (nV/rtHz)
      - Noise figure (dB)
    * - tt
-     - 3.31
-     - 8.32
+     - 3.30
+     - 8.31
    * - ss_cold
      - 2.80
      - 7.06
    * - ss_hot
      - 4.30
-     - 10.54
+     - 10.53
    * - ff_cold
      - 2.51
-     - 6.15
+     - 6.14
 
 Wake-up
 -------
@@ -382,7 +382,7 @@ the figure.
      - Fast-settle pulse (ns)
    * - tt
      - 18.98
-     - 19.00
+     - 19.01
      - 19.00
      - 18.07
    * - ss_cold
@@ -408,9 +408,12 @@ Power is the supply current averaged over the third microsecond after the enable
 at the Q-of-10 code, times VDD, with the 50 uA reference included and the mixer stub's own
 supply left out. The bench prints no figure unless the average is within 0.2 % of the
 second microsecond's. The specification states power at tt. Power-down current is the supply
-current with en low at 85 C, reference excluded, in the worst of the sixteen states of
+current at 85 C after en falls, reference excluded, in the worst of the sixteen states of
 band, code (0 or 31), vtune (0 or VDD) and the calibration pins (qmode, search, kick,
-deten and clk all low or all high). At every corner the worst has band 0, code 31 and
+deten and clk all low or all high). Each state starts enabled and settled, en falls with
+a real edge, and the current is averaged over the last 0.5 us of a 3 us run. At the slow
+process the followers' outputs are still charging then, so the figure there is an upper
+bound. At every corner the worst has band 0, code 31 and
 vtune 0 V, and the calibration pins move it by at most 0.02 uA.
 
 The sign-off run judges power at tt only. The other corners' power comes from
@@ -428,13 +431,13 @@ on the same design.
      - 0.94
    * - ss_cold
      - 6.91
-     - 0.14
+     - 0.13
    * - ss_hot
      - 7.21
-     - 0.14
+     - 0.13
    * - ff_cold
      - 11.36
-     - 4.48
+     - 4.47
 
 ss_cold and ss_hot give the same power-down current, because at 85 C both are the slow
 process at 1.08 V. More than half of the ff_cold figure flows through the followers,
@@ -443,7 +446,8 @@ the section "Power-down current over pin states". The boosted vbias replica adde
 0.14 uA at ff_cold, the calibration parts another 0.40 uA, and the clamp that holds the
 detector's latch while it is off took 0.02 uA away again. The smaller bank switch and
 varactor of the split in the design notes (section "Rails' inductance and the top of the
-high band") took another 0.12 uA away.
+high band") took another 0.12 uA away. The figures above are read after a real enable
+edge into each state (design notes, section "Power-down through an enable edge").
 
 Input level and device stress
 -----------------------------
@@ -466,7 +470,7 @@ above the bound must be kept out by the receiver's gain control.
 Core area and layout
 --------------------
 
-The drawn core measures 140.30 by 107.48 um (15079 um2). It holds the cross-coupled pair
+The drawn core measures 140.30 by 107.98 um (15150 um2). It holds the cross-coupled pair
 and the tail DAC with its base current in common-centroid placement with dummies, the
 varactors, the band bank, the Q-setting resistor and the kick capacitors placed
 symmetrically on the two tank rails, and the rails leaving on top metal toward the
@@ -474,7 +478,7 @@ inductor's ports. The inductor, the gain stage, the followers, the bias, the kic
 drivers, the detector and the control cells are outside it.
 
 The extraction gives capacitance only. ``layout/core.py`` computes each rail's series
-resistance and inductance from the drawing, weighted by where the loads hang: 0.249 ohm
+resistance and inductance from the drawing, weighted by where the loads hang: 0.243 ohm
 at 27 C with the kit's metal temperature coefficient (1.20 times at 85 C) and 14.7 pH per
 side. Every simulation places them between the inductor and the extracted core.
 
@@ -521,35 +525,35 @@ code and the next, and the Q with the temperature moved 25 K either way at the s
      - Kick ratio
    * - tt
      - 6
-     - 99.9 / 5.4
+     - 103.3 / 8.2
      - 5
-     - 1.57
-     - 0.25
-     - 31.4
-     - 5.8e-5
+     - 1.56
+     - 0.26
+     - 31.7
+     - 6.3e-5
    * - ss_cold
      - 5
-     - 75.7 / 1.8
+     - 77.6 / 2.4
      - 4
      - 1.42
-     - 0.26
-     - 34.1
-     - 1.4e-4
+     - 0.25
+     - 34.3
+     - 1.5e-4
    * - ss_hot
      - 10
-     - 31.1 / 0.05
+     - 43.9 / 0.09
      - 9
      - 1.38
      - 0.21
-     - 32.7
-     - 6.0e-5
+     - 33.0
+     - 6.8e-5
    * - ff_cold
      - 2
-     - 76.4 / 0.08
+     - 79.2 / 0.12
      - 1
      - 1.75
      - 0.32
-     - 26.4
+     - 26.6
      - 2.1e-5
 
 The switched increment is read on the whole circuit at the kept code, resistor in
@@ -570,37 +574,37 @@ the AC Q again with the temperature moved by 25 K either way:
      - At the corner
      - 25 K warmer
    * - tt
-     - 36.1
-     - 31.4
-     - 27.7
+     - 36.4
+     - 31.7
+     - 28.0
    * - ss_cold
-     - 38.1
-     - 34.1
-     - 30.2
+     - 38.5
+     - 34.3
+     - 30.4
    * - ss_hot
-     - 39.9
-     - 32.7
-     - 27.7
+     - 40.4
+     - 33.0
+     - 28.0
    * - ff_cold
-     - 29.0
-     - 26.4
-     - 24.1
+     - 29.1
+     - 26.6
+     - 24.2
 
-Interpolated, the window is left about 15 K warmer than a calibration at ff_cold, and it
-holds for 25 K either way at tt, ss_cold and ss_hot. A
-radio should therefore run the calibration again once the temperature has moved by 15 K
-since the last one. The runs at -65 C and 110 C lie outside the specified range and only
+Interpolated in 1/Q, the window is left about 16 K warmer than a calibration at ff_cold
+and about 24 K colder than one at ss_hot, and it holds for 25 K either way at tt and
+ss_cold. A radio should therefore run the calibration again once the temperature has
+moved by 15 K since the last one. The runs at -65 C and 110 C lie outside the specified range and only
 show the slope.
 
 After an enable edge in the calibrated mode, at the kept code with the resistor in, the
-gain is within 1 dB and the center within 1 % after 18.7 ns at ss_cold and 25.1 ns at
+gain is within 1 dB and the center within 1 % after 18.7 ns at ss_cold and 25.0 ns at
 ss_hot (``make calwake`` on this design, ``calq`` with its wake-up run, no row; the
 specification's 60 ns applies to the Q-of-10 code).
 
 The detector alone, on the follower and the mixer stub with a 6 GHz tone, reads a kick of
 20 mV whose envelope falls to 4.5 mV over 90 ns as decaying, one that rises to 90 mV as
 growing, and no tone at all as decaying, at the four corners and at ten mismatch samples
-at tt. It draws 62 to 120 uA while on, a few nA while off at 85 C, and loads each output
+at tt. It draws 62 to 121 uA while on, a few nA while off at 85 C, and loads each output
 by 7.3 to 7.5 fF. These figures come from ``make detector`` (the ``det`` bench, schematic
 detector and follower) on this design, because the sign-off runs only benches that a row
 uses.
@@ -627,22 +631,23 @@ repeats are dropped) and at the model's own trim code.
      - Worst center error (%)
      - Input P1dB on the model (dBm)
    * - tt
-     - 0.053
-     - -15.76
+     - 0.054
+     - -15.81
    * - ss_cold
-     - 0.068
-     - -17.71
+     - 0.069
+     - -17.74
    * - ss_hot
-     - 0.086
-     - -12.23
+     - 0.088
+     - -12.28
    * - ff_cold
-     - 0.037
-     - -20.21
+     - 0.036
+     - -20.23
 
 The specification's limit on the center error is 2 % at every corner. Input 1 dB
 compression is a stretch row of at least -20 dBm, taken as the available power of the
 100 ohm source at 6 GHz and the Q-of-10 code. It is missed at ff_cold, where the Q-of-10 code
-has the most gain (-20.21 dBm on the model, -20.63 dBm on the whole circuit); stretch rows
+has the most gain (-20.23 dBm on the model, -20.66 dBm on the whole circuit from
+``python3 -m meas.law --corner ff_cold`` on this design); stretch rows
 gate nothing, and the design notes give the cause. The compression law is fitted to the whole
 circuit at tt by ``make law``, and ``doc/compression.rst`` holds the model's curve beside
 the transistor points. ``doc/qsweep.rst`` gives the model's Q against code at the four

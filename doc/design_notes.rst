@@ -92,7 +92,7 @@ the calibration finds, the step there, and the pair's gm at full scale (base cur
 code 31) against the bare loss of the manual mode's code 0. The rails' resistance carries
 its own metal coefficient in every run (section "Rails' inductance and the top of the high
 band"), so these cases have the hot rails at ss_hot. The result on this design (``make
-margin`` on commit 2033e08):
+margin`` on commit e760c20):
 
 .. list-table::
    :header-rows: 1
@@ -102,21 +102,21 @@ margin`` on commit 2033e08):
      - First oscillating code
      - gm at full scale against gm for Q 40
    * - ss_hot, RF-mode varactor
-     - 16 to 19 (Q 26.8, 30.1, 34.3, 39.7)
+     - 16 to 18 (Q 27.0, 30.4, 34.7)
      - 26
-     - 8.01 against 5.74 mS (1.39 times)
+     - 8.00 against 5.72 mS (1.40 times)
    * - ss_hot, RF-mode varactor and metal inductor
-     - 21 to 24 (Q 25.6, 28.4, 31.9, 36.3)
+     - 21 to 24 (Q 25.8, 28.7, 32.2, 36.7)
      - none
-     - 8.04 against 6.88 mS (1.17 times)
+     - 8.04 against 6.86 mS (1.17 times)
    * - ff_cold, RF-mode varactor
-     - 11, 12 (Q 29.0, 35.8)
+     - 11, 12 (Q 29.2, 36.0)
      - 17
-     - 11.23 against 5.87 mS (1.91 times)
+     - 11.23 against 5.86 mS (1.92 times)
    * - ff_cold, RF-mode varactor and metal inductor
-     - 7, 8 (Q 27.2, 33.8)
+     - 7, 8 (Q 27.3, 34.0)
      - 13
-     - 11.18 against 4.56 mS (2.45 times)
+     - 11.18 against 4.55 mS (2.46 times)
 
 .. list-table:: Calibrated mode, RF-mode varactor and metal inductor
    :header-rows: 1
@@ -127,12 +127,12 @@ margin`` on commit 2033e08):
      - gm at full scale against the bare loss
    * - ss_hot
      - 20
-     - 0.182 mS
-     - 10.07 against 8.14 mS (1.24 times)
+     - 0.179 mS
+     - 10.07 against 8.13 mS (1.24 times)
    * - ff_cold
      - 1
-     - 0.327 mS
-     - 14.04 against 5.84 mS (2.40 times)
+     - 0.328 mS
+     - 14.03 against 5.83 mS (2.41 times)
 
 Before the rails carried their coefficient and inductance, the same runs (on the working
 tree of commit 6a54d3d) read 1.21 times at ss_hot with a threshold at code 21, and code 2
@@ -144,7 +144,7 @@ threshold is now code 1, one code above the base's floor.
 In the manual mode nothing oscillates at ss_hot with the metal inductor, but the codes in
 the window are still reached. In the calibrated mode the bare tank oscillates at full
 scale with 24 % gm to spare at ss_hot, and the lowest threshold (ff_cold, cold inductor)
-is code 1, with a step of 0.327 mS against the plan's 0.35 mS. On the earlier design the
+is code 1, with a step of 0.328 mS against the plan's 0.35 mS. On the earlier design the
 upward scan that came before the bisection read 0.196 and 0.336 mS for the two steps at
 ff_cold, because its peak could sit up to 2 MHz from the sweep point where Re(Z) is read
 (section "Simulation cost on two cores").
@@ -287,22 +287,22 @@ fingers of 4 um):
      - 252
      - 12.2 / 14.6
 
-The design takes the switch at 64 fingers (256 um, 3.4 ohm at ss_hot, a bank Q of 42 at
+The design took the switch at 64 fingers (256 um, 3.4 ohm at ss_hot, a bank Q of 42 at
 5.4 GHz against about 70 before), the MIM at 16.5 um and the varactor at 192 fingers in
-six rows of 32, which keeps both band ends about 1 % inside the targets of 6.59 and
-5.35 GHz. A narrower switch buys the top of the high band with the low band's loss, a
+six rows of 32, which kept both band ends about 1 % inside the targets of 6.59 and
+5.35 GHz at the four corners. The MIM and the switch were changed again for a corner
+crossing (next section). A narrower switch buys the top of the high band with the low band's loss, a
 smaller MIM with the overlap, and a smaller varactor with the tuning range. Shorter rails
 were not drawn: by the same weighting, the varactors next to the rails' top edge would
 take about 10 pH off (an estimate; no such floorplan was drawn), worth about 1 % at the
 top of the band, and that stays in hand for the top level.
 
-The drawn rails are now 88.8 um long and 18.22 um wide, with 0.2489 ohm and 14.7 pH per
-side (``make layout``). On the extracted core ``tuning`` reads cover_high 6.674 GHz at
-ss_cold, 4.3 % above the limit, cover_low 5.290 GHz at ff_cold, an overlap of at least
-164 MHz (ss_hot) and tuning ranges of at least 11.9 and 14.6 % (ss_hot), from the
-sign-off run of the design notes' section "Bench run times". At ss_cold each pH per side
-that the top level adds to the tank costs about 6.5 MHz at the top of the band and each fF
-about 3.0 MHz, so the 84 MHz above 6.59 GHz holds, for example, 8 pH and 8 fF per side.
+The drawn rails were then 88.8 um long and 18.22 um wide, with 0.2489 ohm and 14.7 pH per
+side (``make layout``), and ``tuning`` on the extracted core read cover_high 6.674 GHz at
+ss_cold, cover_low 5.290 GHz at ff_cold, an overlap of at least 164 MHz (ss_hot) and
+tuning ranges of at least 11.9 and 14.6 % (ss_hot), in a clean-clone sign-off run of
+commit 2033e08. At ss_cold each pH per side that the top level adds to the tank costs
+about 6.5 MHz at the top of the band and each fF about 3.0 MHz.
 
 **Model.** The ``model`` bench turns the core-alone centers into capacitance with the
 inductance in series with each side. With the inductor's half alone (0.5 nH) the model's
@@ -321,7 +321,66 @@ the circuit's and not the model's. That check wrote over ``model/compression.law
 because its output defaulted to the law file at every corner although its help says that
 another corner writes a check; the tt law was copied back, and a check now goes to its
 run folder in ``build/law`` unless ``--out`` names a file. The trim scan's nearest code to Q 10 at tt is still
-code 2 (Q 10.37). The stretch row gates nothing, and no design change was tried for it.
+code 2 (Q 10.37). The stretch row gates nothing, and no design change was tried for it. It stands in
+``signoff/pending``, which CI prints, under the key ``model_p1db_stretch`` with its figure.
+
+Bottom of the low band at the slow process with fast passives
+--------------------------------------------------------------
+
+``make crossings`` ran the slow process with fast passives at -40 C only, and had not been
+run since the smaller bank and varactor of the previous section. With that crossing
+added at 85 C (ss, 1.08 V, res, cap and hbt at bcs), the lowest center read 5.419 GHz
+against at most 5.4 GHz (``python3 -m meas.crossings --crossing ss_bcs_hot --bench
+tuning`` on commit 77a771b). The fast MIMs give the low band the least capacitance at its
+bottom, the slow devices at 85 C add the least, and the smaller bank had raised every
+center. The crossing stays in ``make crossings``.
+
+The bank MIM went from 16.5 to 17 um, about 25 fF more per side with the bank on. With
+the bank off the MIM sits in series with the switch's own capacitance, so it also costs
+the top of the high band, and the switch went from 64 to 60 fingers to give that back.
+The runs below are ``tuning`` at the four corners (``signoff sim``) and at the crossing
+(``make crossings``'s script), on the working tree of each step, not kept.
+
+.. list-table:: Bank split for the bottom of the low band
+   :header-rows: 1
+
+   * - Switch fingers
+     - MIM side (um)
+     - cover_low at the crossing (GHz)
+     - cover_high at ss_cold (GHz)
+     - Overlap at ss_hot (MHz)
+     - Low band tuning at ss_hot (%)
+   * - 64
+     - 16.5
+     - 5.419
+     - 6.674
+     - 164
+     - 11.9
+   * - 64
+     - 17
+     - 5.383
+     - 6.664
+     - 113
+     - 11.7
+   * - 60
+     - 17
+     - 5.383
+     - 6.683
+     - 100
+     - 11.7
+
+The design takes the last row. The switch is 3.67 ohm at ss_hot against 3.44 ohm (a
+one-off operating point of the switch alone at 1.08 V gate drive, not kept), so the bank's
+Q at 5.4 GHz falls from 42 to 37, an estimate of about 0.07 mS more loss per side in the
+low band, where no row judges the Q. The top of the high band at ss_cold now sits 93 MHz above its 3 %
+target of 6.59 GHz, 9 MHz more than before. The rails are 89.3 um long, 0.2427 ohm and
+14.7 pH per side, and the core 140.30 by 107.98 um.
+
+The high band's 6 GHz point moves a little with the bank's off capacitance, so the figures
+at 6 GHz move too. ``calq`` at ss_hot (``signoff sim``, one corner, before and after the
+change) keeps the same codes (c* 10, kept code 9), but the kept code's bare conductance
+falls from 0.185 to 0.167 mS, so its Q rises from 32.7 to 33.0 and the Q 25 K colder from
+39.9 to 40.4. The model's input P1dB at ff_cold moves from -20.21 to -20.23 dBm, with the compression law refitted at tt (``make law``).
 
 Drawing the core
 ----------------
@@ -418,6 +477,45 @@ a mismatch draw of its own ahead of others: with its gate held at vss instead (a
 clamp working. At the corners the figures are unchanged, apart from ``calq``'s Q 25 K
 colder at ss_hot, 41.656 against 41.666 before.
 
+Power-down through an enable edge
+---------------------------------
+
+The latch of the previous section could stand in for the power-down state only because
+``powerdown`` started every pin state from a DC operating point with enable low, and a
+failed operating point that turns into a transient one would hide a state the same way.
+Each state now starts enabled at its operating point, enable falls with a 50 ps edge
+10 ns into a 3 us run, and the figure is the average over the last 0.5 us. The post
+refuses a run that drew under 1 mA before its edge, because it did not start enabled, and
+one whose last 0.5 us reads more than 0.5 % above the 0.5 us before, because a current
+that still rises has no final value yet.
+
+The first version ran for 2 us and compared 1.5 to 2 us with 1 to 1.5 us. Its clean-clone
+CI run failed at tt, where the worst state still rose by 0.54 % between those windows:
+after the edge the current dips and comes back with the bias lines, whose filters have
+time constants near 440 ns. The run is now 3 us, so its windows start about five of
+those time constants after the edge. Over 0.5 to 1, 1 to 1.5, 1.5 to 2, 2 to 2.5 and 2.5
+to 3 us the worst state then reads:
+
+.. list-table:: Worst power-down state after the enable edge, 85 C
+   :header-rows: 1
+
+   * - Corner
+     - Current over the five windows (uA)
+   * - tt
+     - 0.8706, 0.9334, 0.9384, 0.9377, 0.9374
+   * - ss_hot
+     - 0.1924, 0.1503, 0.1365, 0.1306, 0.1278
+   * - ff_cold
+     - 4.4758, 4.4740, 4.4737, 4.4736, 4.4735
+
+At the slow process the current still falls at 3 us, because the follower outputs charge
+toward the supply through their devices' subthreshold current once the sinks are off, so
+the figure there is an upper bound, far under the 5 uA limit. These come from ``signoff
+sim`` of the bench at the four corners on the working tree after commit 84062b0 (not
+kept), with points at most 5 ns apart. With points up to 50 ns apart the worst states read
+the same to 0.03 % at tt, ss_hot and ff_cold, and the bench takes about 40 CPU-seconds a
+corner instead of 65, so it runs that way.
+
 Mixer stub bias
 ---------------
 
@@ -505,10 +603,12 @@ with Q from 29.2 (tt) to 34.4 (ff_cold).
 Corner crossings
 ----------------
 
-``make crossings`` on this commit ran ``tuning``, ``noise``, ``powerdown`` (at 85 C),
-``wake`` and ``qtrim`` on the extracted core at the four crossings that the sign-off
+``make crossings`` on commit e760c20 ran ``tuning``, ``noise``, ``powerdown`` (at 85 C),
+``wake`` and ``qtrim`` on the extracted core at the five crossings that the sign-off
 corners leave out, with model headers built from the kit's corner libraries, because
-``signoff sim`` cannot set the passives apart from the corner. Every row was met.
+``signoff sim`` cannot set the passives apart from the corner. ``powerdown`` was run
+again on commit 6b74052, with its final 3 us run, and read the same to the figures shown.
+Every row was met.
 
 .. list-table::
    :header-rows: 1
@@ -521,42 +621,51 @@ corners leave out, with model headers built from the kit's corner libraries, bec
      - Wake (ns), pulse (ns)
      - Q, code, step (mS), codes in window
    * - ss, -40 C, 1.32 V, slow passives
-     - 5.198 / 6.576
-     - 13.0 / 15.6
-     - 6.87
-     - 0.19
-     - 20.2, 19.5
-     - 31.1, 9, 0.32, 3
+     - 5.203 / 6.707
+     - 12.3 / 15.4
+     - 6.79
+     - 0.18
+     - 20.2, 19.4
+     - 28.8, 8, 0.34, 2
    * - ff, 85 C, 1.08 V, fast passives
-     - 5.287 / 6.586
-     - 14.0 / 16.0
-     - 9.43
-     - 3.30
+     - 5.294 / 6.696
+     - 13.2 / 15.8
+     - 9.42
+     - 3.59
      - 17.8, 16.8
-     - 29.9, 13, 0.25, 3
+     - 29.6, 13, 0.26, 3
    * - ss, -40 C, 1.08 V, fast passives
-     - 5.347 / 6.627
-     - 13.4 / 15.4
-     - 6.77
+     - 5.353 / 6.739
+     - 12.7 / 15.2
+     - 6.66
      - 0.13
-     - 18.3, 17.1
-     - 34.0, 12, 0.27, 2
+     - 18.2, 17.1
+     - 33.0, 11, 0.28, 2
+   * - ss, 85 C, 1.08 V, fast passives
+     - 5.383 / 6.764
+     - 12.4 / 14.9
+     - 9.94
+     - 0.13
+     - 17.3, 16.1
+     - 33.4, 15, 0.21, 4
    * - ff, -40 C, 1.32 V, slow passives
-     - 5.114 / 6.511
-     - 13.7 / 16.4
-     - 6.64
-     - 4.22
+     - 5.122 / 6.639
+     - 13.0 / 16.2
+     - 6.55
+     - 4.47
      - 21.2, 20.3
-     - 32.2, 9, 0.35, 2
+     - 29.7, 8, 0.36, 2
 
-The slow devices with fast passives are nearest the bottom limit of the coverage
-(cover_low 5.347 GHz against 5.4 GHz), because the fast MIMs lower the low band's
-largest capacitance.
+The slow devices with fast passives are nearest the bottom limit of the coverage, 17 MHz
+inside it at 85 C, because the fast MIMs lower the low band's largest capacitance
+(section "Bottom of the low band at the slow process with fast passives"). Power-down is
+run at 85 C at each crossing's process, supply and passives, so the two crossings with
+the slow process at 1.08 V read the same.
 
-The table is from the run after the input source was held and the vbias replica boosted
-(see "Input bias with a source that holds the pins"). Wake-up at the slow devices with
-fast passives rose from 11.0 to 18.3 ns with that change, because the pulse now charges
-the input coupling capacitors, and power-down at the fast devices rose by about 0.2 uA.
+In an earlier run, after the input source was held and the vbias replica boosted (see
+"Input bias with a source that holds the pins"), the wake-up at the slow devices with fast
+passives rose from 11.0 to 18.3 ns, because the pulse now charges the input coupling
+capacitors, and power-down at the fast devices rose by about 0.2 uA.
 
 Control logic through the stock flow
 ------------------------------------
@@ -1134,94 +1243,86 @@ built once more for it.
 Bench run times
 ---------------
 
-The CPU time of CI comes from a clean clone of commit 2033e08 (the rails' inductance and
-coefficient, the new bank and varactor split and the detector's 6 % threshold), run as
-``taskset -c 0,1 /usr/bin/time -v bash .ci/run`` with an empty HOME, so the whole run had
-two cores and ``signoff run`` used two jobs. It ran the README's demo and test commands,
-ended in SIGNOFF PASS for both configurations, and took 5,668 s of user and 133 s of
-system time, 96.7 CPU-minutes, in 55 minutes 37 seconds of wall time (173 % of one core).
-Each run's time below is read from the times of the files in its folder, from the first
-file that the run itself writes to the last. With one ngspice run on each core these are
-close to the runs' CPU time, and they add up to 91.0 of the 96.7 CPU-minutes. The ceilings
-are the budget of each bench and fault: a change that takes a bench past its ceiling
-must take the time from another, or from the reserve below. The column before the
-ceiling is the clean-clone run of commit dcb7daa, from which the ceilings were drawn.
+The gate on CI's time is the whole run's total: at most 100 CPU-minutes of user and system
+time for ``.ci/run`` on a clean clone held to two cores (``taskset -c 0,1 /usr/bin/time -v
+bash .ci/run`` with an empty HOME, so ``signoff run`` uses two jobs). The shares per bench
+and per fault below are the plan that a new block fits into, not gates, because the same
+benches have run at very different speeds from one day to another on this kind of
+machine.
 
-.. list-table:: Sign-off runs of ``signoff/sakvel.toml``
+The latest run is of commit 6b74052 (the bank of section "Bottom of the low band at the
+slow process with fast passives" and the power-down entered through an enable edge). It
+ran the README's demo and test commands, ended in SIGNOFF PASS for both configurations,
+and took 2,554 s of user and 79 s of system time, 43.9 CPU-minutes, in 25 minutes
+0 seconds of wall time. Each run's time below is read from the times of the files in its
+folder, from the first file that the run itself writes to the last. These spans add up to
+47.3 minutes, more than the run's CPU time, because a run can wait for a core while
+``signoff`` starts the next one. The last column is the clean-clone run of commit 2033e08
+(96.7 CPU-minutes, 55 minutes 37 seconds), read the same way.
+
+.. list-table:: Sign-off runs of ``signoff/sakvel.toml``, commit 6b74052
    :header-rows: 1
 
    * - Bench
      - Runs
      - Seconds a run
-     - CPU-minutes
-     - dcb7daa
-     - Ceiling (CPU-minutes)
+     - Minutes
+     - 2033e08 (minutes)
    * - wake
      - 4
-     - 307 to 359
+     - 134 to 144
+     - 9.3
      - 22.1
-     - 19.1
-     - 21.0
    * - calq
      - 4
-     - 301 to 339
+     - 118 to 142
+     - 9.0
      - 21.3
-     - 17.6
-     - 20.0
    * - qtrim
      - 4 corners and 10 samples
-     - 57 to 78
+     - 24 to 40
+     - 7.0
      - 15.1
-     - 11.0
-     - 12.5
    * - function
      - 4
-     - 67 to 90
+     - 34 to 41
+     - 2.5
      - 5.2
-     - 4.4
-     - 5.0
    * - powerdown (85 C)
      - 4
-     - 33 to 61
+     - 32 to 43
+     - 2.5
      - 2.7
-     - 1.6
-     - 2.0
    * - model
      - 4
-     - 31 to 39
+     - 15 to 16
+     - 1.0
      - 2.3
-     - 1.6
-     - 2.0
    * - flow
      - 1
-     - 119
+     - 51
+     - 0.85
      - 2.0
-     - 1.3
-     - 1.5
    * - tuning
      - 4
-     - 17 to 30
+     - 7 to 11
+     - 0.56
      - 1.5
-     - 0.9
-     - 1.0
    * - noise
      - 4
-     - 5 to 12
-     - 0.5
-     - 0.3
+     - 2 to 5
+     - 0.20
      - 0.5
    * - power
      - 1
-     - 19
+     - 8
+     - 0.14
      - 0.3
-     - 0.3
-     - 0.4
    * - logic
      - 1
-     - 13
+     - 8
+     - 0.14
      - 0.2
-     - 0.2
-     - 0.3
 
 .. list-table:: Planted faults of ``signoff/sakvel.toml``, each rerun at its row's corners
    :header-rows: 1
@@ -1229,94 +1330,48 @@ ceiling is the clean-clone run of commit dcb7daa, from which the ceilings were d
    * - Fault
      - Bench
      - Seconds a run
-     - CPU-minutes
-     - dcb7daa
-     - Ceiling (CPU-minutes)
+     - Minutes
+     - 2033e08 (minutes)
    * - ``short_oneshot``
      - wake
-     - 56 to 70
+     - 28 to 69
+     - 3.8
      - 4.2
-     - 3.5
-     - 4.0
    * - ``det_swapped_inputs``
      - calq
-     - 133 to 184
+     - 70 to 133
+     - 7.5
      - 10.5
-     - 7.1
-     - 8.0
    * - ``band_polarity``
      - model
-     - 31 to 43
-     - 2.5
-     - 2.2
+     - 21 to 48
+     - 2.6
      - 2.5
    * - ``ungated_code``
      - logic
-     - 34
+     - 15
+     - 0.25
      - 0.6
-     - 0.4
-     - 0.5
 
-The rest of the run, 5.7 CPU-minutes (4.6 in the dcb7daa run), goes to set-up, the demo's
-``tuning`` and ``function`` runs at tt, the unit tests, ``make flow``, the drawn core and
-its extraction, and ``signoff run signoff/core.toml`` with ``coretrim`` and its layout
-fault; its ceiling is 5.5. The ceilings add up to 86.7 CPU-minutes, which leaves 13.3 of
-the 100 as the reserve for the blocks still to come: the calibration's state machine,
-simulated in transistors only where it acts or leaks (D3 in the design review), and the
-calibrated window's AC runs at 5.4 and 6.4 GHz.
+The rest of the run, set-up, the demo's ``tuning`` and ``function`` at tt, the unit tests,
+``make flow``, the drawn core with its extraction and ``signoff run signoff/core.toml``,
+has no folder of its own to read. A run of commit 72c1011 the same way, with the
+power-down bench at 5 ns steps, took 43.4 CPU-minutes in 24 minutes 49 seconds.
 
-This run stayed under the 100 CPU-minutes but crossed the ceilings of most benches,
-among them runs whose circuits and code did not change: ``flow`` took 119 s against 79 s
-and the ``ungated_code`` fault's logic run 34 s against 21 s. Runs of the design before
-the change and of the change itself, side by side on separate cores of the same machine
-after the CI run (``signoff sim`` at tt, one job each; the folders are not kept), put the
-change within 5 % of the design before it: ``qtrim`` 81 against 78 CPU-seconds, ``wake``
-370 against 390 and ``calq`` 377 against 367. The four ``tuning`` runs on two cores took
-87.5 CPU-seconds for the change and 86.3 for the design before it, where the dcb7daa
-run had taken 54. On this day the machine ran the same benches about 1.3 to 1.6 times
-slower than on the day of the dcb7daa and f8d5051 runs, so the crossings above are the
-machine's and not the change's. The ceilings are left as drawn. A run on a day as slow
-as this one leaves about 3 CPU-minutes of the 100, not the 13.3 of the reserve.
+Benches whose code did not change ran 2.2 to 2.5 times faster in this run than in the
+2033e08 run (``wake`` 9.3 against 22.1 minutes, ``calq`` 9.0 against 21.3, ``qtrim`` 7.0
+against 15.1). On a day like that one this commit would take roughly 2.3 times its
+43.9 CPU-minutes, about 100, because the new power-down bench costs more than the DC
+start did (2.5 minutes here against 2.7 on the slower day). The plan therefore counts in
+shares of the whole run: ``wake`` and ``calq`` about a fifth each, ``qtrim`` a seventh,
+the planted faults together close to a third. The blocks still to come, the calibration's
+state machine in transistors where it acts or leaks (D3 in the design review) and the
+calibrated window's AC runs at 5.4 and 6.4 GHz, must fit into what the slowest day
+leaves, so each is planned as a small share: AC benches, faults aimed at short benches,
+and long records as make targets.
 
-A second clean-clone run of commit 2033e08, run the same way right after the side-by-side
-runs, gave every figure of both configurations unchanged and SIGNOFF PASS for both, and
-took 5,244 s of user and 131 s of system time, 89.6 CPU-minutes, in 50 minutes
-54 seconds; ``flow`` took 105 s. Its runs add up to 83.2 CPU-minutes. ``wake`` (18.6),
-``function`` (4.5), ``noise``, ``power``, ``logic``, ``det_swapped_inputs`` (8.0) and
-``ungated_code`` (0.46) were within their ceilings; ``calq`` (21.2), ``qtrim`` (14.9),
-``powerdown`` (2.2), ``model`` (2.1), ``flow`` (1.75), ``tuning`` (1.2), ``short_oneshot``
-(4.55) and ``band_polarity`` (2.7) were over theirs.
-
-The dcb7daa run (76.0 CPU-minutes with the demo, 42 minutes 49 seconds) against the
-clean-clone run of commit 812deac (98.7 CPU-minutes without the demo): ``qtrim`` fell
-from 17.6 to 11.0 CPU-minutes, after the kicks moved to 10 ps and the gmin-stepping factor
-to 30; ``wake`` from 24.0 to 19.1, after the three-point center
-search and the same stepping; the one-shot fault's reruns of it from 9.2 to 3.5, after the
-early end; and ``powerdown``, ``tuning``, ``model`` and ``noise`` together from 8.6 to
-4.4. ``calq`` stayed at 17.6, since two thirds of it are its two 156 ns decision
-transients, and ``function`` at 4.4. Part of each change may be the machine's own spread,
-below.
-
-Another clean-clone run, of commit f8d5051 and run the same way, gave every figure of both
-configurations unchanged, SIGNOFF PASS for both, and took 4,527 s of user and 110 s of
-system time, 77.3 CPU-minutes, in 43 minutes 52 seconds. In it ``wake`` took 15.5
-CPU-minutes against 19.1, but ``calq`` took 20.1 against its ceiling of 20.0 and the
-planted faults ran over theirs: ``short_oneshot`` 5.1 (4.0), ``det_swapped_inputs`` 9.0
-(8.0), ``band_polarity`` 2.7 (2.5) and ``ungated_code`` 0.65 (0.5). Neither ``calq``'s
-code nor the faults' benches changed between the two runs, and the faults run last. The
-ceilings were left as drawn from the dcb7daa run; a bench within about a quarter of its
-ceiling can cross it on this machine's spread alone.
-
-The same benches ran at different speeds from run to run on this machine. In an earlier
-clean-clone run (commit 75a8eed, with the demo) the benches that ran in the second half of
-the run took 1.3 to 1.5 times as long as in the 812deac run, and the whole run read 116.0
-CPU-minutes, while the same benches in the first half ran at the same speed in both. A
-whole run's figure therefore carries a spread of a tenth or more either way. With every
-core busy the same runs also cost more: one ``function`` deck took 56 CPU-seconds with six
-other runs beside it on the 8-core machine against 36 s alone, so a run of ``.ci/run``
-with eight jobs reads well above these figures in CPU-minutes while it finishes sooner.
-
-Before this work a clean-clone run of the calibration's analog half took 259 CPU-minutes
-(57 minutes 41 seconds on 8 cores), with ``qtrim`` at 364 to 459 s a run, ``wake`` at 505
-to 544 s, ``calq`` at 462 to 837 s, ``function`` at 222 to 243 s and ``model`` at 78 to
-95 s.
+Earlier clean-clone runs read 76.0 CPU-minutes (commit dcb7daa), 77.3 (f8d5051) and 89.6
+(a second run of 2033e08). Before the work to fit two cores, a clean-clone run of the
+calibration's analog half took 259 CPU-minutes (57 minutes 41 seconds on 8 cores), with
+``qtrim`` at 364 to 459 s a run, ``wake`` at 505 to 544 s, ``calq`` at 462 to 837 s,
+``function`` at 222 to 243 s and ``model`` at 78 to 95 s.

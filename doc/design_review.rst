@@ -10,8 +10,9 @@ plan for the drawn core was read again (R7 to R11). C5 was found later, by a one
 rerun of the landed tree with the inductor's metal coefficient, and K1 to K5 from a
 reading of the plan for the start-up calibration. D1, D3, D5 and K8 came from a reading
 of the plan for the whole IP drawn and from decks written apart from the project's
-benches, and C8 from a sign-off run with a larger gmin-stepping factor. Every case keeps the test or the run that covers it in
-this repository.
+benches, and C8 from a sign-off run with a larger gmin-stepping factor. S5 to S7 came
+from a rerun of the landed tree on two cores, and C9 from a corner crossing that had not
+been run at 85 C. Every case keeps the test or the run that covers it in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -326,10 +327,9 @@ this repository.
        ``spice/core_rails.sp`` (partial inductance of the rail less its coupling to the
        other rail, weighted by the loads along it), so every bench has it. It came to
        15.1 pH per side on the old drawing and cover_high fell to 6.340 GHz. The bank
-       switch is now 64 fingers instead of 120, the bank MIM 16.5 um instead of 17.5 um
-       and the varactor 192 fingers instead of 208, which gives 14.7 pH per side and
-       cover_high 6.674 GHz at ss_cold (the 3 % target is 6.59 GHz), with cover_low at
-       5.290 GHz and both bands tuning at least 11.9 %.
+       switch went from 120 to 64 fingers, the bank MIM from 17.5 to 16.5 um and the
+       varactor from 208 to 192 fingers, which gave 14.7 pH per side and cover_high
+       6.674 GHz at ss_cold (the 3 % target is 6.59 GHz). C9 changed the bank again.
      - ``tuning`` at every corner on the extracted core with the rails' inductance;
        ``[[rebuilt]]`` on ``spice/core_rails.sp``; ``tests/test_rails.py`` for the
        inductance. The split and its runs are in the design notes, section "Rails'
@@ -342,8 +342,8 @@ this repository.
        run took 259 CPU-minutes, against the 240 that a 2-core machine has in CI's 120
        minutes, and a state machine synthesised into ``drive`` would add about 1,600 MOS
        to every bench.
-     - CI is held to 100 CPU-minutes, with a ceiling for each bench and fault in the
-       design notes and a reserve of 13.3 for the blocks to come. The trim scan reads
+     - CI is held to 100 CPU-minutes for the whole run (S6), with each bench's and
+       fault's share in the design notes as the plan for the blocks to come. The trim scan reads
        few codes (threshold by bisection, vtune by secant steps from one sweep a
        probe), the deck benches center by secant steps on three points, ``function``
        runs at 8 ps, the kicks, ``wake`` and the calibration's decisions at 10 ps, each
@@ -357,7 +357,8 @@ this repository.
        notes, section "Bench run times": 76.0 CPU-minutes and 43 minutes of wall time
        (commit dcb7daa), and 96.7 and 89.6 CPU-minutes in 56 and 51 minutes (two runs of
        commit 2033e08) on a day when the machine ran unchanged benches 1.3 to 1.6 times
-       slower, both configurations SIGNOFF PASS in each.
+       slower, and 43.9 CPU-minutes in 25 minutes (commit 6b74052), both configurations
+       SIGNOFF PASS in each.
    * - D5
      - medium
      - The rails' resistance was fixed over temperature at its 27 C value. At 85 C the
@@ -367,6 +368,36 @@ this repository.
      - The rails' resistor is the kit's parasitic wire resistor, with the kit's metal
        temperature coefficient (TC1 0.00353 /K), in every run. With the new bank and
        varactor split the reach at ss_hot with the hot rails is 1.24 times, so the DAC
-       is unchanged, and the step at the lowest threshold (ff_cold) is 0.327 mS.
+       is unchanged, and the step at the lowest threshold (ff_cold) is 0.328 mS.
      - ``make margin`` with the hot rails, recorded in the design notes, section "Varactor
        loss in the kit's RF mode"; every row at ss_hot has the rails' coefficient.
+   * - S5
+     - medium
+     - The stretch row on the model's input compression misses at ff_cold (-20.21 dBm
+       against at least -20 dBm) and stood on no list that CI prints.
+     - It stands in ``signoff/pending`` under a key with no colon, with its best figure.
+       No design attempt has been made for it yet.
+     - ``model`` at every corner; the pending list that ``make test`` prints.
+   * - S6
+     - medium
+     - The per-bench CPU ceilings were drawn 10 to 15 % over one run, and benches whose
+       code did not change crossed them on a day when the machine ran slower.
+     - The gate is the whole run's total, 100 CPU-minutes on a clean two-core clone. The
+       table of shares per bench is the plan that a new block fits into.
+     - The CPU table of the latest clean two-core run, in the design notes, section
+       "Bench run times".
+   * - S7
+     - medium
+     - ``powerdown`` started every pin state from a DC operating point, where a balanced
+       latch (C8) or a failed operating point turned into a transient one could stand in
+       for the state.
+     - Each state starts enabled and settled, and enable falls with a real edge. The
+       current is read over the last 0.5 us of 3 us, and a run that was not enabled
+       before its edge, or whose current still rises, gives no figure.
+     - ``powerdown`` at every corner, 85 C; ``tests/test_bench_post.py``.
+   * - C9
+     - low
+     - At the slow process with fast passives, 1.08 V and 85 C, the lowest center read
+       5.419 GHz.
+     - The bank MIM is 17 um and its switch 60 fingers, which gives 5.383 GHz there.
+     - ``make crossings`` at that crossing.

@@ -15,7 +15,7 @@ built yet, so for now the search is played by the `calq` bench through pins of t
 
 ```
              vdd ──┬──────────── ctap
-                   │     ┌── tankind: 1 nH, Q 10, off the core ──┐  drawn rails, 0.25 ohm and 14.7 pH per side
+                   │     ┌── tankind: 1 nH, Q 10, off the core ──┐  drawn rails, 0.24 ohm and 14.7 pH per side
  inp ─┤├─┬─ gm ────┼─────┤ tankp                           tankn ├──── follower ── outp ──┬── det ── osc
  inn ─┤├─┘ pair ───┼─────┤  varactor (vtune)   bank (band)       ├──── follower ── outn ──┤ mixer
                    │     │  xcp pair + tail dac (q[4:0], base)   │                        │ (stub in
@@ -27,7 +27,7 @@ built yet, so for now the search is played by the `calq` bench through pins of t
 
 The core (cross-coupled pair, tail DAC with its base current, varactors, band bank,
 Q-setting resistor and kick capacitors) is drawn by `layout/core.py` from the kit's
-PCells and takes 140.3 by 107.5 um (15079 um2). It is clean in the kit's DRC, matches its
+PCells and takes 140.3 by 108.0 um (15150 um2). It is clean in the kit's DRC, matches its
 schematic in LVS, and every whole-circuit bench simulates its extracted netlist.
 
 ![Drawn core](doc/core_layout.png)
@@ -46,26 +46,26 @@ Limits are the specification's.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
-| Lowest center (either band) | at most 5.4 GHz | 5.290 GHz | ff_cold | 5.251 to 5.290 GHz |
-| Highest center (either band) | at least 6.4 GHz | 6.674 GHz | ss_cold | 6.674 to 6.698 GHz |
-| Band overlap | at least 0 MHz | 164 MHz | ss_hot | 164 to 416 MHz |
-| Low band tuning range | at least 10 % | 11.9 % | ss_hot | 11.9 to 14.0 % |
-| High band tuning range | at least 10 % | 14.6 % | ss_hot | 14.6 to 16.4 % |
-| Loaded Q at 6 GHz after trim | 25 to 40 | 29.9 | ss_cold | 29.9 to 33.2 |
-| Kick envelope ratio, trim code and next | at most 0.9 | 2.1e-4 | ff_cold | 4.1e-5 to 2.1e-4 |
-| Loaded Q after trim, 10 mismatch samples | 25 to 40 | 30.1 | tt sample 3 | 30.1 to 33.9 |
+| Lowest center (either band) | at most 5.4 GHz | 5.257 GHz | ff_cold | 5.211 to 5.257 GHz |
+| Highest center (either band) | at least 6.4 GHz | 6.683 GHz | ss_cold | 6.683 to 6.706 GHz |
+| Band overlap | at least 0 MHz | 100 MHz | ss_hot | 100 to 362 MHz |
+| Low band tuning range | at least 10 % | 11.7 % | ss_hot | 11.7 to 13.8 % |
+| High band tuning range | at least 10 % | 14.7 % | ss_hot | 14.7 to 16.5 % |
+| Loaded Q at 6 GHz after trim | 25 to 40 | 30.1 | ss_cold | 30.1 to 33.4 |
+| Kick envelope ratio, trim code and next | at most 0.9 | 2.2e-4 | ff_cold | 4.6e-5 to 2.2e-4 |
+| Loaded Q after trim, 10 mismatch samples | 25 to 40 | 30.1 | tt sample 3 | 30.1 to 33.5 |
 | Kick ratio, 10 mismatch samples | at most 0.9 | 1.6e-4 | tt sample 4 | 4.6e-5 to 1.6e-4 |
-| Loaded Q at the calibrated code, found with the block's own kick and detector | 25 to 40 | 26.4 | ff_cold | 26.4 to 34.1 |
-| Kick envelope ratio at the calibrated code and next, Q-setting resistor in | at most 0.9 | 1.4e-4 | ss_cold | 2.1e-5 to 1.4e-4 |
+| Loaded Q at the calibrated code, found with the block's own kick and detector | 25 to 40 | 26.6 | ff_cold | 26.6 to 34.3 |
+| Kick envelope ratio at the calibrated code and next, Q-setting resistor in | at most 0.9 | 1.5e-4 | ss_cold | 2.1e-5 to 1.5e-4 |
 | Noise figure at 6 GHz, Q-of-10 code | at most 15 dB | 10.5 dB | ss_hot | 6.1 to 10.5 dB |
 | Wake-up to 1 dB and 1 % of center | at most 60 ns | 21.6 ns | ss_cold | 17.5 to 21.6 ns |
-| Power-down supply current at 85 C, worst pin state | at most 5 uA | 4.48 uA | ff_cold | 0.14 to 4.48 uA |
+| Power-down supply current at 85 C after an enable edge, worst pin state | at most 5 uA | 4.47 uA | ff_cold | 0.13 to 4.47 uA |
 | Power at tt, Q-of-10 code | at most 12 mW | 9.35 mW | tt | |
-| Whole-circuit gain at tt | at least 0 dB | 3.43 dB | tt | |
-| Whole-circuit selectivity | at least 10 dB | 17.9 dB | ss_hot | 17.9 to 19.7 dB |
-| Core alone, loaded Q after trim | 25 to 40 | 28.9 | ss_cold | 28.9 to 32.4 |
-| Model center against transistors (model against extracted core) | at most 2 % | 0.086 % | ss_hot | 0.037 to 0.086 % |
-| Input 1 dB compression on the model (stretch, missed) | at least -20 dBm | -20.21 dBm | ff_cold | -20.21 to -12.23 dBm |
+| Whole-circuit gain at tt | at least 0 dB | 3.45 dB | tt | |
+| Whole-circuit selectivity | at least 10 dB | 17.9 dB | ss_hot | 17.9 to 19.8 dB |
+| Core alone, loaded Q after trim | 25 to 40 | 29.3 | tt | 29.3 to 33.3 |
+| Model center against transistors (model against extracted core) | at most 2 % | 0.088 % | ss_hot | 0.036 to 0.088 % |
+| Input 1 dB compression on the model (stretch, missed) | at least -20 dBm | -20.23 dBm | ff_cold | -20.23 to -12.28 dBm |
 | Logic testbench failures, with the model | 0 | 0 | | |
 | Unknown outputs after reset | 0 | 0 | | |
 | Setup slack of the routed logic, slow and fast, 5 % derate | at least 0 ns | 0.252 ns | slow | |
@@ -77,26 +77,24 @@ qmode = 1 from `make calwake` on this design):
 
 | Corner | c* | Kept code | Switched increment (mS) | Step at c* - 1 (mS) | Q | Q at -25 K / +25 K | Wake-up at qmode = 1 (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 6 | 5 | 1.57 | 0.25 | 31.4 | 36.1 / 27.7 | |
-| ss_cold | 5 | 4 | 1.42 | 0.26 | 34.1 | 38.1 / 30.2 | 18.7 |
-| ss_hot | 10 | 9 | 1.38 | 0.21 | 32.7 | 39.9 / 27.7 | 25.1 |
-| ff_cold | 2 | 1 | 1.75 | 0.32 | 26.4 | 29.0 / 24.1 | |
+| tt | 6 | 5 | 1.56 | 0.26 | 31.7 | 36.4 / 28.0 | |
+| ss_cold | 5 | 4 | 1.42 | 0.25 | 34.3 | 38.5 / 30.4 | 18.7 |
+| ss_hot | 10 | 9 | 1.38 | 0.21 | 33.0 | 40.4 / 28.0 | 25.0 |
+| ff_cold | 2 | 1 | 1.75 | 0.32 | 26.6 | 29.1 / 24.2 | |
 
-One calibration holds the window for 25 K either way at tt, ss_cold and ss_hot (Q 39.9
-25 K colder at ss_hot), but not 25 K warmer at ff_cold (Q 24.1). The datasheet gives the span.
+One calibration holds the window for 25 K either way at tt and ss_cold, but not 25 K
+colder at ss_hot (Q 40.4) or 25 K warmer at ff_cold (Q 24.2). The datasheet gives the span.
 
 Both configurations end in `SIGNOFF PASS`. `signoff/pending`, which CI prints, holds no
-row of the specification. It lists the calibration's state machine and the model's
-calibration, which are not built yet. The stretch row on the model's input compression
-is missed at ff_cold (-20.21 against -20 dBm): stretch rows gate nothing, and the design
-notes give the cause (section "Rails' inductance and the top of the high band"). A
-clean-clone run of `.ci/run` on two cores took 96.7 CPU-minutes (55 minutes 37 seconds of
-wall time), and a second one 89.6 (50 minutes 54 seconds), under the project's budget of
-100, on a day when the machine ran the earlier
-design's benches 1.3 to 1.6 times slower than for the earlier run of 76.0 CPU-minutes;
-runs side by side put this design within 5 % of the earlier one. The design notes give
-the time of each bench against its ceiling. The whole circuit's gain
-falls to 0.35 dB at ss_hot, which the specification does not judge (it quotes gain at
+binding row of the specification. It lists the calibration's state machine and the
+model's calibration, which are not built yet, and the stretch row on the model's input
+compression, which is missed at ff_cold (-20.23 against at least -20 dBm). Stretch rows
+gate nothing, and the design notes give the cause (section "Rails' inductance and the top
+of the high band"). A clean-clone run of `.ci/run` on two cores took 43.9 CPU-minutes
+(25 minutes of wall time), under the project's budget of 100 for the whole run. The same
+benches have run up to 2.5 times slower on other days, which would put this design near
+100; the design notes give the time of each bench. The whole circuit's gain
+falls to 0.38 dB at ss_hot, which the specification does not judge (it quotes gain at
 tt). The kit's density rules, which a 40 um logic block cannot meet before chip fill, are
 printed by the `flow` bench and not counted as violations.
 
@@ -136,10 +134,10 @@ Both build the drawn core first. Other targets:
 | `make picture` | the picture of the drawn core in `doc/` |
 | `make plots RUN=build/signoff/sakvel` | the datasheet's plots from a sign-off run folder |
 
-The results of `make margin` on this design are recorded in `doc/design_notes.rst`.
-Those of `make qsweep` and `make compression` in `doc/` and the crossings table in the
-design notes come from the design before the calibration parts were added, and these
-three targets were not rerun on this design.
+The results of `make margin` and `make crossings` on this design are recorded in
+`doc/design_notes.rst`. Those of `make qsweep` and `make compression` in `doc/` come from
+the design before the calibration parts were added, and these two targets were not rerun
+on this design.
 
 ## Blocks
 
@@ -166,14 +164,15 @@ Q 10, 25 and 40 need a net conductance of 5.3, 2.1 and 1.3 mS per side.
 | Loss per side at 6 GHz | Budget |
 |---|---|
 | Inductor (Q 10) | 5.3 mS |
-| Rails, vias and straps (0.25 ohm in series at 27 C, 1.20 times at 85 C, from the drawing) | 0.7 mS (0.85 mS at 85 C) |
+| Rails, vias and straps (0.24 ohm in series at 27 C, 1.20 times at 85 C, from the drawing) | 0.7 mS (0.85 mS at 85 C) |
 | Varactor | 0.9 mS or less |
 | Bank with its switch | 0.3 mS or less |
 | Pair, gm drains, followers | 0.5 mS or less |
 
 At code 0 (pair off) the `qtrim` scan at tt reads 6.3 mS per side for the whole tank on
-the extracted core. The bank alone was 0.36 mS at ss_hot in a block run of its earlier
-120-finger switch, over its share, which the DAC's spare gm covers. The varactor's loss in the kit's RF mode (up to 1.3 mS
+the extracted core. The bank with its 60-finger switch comes to about 0.4 mS per side in the
+low band at 5.4 GHz (a bank Q of 37 from the switch's 3.7 ohm at ss_hot, an estimate, not a
+simulated figure), over its share. The benches at 6 GHz run in the high band, where the bank is off. The varactor's loss in the kit's RF mode (up to 1.3 mS
 at ss_hot) is in no signed-off run, because a drawn varactor extracts into the
 quasi-static model; `make margin` shows the trim window with it.
 
@@ -205,7 +204,7 @@ In the search mode (qmode and search high) the DAC's base current is on and the
 Q-setting resistor is out. A successive approximation over the five code bits finds c*,
 the first code at which the bare tank oscillates, and the block then keeps c* - 1 with
 the resistor switched in (search low). The net conductance is then the resistor's
-switched increment (1.38 to 1.74 mS per side over the corners) plus the bare tank's
+switched increment (1.38 to 1.75 mS per side over the corners) plus the bare tank's
 conductance at c* - 1, which lies between 0 and one DAC step.
 
 Each trial runs from the code step:
@@ -233,7 +232,7 @@ Their post-processing and the trim search are in `meas/`, with tests in `tests/`
 | qtrim | the first oscillating code by bisection and every code below it down to the first under Q 25, each at the vtune that puts the tank's peak at 6 GHz; Q and sign of Re(Z) of the tank; 7 fC kick at the chosen code and the next | q_loaded, kick_ratio, trim_code, step_ms, codes_in_window |
 | noise | `.noise` at 6 GHz, referred to 290 K | nf_db |
 | wake | enable edge, 6 GHz tone, sliding quadrature demodulation against a settled run, read to 200 ns after the edge unless the output is still more than 2 dB off 71 ns after it; also after 10 ns and 50 ns off, unless the wake from power-down already reads longer than those runs can | wake_ns, pulse_ns |
-| powerdown | transient with enable low at 85 C, band 0 and 1, code 0 and 31, vtune 0 and VDD, calibration pins all low and all high, worst state | idd_ua |
+| powerdown | at 85 C, each state entered from the enabled operating point by an enable edge and read over the last 0.5 us of 3 us (an upper bound where the current still falls); band 0 and 1, code 0 and 31, vtune 0 and VDD, calibration pins all low and all high, worst state | idd_ua |
 | power | transient after an enable edge, reference included | power_mw |
 | function | enable edge, tones at f0, f0/1.5 and 1.5 f0 | gain_db, selectivity_db |
 | calq | the AC scan of the search mode for c*, then the block's own kick and detector at c* and c* - 1, each entered from the previous search code; at c* - 1 with the resistor in, the AC Q and a 7 fC kick at that code and the next; AC Q with the temperature moved 25 K either way | q_loaded, kick_ratio, threshold_code, kept_code, gq_ms, g_on_ms, g_off_ms, step_ms, q_minus25, q_plus25 (and wake_cal_ns under `make calwake`) |
