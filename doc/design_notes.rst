@@ -547,6 +547,16 @@ Mismatch samples on all cores
 otherwise. Design runs use ``--samples 0 -j 1`` (or ``-j 2``) to stay within their
 share of the machine.
 
+Make targets that rebuild the extraction
+----------------------------------------
+
+Every simulation target (``margin``, ``calwake``, ``detector``, ``law``, ``crossings`` and
+the others) first runs ``make extract``, which deletes the merged netlist of the core and
+writes it again. A ``make margin`` started while ``make crossings`` was running made 16 of
+the crossings' runs fail with "missing netlists". Start a second target only after the
+first has finished, or run its ``signoff sim`` or ``python3 -m meas.…`` command directly
+once the extraction is built.
+
 Trim at each corner
 -------------------
 
