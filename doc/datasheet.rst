@@ -511,6 +511,16 @@ with the block's own kick and detector must read growing at c* and decaying at c
 each starting from the code of the trial before it in the search. At c* - 1 it then
 switches the resistor in and reads the loaded Q at a 6 GHz center, a 7 fC kick at that
 code and the next, and the Q with the temperature moved 25 K either way at the same code.
+The detector has a dead zone, so a c* only just past the threshold can read decaying.
+This was seen failing at ss_hot with the calibration at a 6 GHz center: with the bench's
+reference current 1 % low, code 10 sits at -0.005 mS per side (the real part of the bare
+tank's admittance at 6 GHz), and its envelope grows from 13.4 to 25.1 mV over the window
+but reads decaying. With 0.8 % less current (-0.010 mS) and at the nominal current
+(-0.031 mS) it reads growing, and at ss_cold code 5 at -0.006 mS reads growing. The
+block then keeps c*, one DAC step more Q than the table (Q 37.2 at ss_hot with the
+current 1 % low, where code 9 gives 32.5), and the span over temperature is shorter
+(below). These are one-off runs on this design of the sign-off run's decision and AC
+decks, with the same entry codes and vtune and only the reference current moved.
 
 .. list-table:: Calibration, ``calq`` bench, sign-off run, extracted core
    :header-rows: 1
@@ -590,11 +600,14 @@ the AC Q again with the temperature moved by 25 K either way:
      - 26.6
      - 24.2
 
-Interpolated in 1/Q, the window is left about 16 K warmer than a calibration at ff_cold
-and about 24 K colder than one at ss_hot, and it holds for 25 K either way at tt and
-ss_cold. A radio should therefore run the calibration again once the temperature has
-moved by 15 K since the last one. The runs at -65 C and 110 C lie outside the specified range and only
-show the slope.
+Where c* reads growing, as at the four corners of the sign-off run, the window is left,
+interpolated in 1/Q, about 16 K warmer than a calibration at ff_cold and about 24 K
+colder than one at ss_hot, and it holds for 25 K either way at tt and ss_cold. A radio
+should therefore run the calibration again once the temperature has moved by 15 K since
+the last one. Where c* reads decaying and is kept, the span is shorter: in the one-off
+runs at ss_hot with the current 1 % low, code 10 reads Q 39.1 at 79 C and 40.6 at 75 C,
+so the window holds only about 8 K colder. The runs at -65 C and 110 C lie outside the
+specified range and only show the slope.
 
 After an enable edge in the calibrated mode, at the kept code with the resistor in, the
 gain is within 1 dB and the center within 1 % after 18.7 ns at ss_cold and 25.0 ns at
@@ -603,11 +616,16 @@ specification's 60 ns applies to the Q-of-10 code).
 
 The detector alone, on the follower and the mixer stub with a 6 GHz tone, reads a kick of
 20 mV whose envelope falls to 4.5 mV over 90 ns as decaying, one that rises to 90 mV as
-growing, and no tone at all as decaying, at the four corners and at ten mismatch samples
-at tt. It draws 62 to 121 uA while on, a few nA while off at 85 C, and loads each output
-by 7.3 to 7.5 fF. These figures come from ``make detector`` (the ``det`` bench, schematic
-detector and follower) on this design, because the sign-off runs only benches that a row
-uses.
+growing, and no tone at all as decaying, at the four corners and at the ten mismatch
+samples of ``make detector`` at tt (seeds 1 to 10). Other mismatch draws at tt read no
+tone as growing, because the comparator's offset can exceed its built-in threshold: in a
+one-off run of the ``det`` bench at 30 samples on this design, seeds 17, 23 and 26 did,
+while all thirty read the falling and the rising envelope right. An offset that also
+exceeded a decaying tank's fall would read every trial as growing, and the search would
+keep too low a code. It draws 62 to 121 uA while on, a few nA while off at 85 C, and
+loads each output by 7.3 to 7.5 fF. The figures other than the one-off run's come from
+``make detector`` (the ``det`` bench, schematic detector and follower) on this design,
+because the sign-off runs only benches that a row uses.
 
 Real-number model
 -----------------

@@ -949,9 +949,11 @@ that decision's deck at ss_hot (not kept):
 The planted fault ``det_swapped_inputs`` carried the old comparator line as its patch's
 context and stopped applying (the first sign-off run of the change counted it as an
 error); its patch now carries the 6 % line. The smaller threshold leaves less room between
-a steady envelope and a growing read. The
-decisions at the hardest points of K8 (c* at -0.02 mS, c* - 1 at +0.01 mS), which would
-test both sides of the dead zone, are not run yet.
+a steady envelope and a growing read. On the current design the decision at c* near
+the threshold was run once at ss_hot and ss_cold with the reference current moved
+(datasheet, section "Start-up Q calibration"): at ss_hot a c* at -0.005 mS reads
+decaying. The decision at c* - 1 at +0.01 mS, the other side of the dead zone, is not
+run yet.
 
 **Cost of the whole circuit.** The new logic cells, ``kickdrive`` and ``det`` roughly
 doubled the devices that every whole-circuit simulation evaluates. Plain Newton never

@@ -12,7 +12,8 @@ reading of the plan for the start-up calibration. D1, D3, D5 and K8 came from a 
 of the plan for the whole IP drawn and from decks written apart from the project's
 benches, and C8 from a sign-off run with a larger gmin-stepping factor. S5 to S7 came
 from a rerun of the landed tree on two cores, and C9 from a corner crossing that had not
-been run at 85 C. Every case keeps the test or the run that covers it in this repository.
+been run at 85 C. K9 came from one-off runs of the calibration's decision and detector
+decks with the reference current or the mismatch seed moved. Every case keeps the test or the run that covers it in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -317,6 +318,12 @@ been run at 85 C. Every case keeps the test or the run that covers it in this re
        at the four corners and ten mismatch samples. The attempts are in the design
        notes, section "Start-up calibration", under "Detector threshold after the tank
        change".
+   * - K9
+     - medium
+     - At ss_hot, reference 1 % low, a c* just past the threshold reads decaying and is
+       kept; three of twenty further tt draws read no tone as growing.
+     - None; the datasheet states both.
+     - One-off runs, datasheet calibration section.
    * - D1
      - high
      - Nothing simulated the rails' inductance. cover_high was 6.432 GHz at ss_cold,

@@ -82,8 +82,12 @@ qmode = 1 from `make calwake` on this design):
 | ss_hot | 10 | 9 | 1.38 | 0.21 | 33.0 | 40.4 / 28.0 | 25.0 |
 | ff_cold | 2 | 1 | 1.75 | 0.32 | 26.6 | 29.1 / 24.2 | |
 
-One calibration holds the window for 25 K either way at tt and ss_cold, but not 25 K
-colder at ss_hot (Q 40.4) or 25 K warmer at ff_cold (Q 24.2). The datasheet gives the span.
+Where c* reads growing, as at these four corners, one calibration holds the window for
+25 K either way at tt and ss_cold, but not 25 K colder at ss_hot (Q 40.4) or 25 K warmer
+at ff_cold (Q 24.2). The detector has a dead zone, so a c* only just past the threshold
+can read decaying: at ss_hot with the reference current 1 % low the block then keeps c*,
+one DAC step more Q (37.2 against 32.5 at c* - 1), and the window holds only about 8 K
+colder (one-off runs). The datasheet gives the span and these runs.
 
 Both configurations end in `SIGNOFF PASS`. `signoff/pending`, which CI prints, holds no
 binding row of the specification. It lists the calibration's state machine and the
