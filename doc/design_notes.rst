@@ -1270,7 +1270,10 @@ and took 2,554 s of user and 79 s of system time, 43.9 CPU-minutes, in 25 minute
 folder, from the first file that the run itself writes to the last. These spans add up to
 47.3 minutes, more than the run's CPU time, because a run can wait for a core while
 ``signoff`` starts the next one. The last column is the clean-clone run of commit 2033e08
-(96.7 CPU-minutes, 55 minutes 37 seconds), read the same way.
+(96.7 CPU-minutes, 55 minutes 37 seconds), read the same way. A later clean-clone run of
+commit fda830f, which changes only documents after 6b74052, ended in SIGNOFF PASS for
+both configurations with 429 unit tests passed, and took 2,742 s of user and 86 s of
+system time, 47.1 CPU-minutes, in 27 minutes 1 second.
 
 .. list-table:: Sign-off runs of ``signoff/sakvel.toml``, commit 6b74052
    :header-rows: 1
