@@ -94,8 +94,9 @@ binding row of the specification. It lists the calibration's state machine and t
 model's calibration, which are not built yet, and the stretch row on the model's input
 compression, which is missed at ff_cold (-20.23 against at least -20 dBm). Stretch rows
 gate nothing, and the design notes give the cause (section "Rails' inductance and the top
-of the high band"). A clean-clone run of `.ci/run` on two cores took 43.9 CPU-minutes
-(25 minutes of wall time), under the project's budget of 100 for the whole run. The same
+of the high band"). A clean-clone run of `.ci/run` on two cores (commit fda830f) took
+47.1 CPU-minutes (27 minutes of wall time), under the project's budget of 100 for the
+whole run. The same
 benches have run up to 2.5 times slower on other days, which would put this design near
 100; the design notes give the time of each bench. The whole circuit's gain
 falls to 0.38 dB at ss_hot, which the specification does not judge (it quotes gain at
